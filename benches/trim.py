@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# trim.py  one-point trim at 27 C, then supply and temperature
+# ---------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tanrota import measure, record, runs, spice, trim
+
+TEST_TEMP    = 27.0
+TEST_SUPPLY  = 1.8
+SUPPLIES     = (1.62, 1.8, 1.98)
+TEMPERATURES = (-40, 105, 14.5)     # first, last and step of the DC sweep, C
+
+
+def rotated_mean(env, code, tag):
+    _, points = runs.sweep(env, code, (TEST_SUPPLY,), (TEST_TEMP, TEST_TEMP, 1), tag=tag)
+    values = points[(TEST_SUPPLY, TEST_TEMP)]
+    return sum(values) / len(values)
+
+
+def main():
+    env = spice.environment()
+
+    # tester measurement at mid code
+    untrimmed = rotated_mean(env, trim.MID_CODE, "_test")
+    tester = record.Record(part=f"sim-{env['corner']}-{env['seed'] or 'nominal'}",
+                           temp_c=TEST_TEMP, vdd_v=TEST_SUPPLY, code=trim.MID_CODE, vref_v=untrimmed)
+    path = env["folder"] / "tester.rec"
+    record.write_record(path, tester)
+
+    # trim and verify
+    code = trim.trim(record.read_record(path))
+    verified = rotated_mean(env, code, "_verify")
+    final = trim.verify_step(code, verified)
+
+    # trim range
+    low = rotated_mean(env, trim.MIN_CODE, "_range")
+    high = rotated_mean(env, trim.MAX_CODE, "_range")
+
+    # supply and temperature
+    temps, points = runs.sweep(env, final, SUPPLIES, TEMPERATURES, tag="_final")
+    means = {key: sum(values) / len(values) for key, values in points.items()}
+    curves = [[means[(supply, temp)] for temp in temps] for supply in SUPPLIES]
+
+    print(f"trim_code = {final}")
+    print(f"first_code = {code}")
+    print(f"span_low_pct = {100 * (low / untrimmed - 1):.3f}")
+    print(f"span_high_pct = {100 * (high / untrimmed - 1):.3f}")
+    print(f"untrimmed_pct = {100 * (untrimmed / trim.TARGET_V - 1):.4f}")
+    print(f"error_pct = {measure.worst_error_pct(list(means.values()), trim.TARGET_V):.4f}")
+    print(f"tc_ppm = {measure.box_tc_ppm(temps, curves):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,187 @@
+# ---------------------------------------------------------------------------
+# record.py  tester record of one part
+# ---------------------------------------------------------------------------
+
+import math
+import numbers
+from dataclasses import dataclass, field
+from pathlib import Path
+
+FORMAT = "tanrota-record 1"
+KEYS   = ("format", "part", "temp_c", "vdd_v", "code", "vref_v")
+
+CODE_MIN = 0
+CODE_MAX = 63
+VREF_MAX = 1.8
+
+TRIM_CODE   = 32
+TRIM_TEMP_C = 27.0
+TRIM_VDD_V  = 1.8
+TEMP_TOL_C  = 0.5
+VDD_TOL_V   = 0.01
+
+# Limits are compared with this slack so that 1.81 V still counts as 1.8 V
+# plus 10 mV after binary rounding.
+SLACK = 1e-9
+
+
+class RecordError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Record:
+    part:   str
+    temp_c: float
+    vdd_v:  float
+    code:   int
+    vref_v: float
+    source: str = field(default="", compare=False)
+
+
+def _where(path, line=None):
+    return f"{path}:{line}" if line is not None else f"{path}"
+
+
+# ---------------------------------------------------------------------------
+# Value checks
+# ---------------------------------------------------------------------------
+
+def _to_float(key, text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RecordError(f"{where}: {key} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{where}: {key} is not finite: {text!r}")
+    return value
+
+
+def _to_code(text, where):
+    try:
+        value = int(text)
+    except ValueError:
+        raise RecordError(f"{where}: code is not an integer: {text!r}") from None
+    if not CODE_MIN <= value <= CODE_MAX:
+        raise RecordError(f"{where}: code {value} is outside {CODE_MIN}..{CODE_MAX}")
+    return value
+
+
+def _check_vref(value, where):
+    if not 0.0 < value < VREF_MAX:
+        raise RecordError(f"{where}: vref_v {value} is outside (0, {VREF_MAX})")
+    return value
+
+
+def _check_part(text, where):
+    if len(text.split()) != 1 or "#" in text:
+        raise RecordError(f"{where}: part must be one word: {text!r}")
+    return text
+
+
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
+
+def read_record(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise RecordError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as err:
+        raise RecordError(f"{path}: cannot read file ({err})") from None
+
+    entries = {}
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        where = _where(path, number)
+        words = line.split(None, 1)
+        key = words[0]
+        if key not in KEYS:
+            raise RecordError(f"{where}: unknown key {key!r}")
+        if key in entries:
+            first = entries[key][1]
+            raise RecordError(f"{where}: duplicate key {key!r}, first given on line {first}")
+        if len(words) < 2:
+            raise RecordError(f"{where}: key {key!r} has no value")
+        if not entries and key != "format":
+            raise RecordError(f"{where}: first entry must be 'format {FORMAT}'")
+        entries[key] = (words[1].strip(), number)
+
+    if not entries:
+        raise RecordError(f"{path}: file is empty")
+
+    missing = [key for key in KEYS if key not in entries]
+    if missing:
+        raise RecordError(f"{path}: missing key(s) {', '.join(missing)}")
+
+    # format line
+    value, number = entries["format"]
+    if " ".join(value.split()) != FORMAT:
+        raise RecordError(f"{_where(path, number)}: format is {value!r}, expected {FORMAT!r}")
+
+    # values
+    values = {}
+    for key in ("temp_c", "vdd_v", "vref_v"):
+        value, number = entries[key]
+        values[key] = _to_float(key, value, _where(path, number))
+    value, number = entries["vref_v"]
+    _check_vref(values["vref_v"], _where(path, number))
+    value, number = entries["code"]
+    values["code"] = _to_code(value, _where(path, number))
+    value, number = entries["part"]
+    values["part"] = _check_part(value, _where(path, number))
+
+    return Record(source=str(path), **values)
+
+
+# ---------------------------------------------------------------------------
+# Writing
+# ---------------------------------------------------------------------------
+
+def write_record(path, record):
+    path = Path(path)
+
+    # Refuse anything the reader would reject, so every written file reads back.
+    _check_part(str(record.part), path)
+    for key in ("temp_c", "vdd_v", "vref_v"):
+        value = getattr(record, key)
+        if isinstance(value, bool) or not isinstance(value, numbers.Real):
+            raise RecordError(f"{path}: {key} is not a number: {value!r}")
+        _to_float(key, repr(float(value)), path)
+    _check_vref(float(record.vref_v), path)
+    if isinstance(record.code, bool) or not isinstance(record.code, numbers.Integral):
+        raise RecordError(f"{path}: code is not an integer: {record.code!r}")
+    _to_code(str(int(record.code)), path)
+
+    # repr() gives the shortest text that reads back to the same float
+    rows = [
+        ("format", FORMAT),
+        ("part",   record.part),
+        ("temp_c", repr(float(record.temp_c))),
+        ("vdd_v",  repr(float(record.vdd_v))),
+        ("code",   str(int(record.code))),
+        ("vref_v", repr(float(record.vref_v))),
+    ]
+    lines = ["# Tanrota tester record"]
+    lines += [f"{key:<11} {value}" for key, value in rows]
+    path.write_text("\n".join(lines) + "\n", encoding="utf-8")
+
+
+# ---------------------------------------------------------------------------
+# Trim conditions
+# ---------------------------------------------------------------------------
+
+def check_trim_point(record):
+    where = record.source or f"part {record.part}"
+    if record.code != TRIM_CODE:
+        raise RecordError(f"{where}: trim needs a record at code {TRIM_CODE}, got code {record.code}")
+    if abs(record.temp_c - TRIM_TEMP_C) > TEMP_TOL_C + SLACK:
+        raise RecordError(f"{where}: trim needs {TRIM_TEMP_C} C within {TEMP_TOL_C} C, "
+                          f"got {record.temp_c} C")
+    if abs(record.vdd_v - TRIM_VDD_V) > VDD_TOL_V + SLACK:
+        raise RecordError(f"{where}: trim needs {TRIM_VDD_V} V within {VDD_TOL_V} V, "
+                          f"got {record.vdd_v} V")

@@ -1,0 +1,143 @@
+# ---------------------------------------------------------------------------
+# spice.py  ngspice decks and runs for the command benches
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+TRIM_BITS  = 6
+MID_CODE   = 32
+SOURCE_OHM = 1000          # source impedance of every driven bench signal
+EDGE_S     = 5e-9          # clock and control edges
+CLOCK_HZ   = 100e3
+LOAD_SIDE  = 31.6          # um, cap_mim_m3_1 side of the 2 pF gate load
+
+# The kit's standard cells carry no junction areas, so their latch nodes hold
+# little charge. With the default tolerances ngspice loses sequencer edges and
+# can jump to a false solution of the poly resistors. Gear integration
+# avoids the point-to-point ringing of the trapezoidal rule on the stiff
+# high-impedance nodes.
+OPTIONS = ".options method=gear reltol=1e-4 chgtol=1e-16"
+
+CORE_PORTS = ("VDD VSS PH[0] PH[1] PH[2] PHB[0] PHB[1] PHB[2] "
+              "TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VREF")
+TOP_PORTS = "VDD VSS CLK RST_N TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VREF"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Environment
+# ---------------------------------------------------------------------------
+
+def environment():
+    """Corner settings that signoff passes to a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def project_file(relative):
+    return Path(__file__).resolve().parent.parent / relative
+
+
+# ---------------------------------------------------------------------------
+# Deck pieces
+# ---------------------------------------------------------------------------
+
+def trim_sources(code, supply="VDD"):
+    """Static code through the source impedance, MSB first."""
+    if not 0 <= code < 2 ** TRIM_BITS:
+        raise ValueError(f"trim code {code} outside 0..63")
+    lines = []
+    for bit in range(TRIM_BITS):
+        level = f"{{vsupply}}" if code >> bit & 1 else "0"
+        lines.append(f"vtrim{bit} trimdrv{bit} 0 {level}")
+        lines.append(f"rtrim{bit} trimdrv{bit} TRIM[{bit}] {SOURCE_OHM}")
+    return lines
+
+
+def phase_sources(phase):
+    """Frozen phase lines, one-hot PH and its complement."""
+    lines = []
+    for index in range(3):
+        on = index == phase
+        lines.append(f"vph{index} phdrv{index} 0 {'{vsupply}' if on else '0'}")
+        lines.append(f"rph{index} phdrv{index} PH[{index}] {SOURCE_OHM}")
+        lines.append(f"vphb{index} phbdrv{index} 0 {'0' if on else '{vsupply}'}")
+        lines.append(f"rphb{index} phbdrv{index} PHB[{index}] {SOURCE_OHM}")
+    return lines
+
+
+def load_line(node="VREF"):
+    return f"xload {node} 0 sky130_fd_pr__cap_mim_m3_1 w={LOAD_SIDE} l={LOAD_SIDE}"
+
+
+def frozen_core_deck(env, phase, code, netlist=None, extra=()):
+    """tanrota_core with its phase lines held by the bench."""
+    return "\n".join([
+        f"* frozen phase {phase}, code {code}",
+        f".include {env['header']}",
+        *extra,
+        f".include {netlist or env['netlist']}",
+        f".include {project_file('ip/tanrota_core.spice')}",
+        ".param vsupply={vdd}",
+        "vdd VDD 0 {vsupply}",
+        *phase_sources(phase),
+        *trim_sources(code),
+        f"xdut {CORE_PORTS} tanrota_core".replace(" VSS ", " 0 ", 1),
+        load_line(),
+    ])
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def run(env, name, deck, control):
+    """Run one deck in batch mode and return its log."""
+    folder = env["folder"]
+    path = folder / f"{name}.sp"
+    path.write_text(deck + f"\n{OPTIONS}\n.control\nset num_threads=1\n" + control + "\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines()
+              if re.match(r"\s*(Error|ERROR|fatal)", line) or "simulation(s) aborted" in line
+              or "Timestep too small" in line or "no convergence" in line.lower()]
+    if done.returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed on {path}: " + "; ".join(errors[:3] or [f"exit {done.returncode}"]))
+    return log
+
+
+def read_values(path):
+    """Values written by 'print ... > file' as name = number lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*(\S+)\s+=\s+(\S+)\s*$", line)
+        if not match:
+            continue
+        try:
+            values[match[1].lower()] = float(match[2])
+        except ValueError:
+            raise SimulationError(f"{path}: '{line}' is not a number") from None
+    if not values:
+        raise SimulationError(f"{path} holds no values")
+    return values
