@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tanrota import measure, runs, spice
 
-CYCLES = 3
-STOP_S = runs.RUN_IN_S + (CYCLES + 2) * runs.CYCLE_S
+CYCLES = 2
+STOP_S = runs.RUN_IN_S + (CYCLES + 1.5) * runs.CYCLE_S
 VECTORS = "v(vref) v(xdut.ph0) i(vdd)"
 
 

@@ -13,20 +13,20 @@ from tanrota import measure, record, runs, spice, trim
 TEST_TEMP    = 27.0
 TEST_SUPPLY  = 1.8
 SUPPLIES     = (1.62, 1.8, 1.98)
-TEMPERATURES = (-40, 105, 14.5)     # first, last and step of the DC sweep, C
+TEMPERATURES = (-40, 105, 29)       # first, last and step of the DC sweep, C
 
 
-def rotated_mean(env, code, tag):
-    _, points = runs.sweep(env, code, (TEST_SUPPLY,), (TEST_TEMP, TEST_TEMP, 1), tag=tag)
-    values = points[(TEST_SUPPLY, TEST_TEMP)]
-    return sum(values) / len(values)
+def rotated_means(env, codes, tag):
+    values = runs.codes_at(env, codes, TEST_SUPPLY, TEST_TEMP, tag)
+    return {code: sum(phases) / len(phases) for code, phases in values.items()}
 
 
 def main():
     env = spice.environment()
 
-    # tester measurement at mid code
-    untrimmed = rotated_mean(env, trim.MID_CODE, "_test")
+    # tester measurement at mid code, and the trim range
+    means = rotated_means(env, (trim.MID_CODE, trim.MIN_CODE, trim.MAX_CODE), "_test")
+    untrimmed, low, high = means[trim.MID_CODE], means[trim.MIN_CODE], means[trim.MAX_CODE]
     tester = record.Record(part=f"sim-{env['corner']}-{env['seed'] or 'nominal'}",
                            temp_c=TEST_TEMP, vdd_v=TEST_SUPPLY, code=trim.MID_CODE, vref_v=untrimmed)
     path = env["folder"] / "tester.rec"
@@ -34,12 +34,8 @@ def main():
 
     # trim and verify
     code = trim.trim(record.read_record(path))
-    verified = rotated_mean(env, code, "_verify")
+    verified = rotated_means(env, (code,), "_verify")[code]
     final = trim.verify_step(code, verified)
-
-    # trim range
-    low = rotated_mean(env, trim.MIN_CODE, "_range")
-    high = rotated_mean(env, trim.MAX_CODE, "_range")
 
     # supply and temperature
     temps, points = runs.sweep(env, final, SUPPLIES, TEMPERATURES, tag="_final")

@@ -2,6 +2,8 @@
 # runs.py  frozen-phase and rotating runs of the reference
 # ---------------------------------------------------------------------------
 
+import re
+
 from . import measure, spice
 
 RUN_IN_S   = 60e-6         # after the first clock edge, before the window
@@ -71,6 +73,38 @@ def rotating_deck(env, code, state, supply="dc {vsupply}", reset=True):
     ])
 
 
+def codes_at(env, codes, supply, temp, tag=""):
+    """VREF of each frozen phase at several codes, one run a phase.
+
+    Returns {code: [vref of phase 0, 1, 2]}, each point checked as in sweep.
+    """
+    loop = [f"alterparam vsupply={supply}", f"option temp={temp}"]
+    for code in codes:
+        loop += spice.code_change(code) + ["reset", "op", f"echo point {code}",
+                                           "print v(vref) v(xdut.a) v(xdut.b)"]
+    values = {}
+    for phase in range(3):
+        name = f"codes{tag}_p{phase}"
+        deck = spice.frozen_core_deck(env, phase, codes[0])
+        log = spice.run(env, name, deck, "\n".join(loop))
+        found = _points(log)
+        if [code for code, *_ in found] != list(codes):
+            raise spice.SimulationError(f"{name}: {len(found)} of {len(codes)} operating points in the log")
+        for code, vref, node_a, node_b in found:
+            if abs(node_a - node_b) > 0.005 or not 0.2 < node_a < 1.0:
+                raise spice.SimulationError(f"{name}: no valid operating point at code {code} "
+                                            f"(A {node_a:.4f} V, B {node_b:.4f} V)")
+            values.setdefault(code, []).append(vref)
+    return values
+
+
+def _points(log):
+    pattern = (r"point (\d+)\s*\n\s*v\(vref\) = (\S+)\s*\n\s*v\(xdut\.a\) = (\S+)"
+               r"\s*\n\s*v\(xdut\.b\) = (\S+)")
+    return [(int(code), float(vref), float(node_a), float(node_b))
+            for code, vref, node_a, node_b in re.findall(pattern, log)]
+
+
 # ---------------------------------------------------------------------------
 # Supply and temperature sweeps
 # ---------------------------------------------------------------------------
@@ -80,29 +114,50 @@ def sweep(env, code, supplies, temperatures, netlist=None, extra=(), tag=""):
 
     temperatures is (first, last, step) of a DC sweep. Returns the list of
     temperatures and {(supply, temp): [vref of phase 0, 1, 2]}. Every point is
-    checked for a settled loop, because a DC solution can land on a dead state.
+    checked for a settled loop, because a DC solution can land on a false
+    state of the poly resistors. A phase with such a point is swept again in
+    steps five times finer, and fails if a point is still false.
     """
     first, last, step = temperatures
-    points, temps = {}, None
+    wanted = _grid(first, last, step)
+    points = {}
     for phase in range(3):
-        name = f"sweep{tag}_p{phase}_c{code}"
-        loop = []
-        for index, supply in enumerate(supplies):
-            loop += [f"alterparam vsupply={supply}", "reset",
-                     f"dc temp {first} {last} {step}",
-                     f"wrdata {name}_s{index}.txt v(vref) v(xdut.a) v(xdut.b)"]
-        deck = spice.frozen_core_deck(env, phase, code, netlist, extra)
-        spice.run(env, name, deck, "\n".join(loop))
-        for index, supply in enumerate(supplies):
-            data = measure.read_columns(env["folder"] / f"{name}_s{index}.txt", ["vref", "a", "b"])
-            temps = [round(value, 6) for value in data["time"]]
-            for temp, vref, node_a, node_b in zip(temps, data["vref"], data["a"], data["b"]):
-                if abs(node_a - node_b) > 0.005 or not 0.2 < node_a < 1.0:
-                    raise spice.SimulationError(
-                        f"{name}: no valid operating point at {supply} V, {temp} C "
-                        f"(A {node_a:.4f} V, B {node_b:.4f} V)")
-                points.setdefault((supply, temp), []).append(float(vref))
-    expected = len(supplies) * len(temps)
-    if len(points) != expected or any(len(values) != 3 for values in points.values()):
-        raise spice.SimulationError(f"sweep gave {len(points)} of {expected} points")
-    return temps, points
+        for attempt, fine in enumerate((step, step / 5)):
+            name = f"sweep{tag}_p{phase}_c{code}" + ("_fine" if attempt else "")
+            found, bad = _sweep_phase(env, name, phase, code, supplies, (first, last, fine),
+                                      netlist, extra)
+            if not bad:
+                break
+        if bad:
+            raise spice.SimulationError(f"{name}: no valid operating point at {bad[0]}")
+        for supply in supplies:
+            for temp in wanted:
+                if (supply, temp) not in found:
+                    raise spice.SimulationError(f"{name}: no point at {supply} V, {temp} C")
+                points.setdefault((supply, temp), []).append(found[(supply, temp)])
+    return wanted, points
+
+
+def _grid(first, last, step):
+    count = int(round((last - first) / step)) if step else 0
+    return [round(first + index * step, 6) for index in range(count + 1)]
+
+
+def _sweep_phase(env, name, phase, code, supplies, temperatures, netlist, extra):
+    first, last, step = temperatures
+    loop = []
+    for index, supply in enumerate(supplies):
+        loop += [f"alterparam vsupply={supply}", "reset",
+                 f"dc temp {first} {last} {step}",
+                 f"wrdata {name}_s{index}.txt v(vref) v(xdut.a) v(xdut.b)"]
+    deck = spice.frozen_core_deck(env, phase, code, netlist, extra)
+    spice.run(env, name, deck, "\n".join(loop))
+    found, bad = {}, []
+    for index, supply in enumerate(supplies):
+        data = measure.read_columns(env["folder"] / f"{name}_s{index}.txt", ["vref", "a", "b"])
+        for temp, vref, node_a, node_b in zip(data["time"], data["vref"], data["a"], data["b"]):
+            temp = round(float(temp), 6)
+            if abs(node_a - node_b) > 0.005 or not 0.2 < node_a < 1.0:
+                bad.append(f"{supply} V, {temp} C (A {node_a:.4f} V, B {node_b:.4f} V)")
+            found[(supply, temp)] = float(vref)
+    return found, bad

@@ -21,6 +21,11 @@ LOAD_SIDE  = 31.6          # um, cap_mim_m3_1 side of the 2 pF gate load
 # high-impedance nodes.
 OPTIONS = ".options method=gear reltol=1e-4 chgtol=1e-16"
 
+# ngspice start-up file of the command benches. HSPICE compatibility mode is
+# left off on purpose: under it the DC temperature sweeps of the core ran ten
+# times slower and landed on false solutions of the poly resistors.
+SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10")
+
 CORE_PORTS = ("VDD VSS PH[0] PH[1] PH[2] PHB[0] PHB[1] PHB[2] "
               "TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VREF")
 TOP_PORTS = "VDD VSS CLK RST_N TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VREF"
@@ -59,16 +64,24 @@ def project_file(relative):
 # Deck pieces
 # ---------------------------------------------------------------------------
 
-def trim_sources(code, supply="VDD"):
-    """Static code through the source impedance, MSB first."""
+def code_bits(code):
     if not 0 <= code < 2 ** TRIM_BITS:
         raise ValueError(f"trim code {code} outside 0..63")
-    lines = []
+    return [code >> bit & 1 for bit in range(TRIM_BITS)]
+
+
+def trim_sources(code):
+    """Static code through the source impedance, one parameter a bit."""
+    lines = [".param " + " ".join(f"trimbit{bit}={value}" for bit, value in enumerate(code_bits(code)))]
     for bit in range(TRIM_BITS):
-        level = f"{{vsupply}}" if code >> bit & 1 else "0"
-        lines.append(f"vtrim{bit} trimdrv{bit} 0 {level}")
+        lines.append(f"vtrim{bit} trimdrv{bit} 0 {{vsupply*trimbit{bit}}}")
         lines.append(f"rtrim{bit} trimdrv{bit} TRIM[{bit}] {SOURCE_OHM}")
     return lines
+
+
+def code_change(code):
+    """Control lines that set another code; a reset must follow."""
+    return [f"alterparam trimbit{bit}={value}" for bit, value in enumerate(code_bits(code))]
 
 
 def phase_sources(phase):
@@ -113,7 +126,10 @@ def run(env, name, deck, control):
     folder = env["folder"]
     path = folder / f"{name}.sp"
     path.write_text(deck + f"\n{OPTIONS}\n.control\nset num_threads=1\n" + control + "\n.endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          env=environment)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines()

@@ -1,0 +1,30 @@
+# ---------------------------------------------------------------------------
+# Makefile  Tanrota build, tests and sign-off
+# ---------------------------------------------------------------------------
+
+PYTHON ?= python3
+CONFIG := signoff/tanrota.toml
+
+.PHONY: all netlists test vref signoff clean
+
+all: netlists test
+
+# generated netlists, always rebuilt from their sources
+netlists:
+	TMPDIR=/tmp yosys -q -s scripts/synth_sequencer.ys | $(PYTHON) scripts/spice_from_json.py ip/tanrota_sequencer.spice
+	$(PYTHON) scripts/gen_trim.py ip/tanrota_trim.spice
+	$(PYTHON) scripts/gen_rstring.py ip/tanrota_rstring.spice
+
+# tests of the trim procedure and the measurements
+test:
+	$(PYTHON) -m pytest -q tests
+
+# rotating reference at typical
+vref:
+	signoff sim $(CONFIG) rotate --corner tt --samples 0
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
