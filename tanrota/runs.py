@@ -73,6 +73,11 @@ def rotating_deck(env, code, state, supply="dc {vsupply}", reset=True):
     ])
 
 
+def valid(vref, node_a, node_b):
+    """A settled loop: A and B together, in range, and VREF near its target."""
+    return abs(node_a - node_b) < 0.005 and 0.2 < node_a < 1.0 and 0.6 < vref < 1.2
+
+
 def codes_at(env, codes, supply, temp, tag=""):
     """VREF of each frozen phase at several codes, one run a phase.
 
@@ -91,7 +96,7 @@ def codes_at(env, codes, supply, temp, tag=""):
         if [code for code, *_ in found] != list(codes):
             raise spice.SimulationError(f"{name}: {len(found)} of {len(codes)} operating points in the log")
         for code, vref, node_a, node_b in found:
-            if abs(node_a - node_b) > 0.005 or not 0.2 < node_a < 1.0:
+            if not valid(vref, node_a, node_b):
                 raise spice.SimulationError(f"{name}: no valid operating point at code {code} "
                                             f"(A {node_a:.4f} V, B {node_b:.4f} V)")
             values.setdefault(code, []).append(vref)
@@ -144,20 +149,35 @@ def _grid(first, last, step):
 
 
 def _sweep_phase(env, name, phase, code, supplies, temperatures, netlist, extra):
+    """One run of a phase: from the grid point nearest 27 C up, then down.
+
+    Starting each supply at room temperature keeps the continuation on the
+    running state. Started cold, the DC solution can settle where both PNPs
+    are off and A equals B through R2 alone.
+    """
     first, last, step = temperatures
+    grid = _grid(first, last, step)
+    start = min(grid, key=lambda temp: abs(temp - 27))
+    slack = step / 1000
     loop = []
     for index, supply in enumerate(supplies):
-        loop += [f"alterparam vsupply={supply}", "reset",
-                 f"dc temp {first} {last} {step}",
-                 f"wrdata {name}_s{index}.txt v(vref) v(xdut.a) v(xdut.b)"]
+        loop += [f"alterparam vsupply={supply}", "reset"]
+        if start < last:
+            loop += [f"dc temp {start} {last + slack} {step}",
+                     f"wrdata {name}_s{index}_up.txt v(vref) v(xdut.a) v(xdut.b)"]
+        loop += [f"dc temp {start} {first - slack} {-step}",
+                 f"wrdata {name}_s{index}_down.txt v(vref) v(xdut.a) v(xdut.b)"]
     deck = spice.frozen_core_deck(env, phase, code, netlist, extra)
     spice.run(env, name, deck, "\n".join(loop))
     found, bad = {}, []
     for index, supply in enumerate(supplies):
-        data = measure.read_columns(env["folder"] / f"{name}_s{index}.txt", ["vref", "a", "b"])
-        for temp, vref, node_a, node_b in zip(data["time"], data["vref"], data["a"], data["b"]):
-            temp = round(float(temp), 6)
-            if abs(node_a - node_b) > 0.005 or not 0.2 < node_a < 1.0:
-                bad.append(f"{supply} V, {temp} C (A {node_a:.4f} V, B {node_b:.4f} V)")
-            found[(supply, temp)] = float(vref)
+        for part in ("up", "down") if start < last else ("down",):
+            path = env["folder"] / f"{name}_s{index}_{part}.txt"
+            data = measure.read_columns(path, ["vref", "a", "b"])
+            for temp, vref, node_a, node_b in zip(data["time"], data["vref"], data["a"], data["b"]):
+                temp = round(float(temp), 6)
+                if not valid(vref, node_a, node_b):
+                    bad.append(f"{supply} V, {temp} C (A {node_a:.4f} V, B {node_b:.4f} V, "
+                               f"VREF {vref:.4f} V)")
+                found[(supply, temp)] = float(vref)
     return found, bad

@@ -31,6 +31,12 @@ CORE_PORTS = ("VDD VSS PH[0] PH[1] PH[2] PHB[0] PHB[1] PHB[2] "
 TOP_PORTS = "VDD VSS CLK RST_N TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VREF"
 
 
+# The kit's res_xhigh_po evaluates a power of its own voltage. A Newton iterate
+# far from the solution overflows it, ngspice reports it and recovers by gmin
+# stepping. Only this message is let through; every result is still checked.
+NEWTON_OVERFLOW = re.compile(r"^Error: \S+, 2 out of range for \^$")
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -100,6 +106,25 @@ def load_line(node="VREF"):
     return f"xload {node} 0 sky130_fd_pr__cap_mim_m3_1 w={LOAD_SIDE} l={LOAD_SIDE}"
 
 
+def nodesets():
+    """Starting guesses near the operating point of tanrota_core.
+
+    Without them the DC solution of a mismatch sample often ran away to
+    1e200 V or settled on a false solution of the poly resistors.
+    """
+    # A and B sit a little above their typical value, with GP lower, so that
+    # Newton comes in from the conducting side and not from the state in which
+    # both PNPs are off.
+    guesses = {"gp": "{vsupply-0.9}", "x": "{vsupply-0.78}", "xamp.d1": "{vsupply-0.75}",
+               "xamp.gb": "{vsupply-0.9}", "xamp.nb": 0.61, "a": 0.75, "b": 0.75,
+               "e8": 0.7, "top": 0.944, "tap": 0.9, "d0": 0.75, "d1": 0.75, "d2": 0.945,
+               "xstart.sns": 0.7, "xstart.zn": 0}
+    lines = [".nodeset v(vref)=0.9 " + " ".join(f"v(xdut.{node})={value}" for node, value in guesses.items())]
+    taps = (f"v(xdut.t{k})={0.944 * (305.9 + 0.467 * k) / (305.9 + 0.467 * 64):.4f}" for k in range(64))
+    lines.append(".nodeset " + " ".join(taps))
+    return lines
+
+
 def frozen_core_deck(env, phase, code, netlist=None, extra=()):
     """tanrota_core with its phase lines held by the bench."""
     return "\n".join([
@@ -114,6 +139,7 @@ def frozen_core_deck(env, phase, code, netlist=None, extra=()):
         *trim_sources(code),
         f"xdut {CORE_PORTS} tanrota_core".replace(" VSS ", " 0 ", 1),
         load_line(),
+        *nodesets(),
     ])
 
 
@@ -133,8 +159,9 @@ def run(env, name, deck, control):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines()
-              if re.match(r"\s*(Error|ERROR|fatal)", line) or "simulation(s) aborted" in line
-              or "Timestep too small" in line or "no convergence" in line.lower()]
+              if (re.match(r"\s*(Error|ERROR|fatal)", line) and not NEWTON_OVERFLOW.search(line))
+              or "simulation(s) aborted" in line or "Timestep too small" in line
+              or "no convergence" in line.lower()]
     if done.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed on {path}: " + "; ".join(errors[:3] or [f"exit {done.returncode}"]))
     return log

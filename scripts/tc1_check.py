@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# tc1_check.py  effect of the poly resistor tc1 ngspice drops
+# ---------------------------------------------------------------------------
+"""Compare the reference with and without the temperature coefficient of
+res_xhigh_po, which ngspice ignores on the kit's expression resistor.
+
+The corrected resistor is made at run time from the kit's own model text, with
+the kit's tc1 and tc2 moved onto the body as instance parameters, which
+ngspice does apply. Nothing of the kit is stored in the repository.
+"""
+
+import os
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tanrota import measure, runs, spice
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+LEAVES = ("mirror", "switch", "pnp", "rstring", "trim", "amp", "startup", "filter")
+CORRECTED = "tanrota_res_xhigh_po_tc"
+
+
+def corrected_model():
+    text = (KIT / "continuous/models_resistors.spice").read_text()
+    match = re.search(r"(?s)\.subckt\s+sky130_fd_pr__res_xhigh_po\s.*?\.ends\s+sky130_fd_pr__res_xhigh_po", text)
+    if not match:
+        raise SystemExit("res_xhigh_po not found in the kit's resistor models")
+    model = re.sub(r"(?m)^(\.subckt\s+|\.ends\s+)sky130_fd_pr__res_xhigh_po\b", rf"\g<1>{CORRECTED}", match[0])
+    tc1 = re.search(r"\.model resbody r tc1 = \{([^}]*)\} tc2 = (\S+)", model)
+    body = "(sub1+sub2*tanh(sub3*sub5)) }"
+    if not tc1 or body not in model:
+        raise SystemExit("the kit's body resistor has changed; the correction no longer applies")
+    return model.replace(body, body + f" tc1={{{tc1[1]}}} tc2={tc1[2]}")
+
+
+def environment(folder, corrected):
+    header = folder / "header.spice"
+    header.write_text(f".lib {KIT}/sky130.lib.spice tt\n.param vdd=1.8\n.temp 27\n")
+    cells = "".join((ROOT / f"ip/tanrota_{leaf}.spice").read_text() for leaf in LEAVES)
+    if corrected:
+        cells = corrected_model() + "\n" + re.sub(r"sky130_fd_pr__res_xhigh_po(?= )", CORRECTED, cells)
+    netlist = folder / "cells.spice"
+    netlist.write_text(cells)
+    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                      SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27")
+    return spice.environment()
+
+
+def core_sweep(env):
+    temps, points = runs.sweep(env, spice.MID_CODE, (1.8,), (-40, 105, 29))
+    curve = [sum(points[(1.8, temp)]) / 3 for temp in temps]
+    return temps, curve
+
+
+def filter_figures(env):
+    """Settling of the ladder at -40 C and its attenuation at 105 C."""
+    deck = "\n".join([
+        "* filter alone, driven through the tap impedance",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        "vin drive 0 dc 0 ac 1 pwl(0 0 1n 0.9)",
+        "rtap drive IN 320k",
+        "xfilter IN VREF 0 tanrota_filter",
+        spice.load_line(),
+    ])
+    control = "\n".join([
+        "option temp=-40", "tran 0.2u 600u", "wrdata step_cold.txt v(vref)",
+        "option temp=105", "ac lin 1 33.333k 33.333k",
+        "let attenuation = -db(v(vref))", "print attenuation",
+    ])
+    log = spice.run(env, "filter", deck, control)
+    data = measure.read_columns(env["folder"] / "step_cold.txt", ["vref"])
+    settle = measure.settling_time(data["time"], data["vref"], 0.9, 0.01, data["time"][0])
+    attenuation = float(re.search(r"attenuation = (\S+)", log)[1])
+    return settle, attenuation
+
+
+def main():
+    for corrected in (False, True):
+        with tempfile.TemporaryDirectory() as folder:
+            env = environment(Path(folder), corrected)
+            temps, curve = core_sweep(env)
+            settle, attenuation = filter_figures(env)
+        label = "with_tc1" if corrected else "without_tc1"
+        print(f"{label}_vref_mv = " + " ".join(f"{1e3 * value:.2f}" for value in curve)
+              + f" (at {', '.join(f'{temp:g}' for temp in temps)} C)")
+        print(f"{label}_tc_ppm = {measure.box_tc_ppm(temps, [curve]):.1f}")
+        print(f"{label}_ladder_settle_cold_us = {1e6 * settle:.1f}")
+        print(f"{label}_ladder_attenuation_hot_db = {attenuation:.2f}")
+
+
+if __name__ == "__main__":
+    main()
