@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tanrota.toml
 
-.PHONY: all netlists test vref signoff clean
+.PHONY: all netlists test vref signoff tc1 clean
 
 all: netlists test
 
@@ -25,6 +25,10 @@ vref:
 
 signoff:
 	signoff run $(CONFIG)
+
+# poly resistor tc1, which ngspice drops
+tc1:
+	$(PYTHON) scripts/tc1_check.py
 
 clean:
 	rm -rf build

@@ -18,7 +18,7 @@ xrs4 s3  s4  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=346
 xrs5 s4  VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=346
 
 * sense inverter
-xmsn ZN  SNS VSS VSS sky130_fd_pr__nfet_01v8 w=4    l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58 ; releases near 0.45 V, a third of the replica current
+xmsn ZN  SNS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, still releases on the 0.47 V of ss at 105 C
 xmp1 ZN  VSS p1  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up, about 0.1 uA
 xmp2 p1  VSS p2  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; series
 xmp3 p2  VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; series

@@ -22,7 +22,8 @@ sys.path.insert(0, str(ROOT))
 from tanrota import measure, runs, spice
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-LEAVES = ("mirror", "switch", "pnp", "rstring", "trim", "amp", "startup", "filter")
+LEAVES = ("mirror", "switch", "pnp", "rstring", "trim", "amp", "startup", "filter", "sequencer")
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CORRECTED = "tanrota_res_xhigh_po_tc"
 
 
@@ -42,7 +43,7 @@ def corrected_model():
 def environment(folder, corrected):
     header = folder / "header.spice"
     header.write_text(f".lib {KIT}/sky130.lib.spice tt\n.param vdd=1.8\n.temp 27\n")
-    cells = "".join((ROOT / f"ip/tanrota_{leaf}.spice").read_text() for leaf in LEAVES)
+    cells = f".include {CELLS}\n" + "".join((ROOT / f"ip/tanrota_{leaf}.spice").read_text() for leaf in LEAVES)
     if corrected:
         cells = corrected_model() + "\n" + re.sub(r"sky130_fd_pr__res_xhigh_po(?= )", CORRECTED, cells)
     netlist = folder / "cells.spice"

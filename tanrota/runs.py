@@ -22,24 +22,24 @@ def frozen_states(env, code, netlist=None, extra=(), tag=""):
         name = f"frozen{tag}_p{phase}_c{code}"
         deck = spice.frozen_core_deck(env, phase, code, netlist, extra)
         spice.run(env, name, deck, f"op\nprint all > {name}.txt")
-        states.append(spice.read_values(env["folder"] / f"{name}.txt"))
+        state = spice.read_values(env["folder"] / f"{name}.txt")
+        nodes = [state.get(key) for key in ("vref", "xdut.xcore.a", "xdut.xcore.b")]
+        if None in nodes or not valid(*nodes):
+            raise spice.SimulationError(f"{name}: no valid operating point ({nodes})")
+        states.append(state)
     return states
 
 
 def mean_state(states):
     """Node voltages of the core averaged over the phases."""
     names = [name for name in states[0]
-             if name == "vref" or (name.startswith("xdut.") and "#" not in name)]
+             if name == "vref" or (name.startswith("xdut.xcore.") and "#" not in name)]
     return {name: sum(state[name] for state in states) / len(states) for name in names}
 
 
 def initial_conditions(state):
-    """The mean state as .ic lines for tanrota, whose core is xdut.xcore."""
-    lines = []
-    for name, value in sorted(state.items()):
-        node = name if name == "vref" else "xdut.xcore." + name[len("xdut."):]
-        lines.append(f".ic v({node})={value:.6g}")
-    return lines
+    """The mean state as .ic lines for tanrota, whose core is xdut.xcore too."""
+    return [f".ic v({name})={value:.6g}" for name, value in sorted(state.items())]
 
 
 # ---------------------------------------------------------------------------
@@ -86,7 +86,7 @@ def codes_at(env, codes, supply, temp, tag=""):
     loop = [f"alterparam vsupply={supply}", f"option temp={temp}"]
     for code in codes:
         loop += spice.code_change(code) + ["reset", "op", f"echo point {code}",
-                                           "print v(vref) v(xdut.a) v(xdut.b)"]
+                                           "print v(vref) v(xdut.xcore.a) v(xdut.xcore.b)"]
     values = {}
     for phase in range(3):
         name = f"codes{tag}_p{phase}"
@@ -104,8 +104,8 @@ def codes_at(env, codes, supply, temp, tag=""):
 
 
 def _points(log):
-    pattern = (r"point (\d+)\s*\n\s*v\(vref\) = (\S+)\s*\n\s*v\(xdut\.a\) = (\S+)"
-               r"\s*\n\s*v\(xdut\.b\) = (\S+)")
+    pattern = (r"point (\d+)\s*\n\s*v\(vref\) = (\S+)\s*\n\s*v\(xdut\.xcore\.a\) = (\S+)"
+               r"\s*\n\s*v\(xdut\.xcore\.b\) = (\S+)")
     return [(int(code), float(vref), float(node_a), float(node_b))
             for code, vref, node_a, node_b in re.findall(pattern, log)]
 
@@ -164,9 +164,9 @@ def _sweep_phase(env, name, phase, code, supplies, temperatures, netlist, extra)
         loop += [f"alterparam vsupply={supply}", "reset"]
         if start < last:
             loop += [f"dc temp {start} {last + slack} {step}",
-                     f"wrdata {name}_s{index}_up.txt v(vref) v(xdut.a) v(xdut.b)"]
+                     f"wrdata {name}_s{index}_up.txt v(vref) v(xdut.xcore.a) v(xdut.xcore.b)"]
         loop += [f"dc temp {start} {first - slack} {-step}",
-                 f"wrdata {name}_s{index}_down.txt v(vref) v(xdut.a) v(xdut.b)"]
+                 f"wrdata {name}_s{index}_down.txt v(vref) v(xdut.xcore.a) v(xdut.xcore.b)"]
     deck = spice.frozen_core_deck(env, phase, code, netlist, extra)
     spice.run(env, name, deck, "\n".join(loop))
     found, bad = {}, []

@@ -119,25 +119,37 @@ def nodesets():
                "xamp.gb": "{vsupply-0.9}", "xamp.nb": 0.61, "a": 0.75, "b": 0.75,
                "e8": 0.7, "top": 0.944, "tap": 0.9, "d0": 0.75, "d1": 0.75, "d2": 0.945,
                "xstart.sns": 0.7, "xstart.zn": 0}
-    lines = [".nodeset v(vref)=0.9 " + " ".join(f"v(xdut.{node})={value}" for node, value in guesses.items())]
-    taps = (f"v(xdut.t{k})={0.944 * (305.9 + 0.467 * k) / (305.9 + 0.467 * 64):.4f}" for k in range(64))
+    lines = [".nodeset v(vref)=0.9 " + " ".join(f"v(xdut.xcore.{node})={value}" for node, value in guesses.items())]
+    taps = (f"v(xdut.xcore.t{k})={0.944 * (305.9 + 0.467 * k) / (305.9 + 0.467 * 64):.4f}" for k in range(64))
     lines.append(".nodeset " + " ".join(taps))
     return lines
 
 
+# The frozen top level has the instances of tanrota in the same order, with the
+# sequencer held in reset and its outputs left open. Mismatch draws follow the
+# order in which instances are expanded, so a frozen run and a rotating run of
+# one sample then hold the same devices, and the core's nets have the same
+# names (xdut.xcore.*) in both.
+FROZEN_TOP = f""".subckt tanrota_frozen {CORE_PORTS}
+xcore {CORE_PORTS} tanrota_core
+xsequencer VSS VSS open0 open1 open2 openb0 openb1 openb2 VDD VSS tanrota_sequencer
+.ends tanrota_frozen"""
+
+
 def frozen_core_deck(env, phase, code, netlist=None, extra=()):
-    """tanrota_core with its phase lines held by the bench."""
+    """The core with its phase lines held by the bench."""
     return "\n".join([
         f"* frozen phase {phase}, code {code}",
         f".include {env['header']}",
         *extra,
         f".include {netlist or env['netlist']}",
         f".include {project_file('ip/tanrota_core.spice')}",
+        FROZEN_TOP,
         ".param vsupply={vdd}",
         "vdd VDD 0 {vsupply}",
         *phase_sources(phase),
         *trim_sources(code),
-        f"xdut {CORE_PORTS} tanrota_core".replace(" VSS ", " 0 ", 1),
+        f"xdut {CORE_PORTS} tanrota_frozen".replace(" VSS ", " 0 ", 1),
         load_line(),
         *nodesets(),
     ])
