@@ -92,3 +92,57 @@ the trapezoidal rule on GP.
 A transient that first solved the operating point with VDD at 0 V landed on a
 false solution of the poly resistors (VREF at -0.62 V). The settling bench
 therefore starts from zero with ``uic``, as a real power-up does.
+
+9. HSPICE compatibility mode in the command benches
+===================================================
+
+Under signoff, ngspice reads a start-up file that sets HSPICE compatibility
+mode. With it the DC temperature sweeps of the core ran about ten times slower
+and several landed on false solutions of the poly resistors, while the same
+decks without it gave the right answer. The command benches now write their
+own start-up file (``tanrota/spice.py``) with one thread and without that mode.
+
+10. False DC solutions with mismatch
+====================================
+
+In the first full run most mismatch samples of the trim bench stopped on a DC
+point with A near -0.8 V, or with both PNPs off and A equal to B through R2
+alone (A at 0.66 V at -40 C instead of 0.80 V). Newton iterates overflowed the
+resistor's voltage coefficient, or the sweep started cold near the state in
+which both PNPs are off. The frozen decks now carry node guesses on the
+conducting side of the operating point, every sweep starts at the grid point
+nearest 27 C and runs up and down from there, and every point is checked (A and
+B within 5 mV, A between 0.2 and 1.0 V, VREF between 0.6 and 1.2 V). A phase
+with a bad point is swept once more in steps five times finer and fails if a
+point is still bad.
+
+11. Mismatch draws of frozen and rotating runs
+==============================================
+
+The rotate bench starts from the mean of three frozen-phase DC solutions. With
+mismatch, sample 6 at tt drifted from 903.5 mV to 898.2 mV during the window
+and read as 2.6 mV of ripple. ngspice draws the mismatch of each device in the
+order in which instances are expanded, and the frozen deck (core alone) and the
+rotating deck (sequencer first) drew different devices for the same seed. The
+core now comes first in ``tanrota``, and the frozen decks place a copy of the
+sequencer, held in reset, after the core. The frozen phase 0 and the rotating
+deck held in reset then agree within 0.06 mV on that sample.
+
+12. Start-up sense at ss and 105 C
+==================================
+
+At ss, 1.98 V and 105 C the replica node sits at 0.47 V and the regular-VT
+sense transistor no longer held the pull-down off. The start-up then pulled on
+GP and held X high, and A and B parted by 13 mV. The sense transistor is now an
+nfet_01v8_lvt, which keeps the pull-down off at that point (A and B within
+0.5 mV in a single operating point of that seed).
+
+13. Settling at ss_cold
+=======================
+
+The first full run gave 313 us of settling at ss_cold against 300 us. The core
+only started after about 85 us, and the ladder took the rest. The start-up
+pull-down was made stronger again (W 1, L 1), which is safe now that X is held
+while it acts, and the ladder resistors were cut to 1 MOhm and 6.4 MOhm. The
+settling is now 251 us at ss_cold, and the worst ripple over 30 seeds rose to
+0.93 mV at ff_hot against 2 mV.

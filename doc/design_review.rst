@@ -39,9 +39,9 @@ the run that covers it. Figures marked tt come from the run named in section
        each other. 1% settling takes 285 us at tt and about 360 us at ss_cold
        before the core starts, against 300 us.
      - high
-     - Tapered ladder: 1.2 MOhm and 20 pF, then 8 MOhm into 1 pF and the
-       2 pF load.
-     - settle bench, settling row. SETTLE_RESULT
+     - Tapered ladder: 1 MOhm and 20 pF, then 6.4 MOhm into 1 pF and the
+       2 pF load, with a start-up that releases on PNP conduction.
+     - settle bench, settling row. Met: 204 us at tt, 251 us at ss_cold, 166 us at ff_hot.
    * - 2
      - An offset between A and B reaches VREF with a gain of about 9.5 (16
        through taps of R2). With taps the untrimmed spread could leave the
@@ -50,7 +50,7 @@ the run that covers it. Figures marked tt come from the run named in section
      - No taps. Input pair of 200 um2 devices and long loads, offset sigma
        about 0.4 mV at the nodes.
      - trim bench, untrimmed_error and trimmed_error rows, 20 seeds at every
-       corner. TRIM_RESULT
+       corner. Untrimmed -1.30% to +0.68% over 60 runs (about 3.6 times inside the trim range); trimmed error at most 0.446%.
    * - 3
      - Amplifier inputs on taps of R2 turn a tap ratio mismatch into an offset
        that scales with VBE, so one trim leaves about ±0.8% over temperature
@@ -64,7 +64,7 @@ the run that covers it. Figures marked tt come from the run named in section
      - medium
      - Unit of w = 5.73 um and l = 1.234 um, 467 Ohm with its heads, a
        0.1456% step.
-     - trim bench prints the span of codes 0 and 63 (SPAN_RESULT at tt);
+     - trim bench prints the span of codes 0 and 63 (-4.66% and +4.51% at tt);
        tests/test_trim.py checks the code arithmetic.
    * - 5
      - The frozen mirror error counts only the TOP leg. The A and B legs act
@@ -74,7 +74,7 @@ the run that covers it. Figures marked tt come from the run named in section
      - Legs of 600 um2 (0.25% sigma), ripple budgeted at ff_hot with low
        passives.
      - dem bench (30 seeds, mirror mismatch alone) and rotate bench (ripple
-       row, 10 seeds at every corner). DEM_RESULT
+       row, 10 seeds at every corner). Frozen sigma 4.65 mV over 30 seeds at tt, so the mirror term is smaller than the review's 8.6 mV; ripple at most 0.93 mV (ff_hot, seed 7).
    * - 6
      - The regular pfet_01v8 threshold (about 1.05 V, 1.17 V at ss and -40 C)
        leaves GP near 0.12 V at 1.62 V, and a PMOS input pair on 0.48 V taps
@@ -98,7 +98,7 @@ the run that covers it. Figures marked tt come from the run named in section
      - high
      - PMOS output stage from VDD and a PMOS-loaded first stage, so GP follows
        VDD above the crossover.
-     - psrr bench, psrr_10k row. PSRR_RESULT
+     - psrr bench, psrr_10k row. Met: 49.9 dB at tt, 47.1 dB at ff_hot.
    * - 9
      - With the PNPs off, A and B both sit at I R2. A seed whose offset has the
        wrong sign drives the current back to zero if the start-up releases
@@ -121,7 +121,7 @@ the run that covers it. Figures marked tt come from the run named in section
      - medium
      - Rotating runs start from the mean of the three frozen phases (.ic), with
        the window after a run-in.
-     - CI time of the full run. CI_RESULT
+     - CI time of the full run. The whole sign-off run took about 45 minutes on 8 cores; the rotate runs start from .ic and take under 3 minutes each at tt.
    * - 12
      - A larger input pair on taps of about 122 kOhm puts a pole near the
        crossover, so offset and phase margin could not both be met.
@@ -137,16 +137,21 @@ the run that covers it. Figures marked tt come from the run named in section
      - high
      - None yet. Signoff's simulations use the kit's model as it is, so a
        correction in the project's runs alone would judge another circuit.
-     - make tc1. TC1_CASE1
+     - make tc1. Holds: 75.1 ppm/C with tc1 applied against 16.1 ppm/C without (tt, code 32). Listed as tc1_box_tc in signoff/pending.
    * - 14
      - The same tc1 raises the ladder's resistance by 17% at -40 C and lowers
        it to 0.80 at 105 C, so settling at ss_cold and ripple at ff_hot are
        understated.
      - high
      - None yet, as for finding 13.
-     - make tc1. TC1_CASE2
+     - make tc1. Holds in part: the ladder alone settles in 212 us at -40 C against 185 us, and attenuates 33 kHz by 25.1 dB at 105 C against 27.8 dB. With the present ladder the whole reference settles in 251 us at ss_cold and ripples by at most 0.93 mV, so the margin is 49 us and 1.07 mV before the effect. Listed as tc1_ladder.
 
 3. Runs
 =======
 
-RUNS_TEXT
+Unless a row says otherwise, the results come from ``.ci/run`` on a clean
+clone of main on 2026-12-25, which runs ``signoff run signoff/tanrota.toml``
+over tt, ss_cold and ff_hot with the seeds that the limits ask for. Findings
+13 and 14 come from ``make tc1`` (scripts/tc1_check.py) on the same day. The
+loop gain of finding 12 was run by hand at tt and is not yet a sign-off
+figure.

@@ -4,11 +4,11 @@
 
 .subckt tanrota_filter IN OUT VSS
 
-* first section, 1.2 MOhm and 20 pF
-xr1a IN  f1a VSS sky130_fd_pr__res_xhigh_po w=0.69 l=95 ; 4 x 300 kOhm
-xr1b f1a f1b VSS sky130_fd_pr__res_xhigh_po w=0.69 l=95
-xr1c f1b f1c VSS sky130_fd_pr__res_xhigh_po w=0.69 l=95
-xr1d f1c MID VSS sky130_fd_pr__res_xhigh_po w=0.69 l=95
+* first section, 1 MOhm and 20 pF
+xr1a IN  f1a VSS sky130_fd_pr__res_xhigh_po w=0.69 l=79 ; 4 x 250 kOhm
+xr1b f1a f1b VSS sky130_fd_pr__res_xhigh_po w=0.69 l=79
+xr1c f1b f1c VSS sky130_fd_pr__res_xhigh_po w=0.69 l=79
+xr1d f1c MID VSS sky130_fd_pr__res_xhigh_po w=0.69 l=79
 xc1a MID VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 10 x 2 pF
 xc1b MID VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1c MID VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -20,16 +20,16 @@ xc1h MID VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1i MID VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1j MID VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* second section, 8 MOhm into 1 pF plus the load
+* second section, 6.4 MOhm into 1 pF plus the load
 * About ten times the impedance of the first section, so it hardly loads it.
-xr2a MID f2a VSS sky130_fd_pr__res_xhigh_po w=0.69 l=317 ; 8 x 1 MOhm
-xr2b f2a f2b VSS sky130_fd_pr__res_xhigh_po w=0.69 l=317
-xr2c f2b f2c VSS sky130_fd_pr__res_xhigh_po w=0.69 l=317
-xr2d f2c f2d VSS sky130_fd_pr__res_xhigh_po w=0.69 l=317
-xr2e f2d f2e VSS sky130_fd_pr__res_xhigh_po w=0.69 l=317
-xr2f f2e f2f VSS sky130_fd_pr__res_xhigh_po w=0.69 l=317
-xr2g f2f f2g VSS sky130_fd_pr__res_xhigh_po w=0.69 l=317
-xr2h f2g OUT VSS sky130_fd_pr__res_xhigh_po w=0.69 l=317
+xr2a MID f2a VSS sky130_fd_pr__res_xhigh_po w=0.69 l=254 ; 8 x 800 kOhm
+xr2b f2a f2b VSS sky130_fd_pr__res_xhigh_po w=0.69 l=254
+xr2c f2b f2c VSS sky130_fd_pr__res_xhigh_po w=0.69 l=254
+xr2d f2c f2d VSS sky130_fd_pr__res_xhigh_po w=0.69 l=254
+xr2e f2d f2e VSS sky130_fd_pr__res_xhigh_po w=0.69 l=254
+xr2f f2e f2f VSS sky130_fd_pr__res_xhigh_po w=0.69 l=254
+xr2g f2f f2g VSS sky130_fd_pr__res_xhigh_po w=0.69 l=254
+xr2h f2g OUT VSS sky130_fd_pr__res_xhigh_po w=0.69 l=254
 xc2  OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
 
 * estimated wire loads

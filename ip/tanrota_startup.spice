@@ -27,7 +27,7 @@ xmp3 p2  VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42
 * The pull-up charges this capacitor for about 5 us before the pull-down acts,
 * so that a short dip of a running loop does not fire the start-up again.
 xczn ZN  VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF delay
-xmpd GP  ZN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2  ad=0.12 as=0.12 pd=1.42 ps=1.42 ; soft kick, a few uA
+xmpd GP  ZN  VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=1  ad=0.29 as=0.29 pd=2.58 ps=2.58 ; kick of tens of uA, for a fast start at ss and -40 C
 
 * amplifier output stage held off
 * The Miller capacitor carries the kick on GP into X and turns the output
