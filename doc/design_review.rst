@@ -50,7 +50,7 @@ the run that covers it. Figures marked tt come from the run named in section
      - No taps. Input pair of 200 um2 devices and long loads, offset sigma
        about 0.4 mV at the nodes.
      - trim bench, untrimmed_error and trimmed_error rows, 20 seeds at every
-       corner. Untrimmed -1.30% to +0.68% over 60 runs (about 3.6 times inside the trim range); trimmed error at most 0.446%.
+       corner. Untrimmed -1.30% to +0.68% over 60 runs (about 3.6 times inside the trim range); trimmed error at most 0.488%.
    * - 3
      - Amplifier inputs on taps of R2 turn a tap ratio mismatch into an offset
        that scales with VBE, so one trim leaves about ±0.8% over temperature
@@ -121,7 +121,7 @@ the run that covers it. Figures marked tt come from the run named in section
      - medium
      - Rotating runs start from the mean of the three frozen phases (.ic), with
        the window after a run-in.
-     - CI time of the full run. The whole sign-off run took about 45 minutes on 8 cores; the rotate runs start from .ic and take under 3 minutes each at tt.
+     - CI time of the full run. The whole of .ci/run took 1772 s on 8 cores; the rotate runs start from .ic and take under 3 minutes each at tt.
    * - 12
      - A larger input pair on taps of about 122 kOhm puts a pole near the
        crossover, so offset and phase margin could not both be met.

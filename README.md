@@ -50,7 +50,7 @@ report in build/signoff/tanrota/report.json), except where the table names anoth
 
 | Row                | Figure                  | Limit            | Typical   | Worst                      | Status  |
 |--------------------|-------------------------|------------------|-----------|----------------------------|---------|
-| trimmed_error      | trim.error_pct          | at most 1.0 %    | 0.324     | 0.446 (tt, seed 17)        | met     |
+| trimmed_error      | trim.error_pct          | at most 1.0 %    | 0.324     | 0.488 (tt, seed 10)        | met     |
 | tc_box             | trim.tc_ppm             | at most 50 ppm/C | 18.3      | 19.0 (ss_cold)             | met     |
 | ripple             | rotate.ripple_mv        | at most 2.0 mV   | 0.010     | 0.926 (ff_hot, seed 7)     | met     |
 | psrr_10k           | psrr.psrr_db            | at least 40 dB   | 49.9      | 47.1 (ff_hot)              | met     |
@@ -79,8 +79,8 @@ gates with the amplifier loaded by a replica of the mirror, run by hand on 2026-
 
 The rotated mean is held by the dem bench as the mean of the three frozen phases, which removes the
 mirror mismatch almost exactly, so the ratio is far below 0.3. The trim bench also prints the code and
-the span that codes 0 and 63 reach about code 32 (-4.66% and +4.51% at tt). The sign-off run takes
-about 45 minutes on 8 cores.
+the span that codes 0 and 63 reach about code 32 (-4.66% and +4.51% at tt). The whole of `.ci/run`
+took 1772 s (about 30 minutes) on 8 cores.
 
 ## 4. Operation
 
