@@ -50,7 +50,7 @@ the run that covers it. Figures marked tt come from the run named in section
      - No taps. Input pair of 200 um2 devices and long loads, offset sigma
        about 0.4 mV at the nodes.
      - trim bench, untrimmed_error and trimmed_error rows, 20 seeds at every
-       corner. Untrimmed -1.30% to +0.68% over 60 runs (about 3.6 times inside the trim range); trimmed error at most 0.488%.
+       corner. Untrimmed -1.30% to +0.68% over 60 runs (inside the ±4% trim range with a factor of 3 to spare); trimmed error at most 0.488%.
    * - 3
      - Amplifier inputs on taps of R2 turn a tap ratio mismatch into an offset
        that scales with VBE, so one trim leaves about ±0.8% over temperature
