@@ -21,7 +21,8 @@ xc1i MID VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xc1j MID VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * second section, 6.4 MOhm into 1 pF plus the load
-* About ten times the impedance of the first section, so it hardly loads it.
+* Over six times the resistance of the first section into a seventh of its
+* capacitance, so it hardly loads it.
 xr2a MID f2a VSS sky130_fd_pr__res_xhigh_po w=0.69 l=254 ; 8 x 800 kOhm
 xr2b f2a f2b VSS sky130_fd_pr__res_xhigh_po w=0.69 l=254
 xr2c f2b f2c VSS sky130_fd_pr__res_xhigh_po w=0.69 l=254
