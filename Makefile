@@ -5,15 +5,19 @@
 PYTHON ?= python3
 CONFIG := signoff/tanrota.toml
 
-.PHONY: all netlists test vref signoff tc1 clean
+.PHONY: all netlists models test vref signoff tc1 clean
 
-all: netlists test
+all: netlists models test
 
 # generated netlists, always rebuilt from their sources
 netlists:
 	TMPDIR=/tmp yosys -q -s scripts/synth_sequencer.ys | $(PYTHON) scripts/spice_from_json.py ip/tanrota_sequencer.spice
 	$(PYTHON) scripts/gen_trim.py ip/tanrota_trim.spice
 	$(PYTHON) scripts/gen_rstring.py ip/tanrota_rstring.spice
+
+# simulated cells with the poly resistor's body TC restored
+models:
+	$(PYTHON) scripts/make_models.py
 
 # tests of the trim procedure and the measurements
 test:

@@ -91,15 +91,25 @@ def code_change(code):
 
 
 def phase_sources(phase):
-    """Frozen phase lines, one-hot PH and its complement."""
-    lines = []
+    """Frozen phase lines, one-hot PH and its complement.
+
+    The phase is a parameter of the deck, so that one run can visit every
+    phase with phase_change and reset and keep its mismatch sample.
+    """
+    lines = [".param " + " ".join(f"phase{index}={int(index == phase)}" for index in range(3))]
     for index in range(3):
-        on = index == phase
-        lines.append(f"vph{index} phdrv{index} 0 {'{vsupply}' if on else '0'}")
+        lines.append(f"vph{index} phdrv{index} 0 {{vsupply*phase{index}}}")
         lines.append(f"rph{index} phdrv{index} PH[{index}] {SOURCE_OHM}")
-        lines.append(f"vphb{index} phbdrv{index} 0 {'0' if on else '{vsupply}'}")
+        lines.append(f"vphb{index} phbdrv{index} 0 {{vsupply*(1-phase{index})}}")
         lines.append(f"rphb{index} phbdrv{index} PHB[{index}] {SOURCE_OHM}")
     return lines
+
+
+def phase_change(phase):
+    """Control lines that freeze another phase; a reset must follow."""
+    if phase not in range(3):
+        raise ValueError(f"phase {phase} outside 0..2")
+    return [f"alterparam phase{index}={int(index == phase)}" for index in range(3)]
 
 
 def load_line(node="VREF"):
