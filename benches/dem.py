@@ -28,9 +28,10 @@ def main():
     env = spice.environment()
     netlist = mirror_only_netlist(env)
     extra = [".param mismatch_factor=0"]
-    _, points = runs.sweep(env, spice.MID_CODE, (env["vdd"],), (env["temp"], env["temp"], 1),
-                           netlist=netlist, extra=extra)
-    (phases,) = points.values()
+    # one step from 27 C to the corner's temperature
+    span = (min(env["temp"], runs.ROOM_C), max(env["temp"], runs.ROOM_C), 200)
+    _, points = runs.sweep(env, spice.MID_CODE, (env["vdd"],), span, netlist=netlist, extra=extra)
+    phases = points[(env["vdd"], env["temp"])]
     print(f"frozen_mv = {1e3 * phases[0]:.4f}")
     print(f"rotating_mv = {1e3 * sum(phases) / 3:.4f}")
 

@@ -7,8 +7,8 @@ import numbers
 from dataclasses import dataclass, field
 from pathlib import Path
 
-FORMAT = "tanrota-record 1"
-KEYS   = ("format", "part", "temp_c", "vdd_v", "code", "vref_v")
+FORMAT = "tanrota-record 2"
+KEYS   = ("format", "part", "temp_c", "vdd_v", "code", "vref_v", "clock_hz", "rst_n", "cycles")
 
 CODE_MIN = 0
 CODE_MAX = 63
@@ -19,6 +19,11 @@ TRIM_TEMP_C = 27.0
 TRIM_VDD_V  = 1.8
 TEMP_TOL_C  = 0.5
 VDD_TOL_V   = 0.01
+
+# measurement condition: rotating, averaged over whole rotation cycles
+CLOCK_HZ     = 100e3
+CLOCK_TOL    = 0.05
+RST_N_LEVELS = ("high", "low")
 
 # Limits are compared with this slack so that 1.81 V still counts as 1.8 V
 # plus 10 mV after binary rounding.
@@ -36,6 +41,9 @@ class Record:
     vdd_v:  float
     code:   int
     vref_v: float
+    clock_hz: float = 0.0
+    rst_n:  str = ""
+    cycles: int = 0
     source: str = field(default="", compare=False)
 
 
@@ -65,6 +73,22 @@ def _to_code(text, where):
     if not CODE_MIN <= value <= CODE_MAX:
         raise RecordError(f"{where}: code {value} is outside {CODE_MIN}..{CODE_MAX}")
     return value
+
+
+def _to_cycles(text, where):
+    try:
+        value = int(text)
+    except ValueError:
+        raise RecordError(f"{where}: cycles is not an integer: {text!r}") from None
+    if value < 0:
+        raise RecordError(f"{where}: cycles {value} is negative")
+    return value
+
+
+def _check_rst_n(text, where):
+    if text not in RST_N_LEVELS:
+        raise RecordError(f"{where}: rst_n must be one of {', '.join(RST_N_LEVELS)}, got {text!r}")
+    return text
 
 
 def _check_vref(value, where):
@@ -125,7 +149,7 @@ def read_record(path):
 
     # values
     values = {}
-    for key in ("temp_c", "vdd_v", "vref_v"):
+    for key in ("temp_c", "vdd_v", "vref_v", "clock_hz"):
         value, number = entries[key]
         values[key] = _to_float(key, value, _where(path, number))
     value, number = entries["vref_v"]
@@ -134,6 +158,10 @@ def read_record(path):
     values["code"] = _to_code(value, _where(path, number))
     value, number = entries["part"]
     values["part"] = _check_part(value, _where(path, number))
+    value, number = entries["rst_n"]
+    values["rst_n"] = _check_rst_n(value, _where(path, number))
+    value, number = entries["cycles"]
+    values["cycles"] = _to_cycles(value, _where(path, number))
 
     return Record(source=str(path), **values)
 
@@ -147,7 +175,7 @@ def write_record(path, record):
 
     # Refuse anything the reader would reject, so every written file reads back.
     _check_part(str(record.part), path)
-    for key in ("temp_c", "vdd_v", "vref_v"):
+    for key in ("temp_c", "vdd_v", "vref_v", "clock_hz"):
         value = getattr(record, key)
         if isinstance(value, bool) or not isinstance(value, numbers.Real):
             raise RecordError(f"{path}: {key} is not a number: {value!r}")
@@ -156,6 +184,10 @@ def write_record(path, record):
     if isinstance(record.code, bool) or not isinstance(record.code, numbers.Integral):
         raise RecordError(f"{path}: code is not an integer: {record.code!r}")
     _to_code(str(int(record.code)), path)
+    _check_rst_n(record.rst_n, path)
+    if isinstance(record.cycles, bool) or not isinstance(record.cycles, numbers.Integral):
+        raise RecordError(f"{path}: cycles is not an integer: {record.cycles!r}")
+    _to_cycles(str(int(record.cycles)), path)
 
     # repr() gives the shortest text that reads back to the same float
     rows = [
@@ -165,6 +197,9 @@ def write_record(path, record):
         ("vdd_v",  repr(float(record.vdd_v))),
         ("code",   str(int(record.code))),
         ("vref_v", repr(float(record.vref_v))),
+        ("clock_hz", repr(float(record.clock_hz))),
+        ("rst_n",  record.rst_n),
+        ("cycles", str(int(record.cycles))),
     ]
     lines = ["# Tanrota tester record"]
     lines += [f"{key:<11} {value}" for key, value in rows]
@@ -185,3 +220,14 @@ def check_trim_point(record):
     if abs(record.vdd_v - TRIM_VDD_V) > VDD_TOL_V + SLACK:
         raise RecordError(f"{where}: trim needs {TRIM_VDD_V} V within {VDD_TOL_V} V, "
                           f"got {record.vdd_v} V")
+
+    # A frozen part carries its phase-0 mirror error, which rotation later
+    # removes, so a record that was not taken rotating is refused.
+    if record.rst_n != "high":
+        raise RecordError(f"{where}: trim needs RST_N high (rotating), got {record.rst_n!r}")
+    if abs(record.clock_hz / CLOCK_HZ - 1.0) > CLOCK_TOL + SLACK:
+        raise RecordError(f"{where}: trim needs the {CLOCK_HZ:g} Hz clock running, "
+                          f"got {record.clock_hz:g} Hz")
+    if record.cycles < 1:
+        raise RecordError(f"{where}: trim needs VREF averaged over whole rotation cycles, "
+                          f"got {record.cycles}")

@@ -2,11 +2,15 @@
 # runs.py  frozen-phase and rotating runs of the reference
 # ---------------------------------------------------------------------------
 
-import re
+import math
 
 from . import measure, spice
 
-RUN_IN_S   = 60e-6         # after the first clock edge, before the window
+ROOM_C     = 27.0          # C, where every DC sweep starts
+# Started from the frozen mean, the ladder's ripple and the rotating mean at
+# TAP settle within 0.01 mV of their final figures one rotation cycle after
+# the first, so the window opens at the first PH0 edge after this (55 us).
+RUN_IN_S   = 50e-6
 CYCLE_S    = 3 / spice.CLOCK_HZ
 RESET_S    = 1e-6          # RST_N low at the start, phase 0 held
 
@@ -15,19 +19,137 @@ RESET_S    = 1e-6          # RST_N low at the start, phase 0 held
 # Frozen phases
 # ---------------------------------------------------------------------------
 
-def frozen_states(env, code, netlist=None, extra=(), tag=""):
-    """Operating point of tanrota_core in each of the three phases."""
-    states = []
-    for phase in range(3):
-        name = f"frozen{tag}_p{phase}_c{code}"
-        deck = spice.frozen_core_deck(env, phase, code, netlist, extra)
-        spice.run(env, name, deck, f"op\nprint all > {name}.txt")
-        state = spice.read_values(env["folder"] / f"{name}.txt")
+class FrozenRun:
+    """Frozen-phase operating points of one sample, in one ngspice process."""
+
+    PROBES = ("v(vref)", "v(xdut.xcore.a)", "v(xdut.xcore.b)")
+
+    def __init__(self, env, name, netlist=None, extra=(), deck=None):
+        self.env = env
+        self.name = name
+        if deck is None:
+            deck = spice.frozen_core_deck(env, 0, spice.MID_CODE, netlist, extra)
+        self.session = spice.Session(env, name, deck)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, *rest):
+        if kind is None:
+            self.session.close()
+        else:
+            self.session.__exit__(kind, *rest)
+
+    def setting(self, phase, code, supply, temp):
+        # The temperature is set last and on every point, so that no earlier
+        # command can leave the point at the header's temperature.
+        return spice.frozen_levels(phase, code, supply) + [f"option temp={temp}"]
+
+    def point(self, phase, code, supply, temp):
+        """VREF, A and B of one operating point, checked.
+
+        A point is solved from the one before. Where that lands on a false
+        state of the poly resistors, it is solved once more after a reset,
+        which starts again from the deck's node guesses.
+        """
+        for fresh in (False, True):
+            commands = (["reset"] if fresh else []) + self.setting(phase, code, supply, temp) + ["op"]
+            try:
+                vref, node_a, node_b = self.session.values(commands, self.PROBES)
+            except spice.SimulationError as error:
+                if fresh:
+                    raise
+                continue
+            if valid(vref, node_a, node_b):
+                return vref
+        raise spice.SimulationError(f"{self.name}: no valid operating point at phase {phase}, "
+                                    f"code {code}, {supply} V, {temp} C (A {node_a:.4f} V, "
+                                    f"B {node_b:.4f} V, VREF {vref:.4f} V)")
+
+    def state(self, phase, code, supply, temp):
+        """Every node voltage of one operating point."""
+        path = self.env["folder"] / f"{self.name}_p{phase}_c{code}.txt"
+        self.session.send(self.setting(phase, code, supply, temp) + ["op", f"print all > {path.name}"])
+        state = spice.read_values(path)
         nodes = [state.get(key) for key in ("vref", "xdut.xcore.a", "xdut.xcore.b")]
         if None in nodes or not valid(*nodes):
-            raise spice.SimulationError(f"{name}: no valid operating point ({nodes})")
-        states.append(state)
-    return states
+            raise spice.SimulationError(f"{self.name}: no valid operating point in phase {phase} ({nodes})")
+        return state
+
+    def codes(self, codes, supply, temp):
+        """{code: [VREF of phase 0, 1, 2]}."""
+        return {code: [self.point(phase, code, supply, temp) for phase in range(3)] for code in codes}
+
+    def sweep(self, code, supplies, temperatures):
+        """VREF of each frozen phase at every supply and temperature.
+
+        temperatures is (first, last, step): points from 27 C up to last and
+        down to first, evenly spaced on each side and at most step apart.
+        Returns the list of temperatures and {(supply, temp): [VREF of phase
+        0, 1, 2]}. Every point is checked for a settled loop, because a DC
+        solution can land on a false state of the poly resistors. A phase with
+        such a point is swept again in steps five times finer, and fails if a
+        point is still false.
+        """
+        first, last, step = temperatures
+        wanted = _grid(first, last, step)
+        points = {}
+        for phase in range(3):
+            for attempt, fine in enumerate((step, step / 5)):
+                found, bad = self._sweep_phase(phase, code, supplies, (first, last, fine),
+                                               "_fine" if attempt else "")
+                if not bad:
+                    break
+            if bad:
+                raise spice.SimulationError(f"{self.name}: no valid operating point at {bad[0]}")
+            for supply in supplies:
+                for temp in wanted:
+                    match = [key for key in found if key[0] == supply and abs(key[1] - temp) < 1e-3]
+                    if not match:
+                        raise spice.SimulationError(f"{self.name}: no point at {supply} V, {temp} C")
+                    points.setdefault((supply, temp), []).append(found[match[0]])
+        return wanted, points
+
+    def _sweep_phase(self, phase, code, supplies, temperatures, tag):
+        """One phase: DC sweeps from 27 C up, then down.
+
+        Each sweep solves its first point at 27 C, where the loop starts
+        reliably, and follows the running state from there. Solved cold or
+        hot from scratch, the DC solution can settle where both PNPs are off,
+        or on a false state of the poly resistors.
+        """
+        first, last, step = temperatures
+        found, bad = {}, []
+        for index, supply in enumerate(supplies):
+            stem = f"{self.name}_p{phase}_c{code}_s{index}{tag}"
+            commands, parts = [], []
+            self.session.send(spice.frozen_levels(phase, code, supply))
+            for part, end in (("up", last), ("down", first)):
+                count = _steps(end, step)
+                if count == 0 and part == "down" and parts:
+                    continue
+                delta = (end - ROOM_C) / count if count else 1.0
+                commands += [f"dc temp {ROOM_C} {end + delta / 1000:.6g} {delta:.6g}",
+                             f"wrdata {stem}_{part}.txt " + " ".join(self.PROBES)]
+                parts.append(part)
+            self.session.send(commands)
+            for part in parts:
+                data = measure.read_columns(self.env["folder"] / f"{stem}_{part}.txt", ["vref", "a", "b"])
+                for temp, vref, node_a, node_b in zip(data["time"], data["vref"], data["a"], data["b"]):
+                    temp = round(float(temp), 6)
+                    if not first - 1e-3 <= temp <= last + 1e-3:
+                        continue
+                    if not valid(vref, node_a, node_b):
+                        bad.append(f"phase {phase}, {supply} V, {temp} C (A {node_a:.4f} V, "
+                                   f"B {node_b:.4f} V, VREF {vref:.4f} V)")
+                    found[(supply, temp)] = float(vref)
+        return found, bad
+
+
+def frozen_states(env, code, netlist=None, extra=(), tag=""):
+    """Operating point of tanrota_core in each of the three phases."""
+    with FrozenRun(env, f"frozen{tag}", netlist, extra) as run:
+        return [run.state(phase, code, env["vdd"], env["temp"]) for phase in range(3)]
 
 
 def mean_state(states):
@@ -46,14 +168,25 @@ def initial_conditions(state):
 # Rotating transient
 # ---------------------------------------------------------------------------
 
-def rotating_deck(env, code, state, supply="dc {vsupply}", reset=True):
-    """tanrota with its sequencer, clocked through the bench source impedance."""
+def rotating_deck(env, code, state=None, supply="dc {vsupply}", reset=True, tied=False):
+    """tanrota with its sequencer, clocked through the bench source impedance.
+
+    With a state the run starts from it (.ic). With tied, RST_N and the code
+    are tied to VDD or ground through the source impedance, so that they follow
+    a supply ramp.
+    """
     period = 1 / spice.CLOCK_HZ
     width = period / 2 - spice.EDGE_S
-    if reset:
-        rst = f"vrst rstdrv 0 pwl(0 0 {RESET_S} 0 {RESET_S + spice.EDGE_S} {{vsupply}})"
+    if tied:
+        controls = [f"rrst VDD RST_N {spice.SOURCE_OHM}"]
+        controls += [f"rtrim{bit} {'VDD' if value else '0'} TRIM[{bit}] {spice.SOURCE_OHM}"
+                     for bit, value in enumerate(spice.code_bits(code))]
     else:
-        rst = "vrst rstdrv 0 dc {vsupply}"
+        if reset:
+            rst = f"vrst rstdrv 0 pwl(0 0 {RESET_S} 0 {RESET_S + spice.EDGE_S} {{vsupply}})"
+        else:
+            rst = "vrst rstdrv 0 dc {vsupply}"
+        controls = [rst, f"rrst rstdrv RST_N {spice.SOURCE_OHM}", *spice.trim_sources(code)]
     return "\n".join([
         f"* rotating, code {code}",
         f".include {env['header']}",
@@ -64,12 +197,10 @@ def rotating_deck(env, code, state, supply="dc {vsupply}", reset=True):
         f"vdd VDD 0 {supply}",
         f"vclk clkdrv 0 pulse(0 {{vsupply}} {period / 2} {spice.EDGE_S} {spice.EDGE_S} {width} {period})",
         f"rclk clkdrv CLK {spice.SOURCE_OHM}",
-        rst,
-        f"rrst rstdrv RST_N {spice.SOURCE_OHM}",
-        *spice.trim_sources(code),
+        *controls,
         f"xdut {spice.TOP_PORTS} tanrota".replace(" VSS ", " 0 ", 1),
         spice.load_line(),
-        *initial_conditions(state),
+        *(initial_conditions(state) if state is not None else []),
     ])
 
 
@@ -79,105 +210,27 @@ def valid(vref, node_a, node_b):
 
 
 def codes_at(env, codes, supply, temp, tag=""):
-    """VREF of each frozen phase at several codes, one run a phase.
+    """VREF of each frozen phase at several codes: {code: [phase 0, 1, 2]}."""
+    with FrozenRun(env, f"codes{tag}") as run:
+        return run.codes(codes, supply, temp)
 
-    Returns {code: [vref of phase 0, 1, 2]}, each point checked as in sweep.
-    """
-    loop = [f"alterparam vsupply={supply}", f"option temp={temp}"]
-    for code in codes:
-        loop += spice.code_change(code) + ["reset", "op", f"echo point {code}",
-                                           "print v(vref) v(xdut.xcore.a) v(xdut.xcore.b)"]
-    values = {}
-    for phase in range(3):
-        name = f"codes{tag}_p{phase}"
-        deck = spice.frozen_core_deck(env, phase, codes[0])
-        log = spice.run(env, name, deck, "\n".join(loop))
-        found = _points(log)
-        if [code for code, *_ in found] != list(codes):
-            raise spice.SimulationError(f"{name}: {len(found)} of {len(codes)} operating points in the log")
-        for code, vref, node_a, node_b in found:
-            if not valid(vref, node_a, node_b):
-                raise spice.SimulationError(f"{name}: no valid operating point at code {code} "
-                                            f"(A {node_a:.4f} V, B {node_b:.4f} V)")
-            values.setdefault(code, []).append(vref)
-    return values
-
-
-def _points(log):
-    pattern = (r"point (\d+)\s*\n\s*v\(vref\) = (\S+)\s*\n\s*v\(xdut\.xcore\.a\) = (\S+)"
-               r"\s*\n\s*v\(xdut\.xcore\.b\) = (\S+)")
-    return [(int(code), float(vref), float(node_a), float(node_b))
-            for code, vref, node_a, node_b in re.findall(pattern, log)]
-
-
-# ---------------------------------------------------------------------------
-# Supply and temperature sweeps
-# ---------------------------------------------------------------------------
 
 def sweep(env, code, supplies, temperatures, netlist=None, extra=(), tag=""):
-    """VREF of each frozen phase at every supply and temperature.
+    """FrozenRun.sweep in a run of its own."""
+    with FrozenRun(env, f"sweep{tag}", netlist, extra) as run:
+        return run.sweep(code, supplies, temperatures)
 
-    temperatures is (first, last, step) of a DC sweep. Returns the list of
-    temperatures and {(supply, temp): [vref of phase 0, 1, 2]}. Every point is
-    checked for a settled loop, because a DC solution can land on a false
-    state of the poly resistors. A phase with such a point is swept again in
-    steps five times finer, and fails if a point is still false.
-    """
-    first, last, step = temperatures
-    wanted = _grid(first, last, step)
-    points = {}
-    for phase in range(3):
-        for attempt, fine in enumerate((step, step / 5)):
-            name = f"sweep{tag}_p{phase}_c{code}" + ("_fine" if attempt else "")
-            found, bad = _sweep_phase(env, name, phase, code, supplies, (first, last, fine),
-                                      netlist, extra)
-            if not bad:
-                break
-        if bad:
-            raise spice.SimulationError(f"{name}: no valid operating point at {bad[0]}")
-        for supply in supplies:
-            for temp in wanted:
-                if (supply, temp) not in found:
-                    raise spice.SimulationError(f"{name}: no point at {supply} V, {temp} C")
-                points.setdefault((supply, temp), []).append(found[(supply, temp)])
-    return wanted, points
+
+def _steps(end, step):
+    return int(math.ceil(abs(end - ROOM_C) / step - 1e-9)) if step else 0
 
 
 def _grid(first, last, step):
-    count = int(round((last - first) / step)) if step else 0
-    return [round(first + index * step, 6) for index in range(count + 1)]
-
-
-def _sweep_phase(env, name, phase, code, supplies, temperatures, netlist, extra):
-    """One run of a phase: from the grid point nearest 27 C up, then down.
-
-    Starting each supply at room temperature keeps the continuation on the
-    running state. Started cold, the DC solution can settle where both PNPs
-    are off and A equals B through R2 alone.
-    """
-    first, last, step = temperatures
-    grid = _grid(first, last, step)
-    start = min(grid, key=lambda temp: abs(temp - 27))
-    slack = step / 1000
-    loop = []
-    for index, supply in enumerate(supplies):
-        loop += [f"alterparam vsupply={supply}", "reset"]
-        if start < last:
-            loop += [f"dc temp {start} {last + slack} {step}",
-                     f"wrdata {name}_s{index}_up.txt v(vref) v(xdut.xcore.a) v(xdut.xcore.b)"]
-        loop += [f"dc temp {start} {first - slack} {-step}",
-                 f"wrdata {name}_s{index}_down.txt v(vref) v(xdut.xcore.a) v(xdut.xcore.b)"]
-    deck = spice.frozen_core_deck(env, phase, code, netlist, extra)
-    spice.run(env, name, deck, "\n".join(loop))
-    found, bad = {}, []
-    for index, supply in enumerate(supplies):
-        for part in ("up", "down") if start < last else ("down",):
-            path = env["folder"] / f"{name}_s{index}_{part}.txt"
-            data = measure.read_columns(path, ["vref", "a", "b"])
-            for temp, vref, node_a, node_b in zip(data["time"], data["vref"], data["a"], data["b"]):
-                temp = round(float(temp), 6)
-                if not valid(vref, node_a, node_b):
-                    bad.append(f"{supply} V, {temp} C (A {node_a:.4f} V, B {node_b:.4f} V, "
-                               f"VREF {vref:.4f} V)")
-                found[(supply, temp)] = float(vref)
-    return found, bad
+    """Temperatures of a sweep: 27 C, then even steps up and down from it."""
+    if not first <= ROOM_C <= last:
+        raise ValueError(f"sweep {first} to {last} C does not hold {ROOM_C} C")
+    temps = []
+    for end in (first, last):
+        count = _steps(end, step)
+        temps += [round(ROOM_C + (end - ROOM_C) * index / count, 6) for index in range(1, count + 1)]
+    return sorted(set(temps + [ROOM_C]))

@@ -7,6 +7,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from .rstring import BASE_OHM, UNIT_OHM
+
 TRIM_BITS  = 6
 MID_CODE   = 32
 SOURCE_OHM = 1000          # source impedance of every driven bench signal
@@ -125,12 +127,14 @@ def nodesets():
     # A and B sit a little above their typical value, with GP lower, so that
     # Newton comes in from the conducting side and not from the state in which
     # both PNPs are off.
+    top = 0.9 * (BASE_OHM + 64 * UNIT_OHM) / (BASE_OHM + MID_CODE * UNIT_OHM)
     guesses = {"gp": "{vsupply-0.9}", "x": "{vsupply-0.78}", "xamp.d1": "{vsupply-0.75}",
                "xamp.gb": "{vsupply-0.9}", "xamp.nb": 0.61, "a": 0.75, "b": 0.75,
-               "e8": 0.7, "top": 0.944, "tap": 0.9, "d0": 0.75, "d1": 0.75, "d2": 0.945,
+               "e8": 0.7, "top": round(top, 4), "tap": 0.9, "d0": 0.75, "d1": 0.75, "d2": round(top, 4),
                "xstart.sns": 0.7, "xstart.zn": 0}
     lines = [".nodeset v(vref)=0.9 " + " ".join(f"v(xdut.xcore.{node})={value}" for node, value in guesses.items())]
-    taps = (f"v(xdut.xcore.t{k})={0.944 * (305.9 + 0.467 * k) / (305.9 + 0.467 * 64):.4f}" for k in range(64))
+    taps = (f"v(xdut.xcore.t{k})={top * (BASE_OHM + k * UNIT_OHM) / (BASE_OHM + 64 * UNIT_OHM):.4f}"
+            for k in range(64))
     lines.append(".nodeset " + " ".join(taps))
     return lines
 
@@ -169,24 +173,125 @@ def frozen_core_deck(env, phase, code, netlist=None, extra=()):
 # Runs
 # ---------------------------------------------------------------------------
 
-def run(env, name, deck, control):
-    """Run one deck in batch mode and return its log."""
+def _errors(log):
+    return [line for line in log.splitlines()
+            if (re.match(r"\s*(Error|ERROR|fatal)", line) and not NEWTON_OVERFLOW.search(line))
+            or "simulation(s) aborted" in line or "Timestep too small" in line
+            or "no convergence" in line.lower()]
+
+
+def _prepare(env, name, text):
     folder = env["folder"]
     path = folder / f"{name}.sp"
-    path.write_text(deck + f"\n{OPTIONS}\n.control\nset num_threads=1\n" + control + "\n.endc\n.end\n")
+    path.write_text(text)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env=environment)
+    return path, dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+
+
+def run(env, name, deck, control):
+    """Run one deck in batch mode and return its log."""
+    text = deck + f"\n{OPTIONS}\n.control\nset num_threads=1\n" + control + "\n.endc\n.end\n"
+    path, environment = _prepare(env, name, text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=env["folder"], capture_output=True,
+                          text=True, env=environment)
     log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines()
-              if (re.match(r"\s*(Error|ERROR|fatal)", line) and not NEWTON_OVERFLOW.search(line))
-              or "simulation(s) aborted" in line or "Timestep too small" in line
-              or "no convergence" in line.lower()]
+    (env["folder"] / f"{name}.log").write_text(log)
+    errors = _errors(log)
     if done.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed on {path}: " + "; ".join(errors[:3] or [f"exit {done.returncode}"]))
     return log
+
+
+class Session:
+    """One ngspice process in pipe mode, driven a few commands at a time.
+
+    A run of a sample stays in one process, so the deck and the kit are read
+    once and the sample's mismatch never changes. Sources are altered in
+    place rather than through alterparam and reset, because a reset reloads
+    the deck and restores the header's temperature.
+    """
+
+    def __init__(self, env, name, deck):
+        self.name = name
+        self.path, environment = _prepare(env, name, deck + f"\n{OPTIONS}\n.end\n")
+        self.log = env["folder"] / f"{name}.log"
+        self.log.write_text("")
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=env["folder"],
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, env=environment)
+        self.send(["set num_threads=1"])
+
+    def send(self, commands):
+        """Send control lines and return what ngspice printed for them."""
+        self.count += 1
+        marker = f"@@{self.name}:{self.count}"
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{self.path}: ngspice has exited") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self._append(lines)
+                raise SimulationError(f"{self.path}: ngspice ended before {marker}")
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        self._append(lines)
+        output = "".join(lines)
+        errors = _errors(output)
+        if errors:
+            raise SimulationError(f"ngspice failed on {self.path}: " + "; ".join(errors[:3]))
+        return output
+
+    def values(self, commands, names):
+        """Send commands that end in a print of names; return their values."""
+        output = self.send(list(commands) + ["print " + " ".join(names)])
+        values = []
+        for name in names:
+            found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", output, re.M)
+            if len(found) != 1:
+                raise SimulationError(f"{self.path}: {name} printed {len(found)} times")
+            try:
+                values.append(float(found[0]))
+            except ValueError:
+                raise SimulationError(f"{self.path}: {name} = {found[0]!r} is not a number") from None
+        return values
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+
+    def _append(self, lines):
+        with self.log.open("a") as log:
+            log.writelines(lines)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
+def frozen_levels(phase, code, supply):
+    """alter lines that set phase, code and supply of a frozen deck."""
+    if phase not in range(3):
+        raise ValueError(f"phase {phase} outside 0..2")
+    lines = [f"alter vdd dc={supply}"]
+    for index in range(3):
+        on = index == phase
+        lines.append(f"alter vph{index} dc={supply if on else 0}")
+        lines.append(f"alter vphb{index} dc={0 if on else supply}")
+    for bit, value in enumerate(code_bits(code)):
+        lines.append(f"alter vtrim{bit} dc={supply * value}")
+    return lines
 
 
 def read_values(path):

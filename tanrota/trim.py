@@ -8,8 +8,8 @@ import operator
 import sys
 
 from tanrota.record import RecordError, check_trim_point, read_record
+from tanrota.rstring import STEP_FRACTION
 
-STEP_FRACTION = 0.001456   # R_unit / (R_base + 32 R_unit) of the resistor string
 TARGET_V      = 0.900
 MID_CODE      = 32
 MIN_CODE      = 0

@@ -27,7 +27,8 @@ def mid_vref(code, step, target=0.900):
 
 
 def good_record(**changes):
-    values = dict(part="W07-X12-Y03", temp_c=27.0, vdd_v=1.8, code=32, vref_v=0.912345)
+    values = dict(part="W07-X12-Y03", temp_c=27.0, vdd_v=1.8, code=32, vref_v=0.912345,
+                  clock_hz=100e3, rst_n="high", cycles=8)
     values.update(changes)
     return Record(**values)
 
@@ -137,6 +138,10 @@ GARBLED = [
     ("nonnumeric_vref.rec", ":7: vref_v is not a number"),
     ("duplicate_key.rec",   ":6: duplicate key"),
     ("code31.rec",          "code 32"),
+    ("frozen.rec",          "RST_N high"),
+    ("clock_stopped.rec",   "clock running"),
+    ("no_condition.rec",    "missing key.*clock_hz, rst_n, cycles"),
+    ("no_average.rec",      "whole rotation cycles"),
     ("wrong_temp.rec",      "27.0 C"),
     ("empty.rec",           "empty"),
     ("no_such_part.rec",    "not found"),
@@ -151,8 +156,9 @@ def test_garbled_record(name, problem):
 
 
 def record_text(**changes):
-    rows = dict(format="tanrota-record 1", part="W07-X12-Y03", temp_c="27.0",
-                vdd_v="1.800", code="32", vref_v="0.912345")
+    rows = dict(format="tanrota-record 2", part="W07-X12-Y03", temp_c="27.0",
+                vdd_v="1.800", code="32", vref_v="0.912345", clock_hz="100000.0",
+                rst_n="high", cycles="8")
     rows.update(changes)
     return "".join(f"{key} {value}\n" for key, value in rows.items())
 
@@ -166,6 +172,10 @@ def record_text(**changes):
     ("spare",  "1",    "unknown key"),
     ("vref_v", "",     "no value"),
     ("part",   "W07 X12", "one word"),
+    ("rst_n",  "1",    "rst_n must be"),
+    ("cycles", "2.5",  "not an integer"),
+    ("cycles", "-1",   "negative"),
+    ("clock_hz", "fast", "not a number"),
 ])
 def test_bad_values(tmp_path, key, value, problem):
     path = tmp_path / "part.rec"
@@ -182,11 +192,20 @@ def test_format_line_first(tmp_path):
         read_record(path)
 
 
-@pytest.mark.parametrize("changes", [dict(vdd_v=1.75), dict(temp_c=27.6), dict(code=40)])
+@pytest.mark.parametrize("changes", [dict(vdd_v=1.75), dict(temp_c=27.6), dict(code=40),
+                                     dict(rst_n="low"), dict(clock_hz=0.0), dict(clock_hz=50e3),
+                                     dict(cycles=0), dict(rst_n="", clock_hz=0.0, cycles=0)])
 def test_trim_point(changes):
     with pytest.raises(RecordError):
         trim(good_record(**changes))
     assert trim(good_record(temp_c=27.5, vdd_v=1.81), step=RECORD_STEP) == 22
+
+
+def test_rotating_condition_accepted():
+    # the same part, taken rotating, trims; taken frozen it is refused
+    assert trim(good_record(clock_hz=104e3, cycles=1), step=RECORD_STEP) == 22
+    with pytest.raises(RecordError, match="RST_N high"):
+        trim(good_record(rst_n="low"), step=RECORD_STEP)
 
 
 def test_write_refuses_bad_record(tmp_path):
@@ -194,6 +213,8 @@ def test_write_refuses_bad_record(tmp_path):
         write_record(tmp_path / "part.rec", good_record(vref_v=math.nan))
     with pytest.raises(RecordError):
         write_record(tmp_path / "part.rec", good_record(part="W07 X12"))
+    with pytest.raises(RecordError):
+        write_record(tmp_path / "part.rec", good_record(rst_n="open"))
 
 
 # ---------------------------------------------------------------------------
