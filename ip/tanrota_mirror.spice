@@ -18,9 +18,4 @@ xm2l D2 GP n2  VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=12 ad=7.25 as=7.25 pd=50.5
 xmd0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=12 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; held off
 xmd1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=12 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; held off
 
-* estimated wire loads
-cw0 n0 VDD 5f
-cw1 n1 VDD 5f
-cw2 n2 VDD 5f
-
 .ends tanrota_mirror

@@ -2,12 +2,10 @@
 # ---------------------------------------------------------------------------
 # tc1_check.py  effect of the poly resistor tc1 ngspice drops
 # ---------------------------------------------------------------------------
-"""Compare the reference with and without the temperature coefficient of
-res_xhigh_po, which ngspice ignores on the kit's expression resistor.
-
-The corrected resistor is made at run time from the kit's own model text, with
-the kit's tc1 and tc2 moved onto the body as instance parameters, which
-ngspice does apply. Nothing of the kit is stored in the repository.
+"""Compare the reference with the kit's res_xhigh_po as ngspice runs it (body
+flat over temperature) and with the body tc1 and tc2 restored, which is what
+every sign-off run simulates. The corrected resistor comes from
+scripts/make_models.py. The flat figures are for the record only.
 """
 
 import os
@@ -19,25 +17,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import make_models
 from tanrota import measure, runs, spice
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 LEAVES = ("mirror", "switch", "pnp", "rstring", "trim", "amp", "startup", "filter", "sequencer")
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CORRECTED = "tanrota_res_xhigh_po_tc"
-
-
-def corrected_model():
-    text = (KIT / "continuous/models_resistors.spice").read_text()
-    match = re.search(r"(?s)\.subckt\s+sky130_fd_pr__res_xhigh_po\s.*?\.ends\s+sky130_fd_pr__res_xhigh_po", text)
-    if not match:
-        raise SystemExit("res_xhigh_po not found in the kit's resistor models")
-    model = re.sub(r"(?m)^(\.subckt\s+|\.ends\s+)sky130_fd_pr__res_xhigh_po\b", rf"\g<1>{CORRECTED}", match[0])
-    tc1 = re.search(r"\.model resbody r tc1 = \{([^}]*)\} tc2 = (\S+)", model)
-    body = "(sub1+sub2*tanh(sub3*sub5)) }"
-    if not tc1 or body not in model:
-        raise SystemExit("the kit's body resistor has changed; the correction no longer applies")
-    return model.replace(body, body + f" tc1={{{tc1[1]}}} tc2={tc1[2]}")
 
 
 def environment(folder, corrected):
@@ -45,7 +32,7 @@ def environment(folder, corrected):
     header.write_text(f".lib {KIT}/sky130.lib.spice tt\n.param vdd=1.8\n.temp 27\n")
     cells = f".include {CELLS}\n" + "".join((ROOT / f"ip/tanrota_{leaf}.spice").read_text() for leaf in LEAVES)
     if corrected:
-        cells = corrected_model() + "\n" + re.sub(r"sky130_fd_pr__res_xhigh_po(?= )", CORRECTED, cells)
+        cells = make_models.corrected_model(KIT) + "\n" + make_models.renamed(cells)
     netlist = folder / "cells.spice"
     netlist.write_text(cells)
     os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
