@@ -113,17 +113,18 @@ class FrozenRun:
     def _sweep_phase(self, phase, code, supplies, temperatures, tag):
         """One phase: DC sweeps from 27 C up, then down.
 
-        Each sweep solves its first point at 27 C, where the loop starts
-        reliably, and follows the running state from there. Solved cold or
-        hot from scratch, the DC solution can settle where both PNPs are off,
-        or on a false state of the poly resistors.
+        Each sweep starts from a checked operating point at 27 C, where the
+        loop starts reliably, and follows the running state from there. Solved
+        cold or hot from scratch, or from the state of another phase or
+        supply, the DC solution can settle where both PNPs are off, or on a
+        false state of the poly resistors.
         """
         first, last, step = temperatures
         found, bad = {}, []
         for index, supply in enumerate(supplies):
             stem = f"{self.name}_p{phase}_c{code}_s{index}{tag}"
             commands, parts = [], []
-            self.session.send(spice.frozen_levels(phase, code, supply))
+            self.point(phase, code, supply, ROOM_C)
             for part, end in (("up", last), ("down", first)):
                 count = _steps(end, step)
                 if count == 0 and part == "down" and parts:
