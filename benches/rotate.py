@@ -10,28 +10,42 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tanrota import measure, runs, spice
 
-CYCLES = 2
-STOP_S = runs.RUN_IN_S + (CYCLES + 1.5) * runs.CYCLE_S
-VECTORS = "v(vref) v(xdut.ph0) i(vdd)"
+# One rotation cycle holds the whole periodic ripple, so a single cycle after
+# the run-in gives the mean, the ripple and the gap. The run stops one clock
+# after the closing PH0 edge.
+CYCLES     = 1
+STOP_S     = runs.RUN_IN_S + CYCLES * runs.CYCLE_S + 1 / spice.CLOCK_HZ
+# The step may grow to 0.5 us between clock edges, ten points a half period.
+# Nine points in ten fall within 10 ns of an edge, so the edges set the CPU time.
+MAX_STEP_S = 0.5e-6
+NAMES      = ["vref", "tap", "ph0", "ph1", "ph2", "idd"]
+VECTORS    = "v(vref) v(xdut.xcore.tap) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) i(vdd)"
 
 
 def main():
     env = spice.environment()
 
     # start from the rotated mean
-    state = runs.mean_state(runs.frozen_states(env, spice.MID_CODE))
-    deck = runs.rotating_deck(env, spice.MID_CODE, state)
+    states = runs.frozen_states(env, spice.MID_CODE)
+    deck = runs.rotating_deck(env, spice.MID_CODE, runs.mean_state(states))
     spice.run(env, "rotate", deck,
-              f"save {VECTORS}\ntran 20n {STOP_S:.6g} 0 0.5u\nwrdata rotate.txt {VECTORS}")
+              f"save {VECTORS}\ntran 20n {STOP_S:.6g} 0 {MAX_STEP_S:.6g}\nwrdata rotate.txt {VECTORS}")
 
-    # window of whole rotation cycles
-    data = measure.read_columns(env["folder"] / "rotate.txt", ["vref", "ph0", "idd"])
+    # window of whole rotation cycles, every phase visited
+    data = measure.read_columns(env["folder"] / "rotate.txt", NAMES)
     time = data["time"]
-    start, stop = measure.cycle_window(time, data["ph0"], env["vdd"] / 2, runs.RUN_IN_S, CYCLES)
+    threshold = env["vdd"] / 2
+    start, stop = measure.cycle_window(time, data["ph0"], threshold, runs.RUN_IN_S, CYCLES)
+    measure.phase_shares(time, [data["ph0"], data["ph1"], data["ph2"]], threshold, start, stop)
+
+    # rotating mean at the trim selector against the frozen phases
+    frozen_taps = [state["xdut.xcore.tap"] for state in states]
+    gap = measure.frozen_gap(time, data["tap"], start, stop, frozen_taps)
 
     print(f"vref_v = {measure.mean_over(time, data['vref'], start, stop):.6f}")
     print(f"ripple_mv = {1e3 * measure.peak_to_peak(time, data['vref'], start, stop):.4f}")
     print(f"idd_ua = {-1e6 * measure.mean_over(time, data['idd'], start, stop):.4f}")
+    print(f"frozen_gap_mv = {1e3 * gap:.4f}")
 
 
 if __name__ == "__main__":

@@ -10,46 +10,51 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tanrota import measure, runs, spice
 
-RAMP_S    = 10e-6
-STOP_S    = 640e-6
-TOLERANCE = 0.01
-CYCLES    = 3
-VECTORS   = "v(vref) v(xdut.ph0)"
-
-
-def deck(env):
-    """Power-up from zero with RST_N and the code tied to the supply."""
-    period = 1 / spice.CLOCK_HZ
-    width = period / 2 - spice.EDGE_S
-    lines = [
-        "* supply ramp, clock running",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {spice.project_file('ip/tanrota_core.spice')}",
-        f".include {spice.project_file('ip/tanrota.spice')}",
-        ".param vsupply={vdd}",
-        f"vdd VDD 0 pwl(0 0 {RAMP_S} {{vsupply}})",
-        f"vclk clkdrv 0 pulse(0 {{vsupply}} {period / 2} {spice.EDGE_S} {spice.EDGE_S} {width} {period})",
-        f"rclk clkdrv CLK {spice.SOURCE_OHM}",
-        f"rrst VDD RST_N {spice.SOURCE_OHM}",
-    ]
-    for bit in range(spice.TRIM_BITS):
-        level = "VDD" if spice.MID_CODE >> bit & 1 else "0"
-        lines.append(f"rtrim{bit} {level} TRIM[{bit}] {spice.SOURCE_OHM}")
-    lines += [f"xdut {spice.TOP_PORTS} tanrota".replace(" VSS ", " 0 ", 1), spice.load_line()]
-    return "\n".join(lines)
+RAMP_S     = 10e-6
+# settling_time wants as long again in the band after the settling time, so
+# twice the specification's 300 us (and the closing PH0 edge) can judge any
+# figure that passes. The final value is taken over the last three cycles.
+STOP_S     = 615e-6
+MAX_STEP_S = 0.5e-6
+TOLERANCE  = 0.01
+CYCLES     = 3
+FUNCTION_V = (0.864, 0.936)
+PAIR_V     = 0.005
+# ZN well below the threshold of the start-up pull-down (nfet_01v8)
+RELEASED_V = 0.05
+NAMES      = ["vref", "ph0", "a", "b", "zn"]
+VECTORS    = "v(vref) v(xdut.ph0) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.xstart.zn)"
 
 
 def main():
     env = spice.environment()
-    spice.run(env, "settle", deck(env),
-              f"save {VECTORS}\ntran 20n {STOP_S} 0 0.5u uic\nwrdata settle.txt {VECTORS}")
 
-    data = measure.read_columns(env["folder"] / "settle.txt", ["vref", "ph0"])
+    # power-up from zero, as a real one starts
+    supply = f"pwl(0 0 {RAMP_S} {{vsupply}})"
+    deck = runs.rotating_deck(env, spice.MID_CODE, supply=supply, tied=True)
+    spice.run(env, "settle", deck,
+              f"save {VECTORS}\ntran 20n {STOP_S} 0 {MAX_STEP_S} uic\nwrdata settle.txt {VECTORS}")
+
+    data = measure.read_columns(env["folder"] / "settle.txt", NAMES)
     time = data["time"]
     run_in = STOP_S - (CYCLES + 1.5) * runs.CYCLE_S
     start, stop = measure.cycle_window(time, data["ph0"], env["vdd"] / 2, run_in, CYCLES)
+
+    # final state checked against the running loop
+    # A and B part by up to 15 mV for a few ns at each phase change, so their
+    # mean over the cycles is held to the limit.
     final = measure.mean_over(time, data["vref"], start, stop)
+    pair = measure.mean_over(time, data["a"] - data["b"], start, stop)
+    start_up = measure.largest_over(time, data["zn"], start, stop)
+    faults = []
+    if not FUNCTION_V[0] <= final <= FUNCTION_V[1]:
+        faults.append(f"final VREF {final:.4f} V outside {FUNCTION_V[0]} to {FUNCTION_V[1]} V")
+    if abs(pair) > PAIR_V:
+        faults.append(f"A and B {1e3 * pair:+.2f} mV apart over the final cycles")
+    if start_up > RELEASED_V:
+        faults.append(f"start-up not released, ZN reaches {start_up:.3f} V over the final cycles")
+    if faults:
+        sys.exit("settle: " + "; ".join(faults) + ", so there is no figure")
 
     # The ramp starts at 0, but a uic run writes its first point one step later.
     settled = measure.settling_time(time, data["vref"], final, TOLERANCE, time[0]) + time[0]

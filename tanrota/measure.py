@@ -11,6 +11,9 @@ import numpy as np
 PERIOD_TOLERANCE = 1e-6
 SERIES_LIMIT     = 0.05
 TONE_FLOOR       = 1e-12
+PHASE_COUNT      = 3
+PHASE_EDGE_S     = 10e-9       # overlap or gap allowed at a phase change
+SHARE_TOLERANCE  = 0.01        # of the window, about each phase's third
 
 
 class MeasureError(ValueError):
@@ -204,6 +207,74 @@ def cycle_window(t, ph0, threshold, run_in, cycles):
     return float(edges[0]), float(edges[cycles])
 
 
+def _high_intervals(t, v, threshold, t0, t1):
+    times, values = _window(t, v, t0, t1)
+    above = values >= threshold
+    intervals = []
+    start = t0 if above[0] else None
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        before, after = values[index], values[index + 1]
+        crossing = times[index] + (threshold - before) * (times[index + 1] - times[index]) / (after - before)
+        if above[index + 1]:
+            start = crossing
+        else:
+            intervals.append((start, crossing))
+            start = None
+    if start is not None:
+        intervals.append((start, t1))
+    return intervals
+
+
+def phase_shares(t, phases, threshold, t0, t1, edge=PHASE_EDGE_S, tolerance=SHARE_TOLERANCE):
+    """Share of the window in which each phase line is high.
+
+    Fails unless exactly one line is high everywhere but for overlaps or gaps
+    of at most edge at a phase change, and each holds a third of the window.
+    """
+    try:
+        phases = list(phases)
+    except TypeError:
+        raise MeasureError("phases must be a list of traces") from None
+    if len(phases) != PHASE_COUNT:
+        raise MeasureError(f"{len(phases)} phase trace(s), {PHASE_COUNT} needed")
+    t, *phases = _check_trace(t, *phases)
+    threshold = _as_number("threshold", threshold)
+    t0, t1 = _check_window(t, t0, t1)
+    edge = _as_number("edge allowance", edge)
+    tolerance = _as_positive("share tolerance", tolerance)
+    if edge < 0.0:
+        raise MeasureError(f"edge allowance must not be negative, got {edge!r}")
+
+    highs = [_high_intervals(t, phase, threshold, t0, t1) for phase in phases]
+    bounds = sorted({t0, t1, *(time for intervals in highs for span in intervals for time in span)})
+
+    # Between two bounds the set of high lines is constant, so its middle tells.
+    stretches = []
+    for left, right in zip(bounds[:-1], bounds[1:]):
+        middle = (left + right) / 2
+        high = tuple(index for index, intervals in enumerate(highs)
+                     if any(start <= middle <= stop for start, stop in intervals))
+        if len(high) == 1:
+            continue
+        if stretches and stretches[-1][1] == left:
+            stretches[-1][1] = right
+        else:
+            stretches.append([left, right, high])
+    for start, stop, high in stretches:
+        if stop - start > edge:
+            what = f"phases {', '.join(map(str, high))} high together" if high else "no phase high"
+            raise MeasureError(f"{what} for {1e9 * (stop - start):.1f} ns from {start:.9g} s, "
+                               f"at most {1e9 * edge:.1f} ns allowed")
+
+    span = t1 - t0
+    shares = np.array([sum(stop - start for start, stop in intervals) / span for intervals in highs])
+    for index, share in enumerate(shares):
+        if abs(share - 1.0 / PHASE_COUNT) > tolerance:
+            raise MeasureError(f"phase {index} is high for {share:.4f} of the window, "
+                               f"{1.0 / PHASE_COUNT:.4f} +- {tolerance:g} expected")
+    return shares
+
+
 # ---------------------------------------------------------------------------
 # Window measurements
 # ---------------------------------------------------------------------------
@@ -220,6 +291,25 @@ def peak_to_peak(t, v, t0, t1):
     t0, t1 = _check_window(t, t0, t1)
     times, values = _window(t, v, t0, t1)
     return float(values.max() - values.min())
+
+
+def largest_over(t, v, t0, t1):
+    t, v = _check_trace(t, v)
+    t0, t1 = _check_window(t, t0, t1)
+    times, values = _window(t, v, t0, t1)
+    return float(np.abs(values).max())
+
+
+def frozen_gap(t, v, t0, t1, frozen):
+    """Rotating mean over the window against the mean of the frozen phases."""
+    try:
+        frozen = np.asarray(frozen, dtype=float).ravel()
+    except (TypeError, ValueError):
+        raise MeasureError("frozen values are not numeric") from None
+    frozen = _as_array("frozen values", frozen)
+    if frozen.size != PHASE_COUNT:
+        raise MeasureError(f"{frozen.size} frozen value(s), one a phase needed")
+    return abs(mean_over(t, v, t0, t1) - float(frozen.mean()))
 
 
 def settling_time(t, v, final, tolerance=0.01, t_start=0.0):

@@ -7,9 +7,10 @@ import math
 from . import measure, spice
 
 ROOM_C     = 27.0          # C, where every DC sweep starts
-# Started from the frozen mean, the ladder's ripple and the rotating mean at
-# TAP settle within 0.01 mV of their final figures one rotation cycle after
-# the first, so the window opens at the first PH0 edge after this (55 us).
+# Started from the frozen mean, the ripple at VREF and the rotating mean at
+# TAP come within 0.015 mV of their final figures one rotation cycle after
+# the first (ss_cold, ff_hot), so the window opens at the first PH0 edge
+# after this, at 55 us.
 RUN_IN_S   = 50e-6
 CYCLE_S    = 3 / spice.CLOCK_HZ
 RESET_S    = 1e-6          # RST_N low at the start, phase 0 held

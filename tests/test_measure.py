@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tanrota.measure import (MeasureError, box_tc_ppm, cycle_window, mean_over,
-                             peak_to_peak, read_columns, rejection_db, rising_edges,
-                             settling_time, tone_amplitude, worst_error_pct)
+from tanrota.measure import (MeasureError, box_tc_ppm, cycle_window, frozen_gap, largest_over,
+                             mean_over, peak_to_peak, phase_shares, read_columns, rejection_db,
+                             rising_edges, settling_time, tone_amplitude, worst_error_pct)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -106,6 +106,139 @@ def test_cycle_window_too_few_cycles():
 
 
 # ---------------------------------------------------------------------------
+# Rotation phases
+# ---------------------------------------------------------------------------
+
+CLOCK   = 10e-6
+RAMP    = 1e-9
+PH_HIGH = 1.8
+
+
+def phase_train(order, rise_shift=0.0, fall_shift=0.0, clocks=9):
+    # phase order[n] high for clock n, every later rise and every fall shifted
+    stretches = []
+    for n in range(clocks):
+        phase = order[n % len(order)]
+        if stretches and stretches[-1][0] == phase:
+            stretches[-1][2] = n + 1
+        else:
+            stretches.append([phase, n, n + 1])
+    corners = [[(0.0, 0.0)] for _ in range(3)]
+    for phase, first, last in stretches:
+        rise = first * CLOCK + (rise_shift if first else 0.0)
+        fall = last * CLOCK + fall_shift
+        corners[phase] += [(rise, 0.0), (rise + RAMP, PH_HIGH), (fall, PH_HIGH), (fall + RAMP, 0.0)]
+    stop = clocks * CLOCK + abs(rise_shift) + abs(fall_shift) + 2 * RAMP
+    t = np.unique([time for points in corners for time, _ in points] + [stop])
+    traces = [np.interp(t, *zip(*points)) for points in corners]
+    return t, traces
+
+
+def test_phase_shares_one_hot():
+    t, traces = phase_train([0, 1, 2])
+    shares = phase_shares(t, traces, PH_HIGH / 2, 0.0, 9 * CLOCK)
+    np.testing.assert_allclose(shares, [1 / 3, 1 / 3, 1 / 3], atol=1e-4)
+
+
+def test_phase_shares_window_of_whole_cycles():
+    t, traces = phase_train([2, 0, 1], clocks=12)
+    shares = phase_shares(t, traces, PH_HIGH / 2, CLOCK + RAMP / 2, 10 * CLOCK + RAMP / 2)
+    np.testing.assert_allclose(shares, [1 / 3, 1 / 3, 1 / 3], atol=1e-4)
+
+
+@pytest.mark.parametrize("rise, fall", [(3e-9, 0.0), (0.0, 3e-9), (8e-9, 0.0), (0.0, 8e-9)],
+                         ids=["short gap", "short overlap", "gap near the limit", "overlap near the limit"])
+def test_phase_shares_edges_tolerated(rise, fall):
+    t, traces = phase_train([0, 1, 2], rise_shift=rise, fall_shift=fall)
+    shares = phase_shares(t, traces, PH_HIGH / 2, 0.0, 9 * CLOCK)
+    np.testing.assert_allclose(shares, [1 / 3, 1 / 3, 1 / 3], atol=1e-3)
+
+
+def test_phase_shares_two_phases():
+    # phases 0 and 1 alternate, as a sequencer that loses edges does
+    t, traces = phase_train([0, 1])
+    with pytest.raises(MeasureError, match="phase 0 is high for 0.555"):
+        phase_shares(t, traces, PH_HIGH / 2, 0.0, 9 * CLOCK)
+    with pytest.raises(MeasureError, match="phase 0 is high for 0.5000"):
+        phase_shares(t, traces, PH_HIGH / 2, 0.0, 8 * CLOCK)
+
+
+def test_phase_shares_swapped_order_passes():
+    t, traces = phase_train([0, 2, 1])
+    np.testing.assert_allclose(phase_shares(t, traces, PH_HIGH / 2, 0.0, 9 * CLOCK),
+                               [1 / 3, 1 / 3, 1 / 3], atol=1e-4)
+
+
+@pytest.mark.parametrize("rise, fall, problem", [
+    (0.0, 50e-9, "high together for 50.0 ns"),
+    (50e-9, 0.0, "no phase high for 50.0 ns"),
+    (0.0, 12e-9, "high together for 12.0 ns"),
+    (12e-9, 0.0, "no phase high for 12.0 ns"),
+])
+def test_phase_shares_long_overlap_or_gap(rise, fall, problem):
+    t, traces = phase_train([0, 1, 2], rise_shift=rise, fall_shift=fall)
+    with pytest.raises(MeasureError, match=problem):
+        phase_shares(t, traces, PH_HIGH / 2, 0.0, 9 * CLOCK)
+
+
+@pytest.mark.parametrize("stuck", [0, 2])
+def test_phase_shares_stuck_high(stuck):
+    t, traces = phase_train([0, 1, 2])
+    traces[stuck] = np.full_like(t, PH_HIGH)
+    with pytest.raises(MeasureError, match="high together"):
+        phase_shares(t, traces, PH_HIGH / 2, 0.0, 9 * CLOCK)
+
+
+def test_phase_shares_stuck_low():
+    t, traces = phase_train([0, 1, 2])
+    traces[1] = np.zeros_like(t)
+    with pytest.raises(MeasureError, match="no phase high"):
+        phase_shares(t, traces, PH_HIGH / 2, 0.0, 9 * CLOCK)
+
+
+def test_phase_shares_unequal_thirds():
+    # one phase held for two clocks in four: exactly one line high, shares wrong
+    t, traces = phase_train([0, 0, 1, 2], clocks=8)
+    with pytest.raises(MeasureError, match="phase 0 is high for 0.5000"):
+        phase_shares(t, traces, PH_HIGH / 2, 0.0, 8 * CLOCK)
+
+
+@pytest.mark.parametrize("call", [
+    lambda t, traces: phase_shares(t, traces[:2], 0.9, 0.0, 9 * CLOCK),
+    lambda t, traces: phase_shares(t, traces + traces[:1], 0.9, 0.0, 9 * CLOCK),
+    lambda t, traces: phase_shares(t, None, 0.9, 0.0, 9 * CLOCK),
+    lambda t, traces: phase_shares(t, [traces[0], traces[1][:-1], traces[2]], 0.9, 0.0, 9 * CLOCK),
+    lambda t, traces: phase_shares(t, [traces[0], np.full_like(t, np.nan), traces[2]], 0.9, 0.0, 9 * CLOCK),
+    lambda t, traces: phase_shares(t, [traces[0], ["x"] * t.size, traces[2]], 0.9, 0.0, 9 * CLOCK),
+    lambda t, traces: phase_shares(t[::-1], traces, 0.9, 0.0, 9 * CLOCK),
+    lambda t, traces: phase_shares(t, traces, math.nan, 0.0, 9 * CLOCK),
+    lambda t, traces: phase_shares(t, traces, 0.9, 0.0, 20 * CLOCK),
+    lambda t, traces: phase_shares(t, traces, 0.9, 0.0, 9 * CLOCK, edge=-1e-9),
+    lambda t, traces: phase_shares(t, traces, 0.9, 0.0, 9 * CLOCK, tolerance=0.0),
+], ids=["two traces", "four traces", "none", "short trace", "nan", "text", "reversed time",
+        "nan threshold", "window outside", "negative edge", "zero tolerance"])
+def test_phase_shares_garbled(call):
+    t, traces = phase_train([0, 1, 2])
+    with pytest.raises(MeasureError):
+        call(t, traces)
+
+
+def test_frozen_gap():
+    t = np.linspace(0.0, 30e-6, 301)
+    v = 0.9002 + 1e-3 * np.sin(2 * math.pi * t / 30e-6)
+    assert frozen_gap(t, v, 0.0, 30e-6, [0.899, 0.900, 0.9016]) == pytest.approx(0.0, abs=1e-9)
+    assert frozen_gap(t, v, 0.0, 30e-6, [0.8990, 0.8995, 0.9000]) == pytest.approx(0.7e-3, rel=1e-6)
+    assert frozen_gap(t, v, 0.0, 30e-6, [0.9010, 0.9005, 0.9000]) == pytest.approx(0.3e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("frozen", [[0.9, 0.9], [0.9] * 4, [], [0.9, math.nan, 0.9], ["a", "b", "c"], None])
+def test_frozen_gap_garbled(frozen):
+    t = np.linspace(0.0, 30e-6, 301)
+    with pytest.raises(MeasureError):
+        frozen_gap(t, np.full_like(t, 0.9), 0.0, 30e-6, frozen)
+
+
+# ---------------------------------------------------------------------------
 # Window measurements
 # ---------------------------------------------------------------------------
 
@@ -134,6 +267,15 @@ def test_peak_to_peak_interpolated_ends():
     v = np.array([0.0, 2.0, 4.0, 0.0])
     assert peak_to_peak(t, v, 0.5, 1.5) == pytest.approx(2.0)
     assert peak_to_peak(t, v, 0.25, 0.75) == pytest.approx(1.0)
+
+
+def test_largest_over():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, -3.0, 1.0, 2.0, 8.0])
+    assert largest_over(t, v, 0.0, 4.0) == pytest.approx(8.0)
+    assert largest_over(t, v, 0.5, 2.5) == pytest.approx(3.0)
+    assert largest_over(t, -v, 1.5, 3.5) == pytest.approx(5.0)
+    assert largest_over(t, v, 2.0, 3.0) == pytest.approx(2.0)
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
@@ -253,6 +395,8 @@ TRACE_CALLS = {
     "cycle_window":   lambda t, v: cycle_window(t, v, 0.0, 0.0, 1),
     "mean_over":      lambda t, v: mean_over(t, v, 0.0, 1e-3),
     "peak_to_peak":   lambda t, v: peak_to_peak(t, v, 0.0, 1e-3),
+    "largest_over":   lambda t, v: largest_over(t, v, 0.0, 1e-3),
+    "frozen_gap":     lambda t, v: frozen_gap(t, v, 0.0, 1e-3, [0.9, 0.9, 0.9]),
     "settling_time":  lambda t, v: settling_time(t, v, 1.0),
     "tone_amplitude": lambda t, v: tone_amplitude(t, v, 2e3, 0.0, 1e-3),
     "rejection_db":   lambda t, v: rejection_db(t, v, v, 2e3, 0.0, 1e-3),
