@@ -146,3 +146,60 @@ pull-down was made stronger again (W 1, L 1), which is safe now that X is held
 while it acts, and the ladder resistors were cut to 1 MOhm and 6.4 MOhm. The
 settling is now 251 us at ss_cold, and the worst ripple over 30 seeds rose to
 0.93 mV at ff_hot against 2 mV.
+
+14. Trim bench at the corner's temperature
+==========================================
+
+The trim bench set ``option temp=27`` and then reset the deck for each code.
+A reset reloads the deck and restores the header's temperature, so at
+ss_cold and ff_hot every tester record, code and verify step was taken at
+-40 C or 105 C. A three-line diode deck shows it (0.679 V with ``.temp -40``,
+0.536 V after ``option temp=27``, 0.679 V again after a reset). The frozen
+runs now keep one ngspice process a sample in pipe mode, change phase, code
+and supply by altering the bench sources in place (no reset), and set the
+temperature on every point. tests/test_runs.py runs a stand-in deck whose
+header sets 105 C and checks every point, code and sweep against the
+temperature asked.
+
+15. Box TC with the resistor's real temperature coefficient
+===========================================================
+
+With the body tc1 and tc2 of res_xhigh_po restored (``make models``) the core
+centred on flat resistors read 78.1 ppm/C at tt, against 50 ppm/C. The PTAT
+current VT ln 8 / R1 now falls with the resistance at -40 C and rises at
+105 C, and VEB follows the current. R2a and R2b were shortened from 10 units
+to 9 units and a 31.5 um tail, which gives 10.2, 11.2 and 12.0 ppm/C at tt,
+ss_cold and ff_hot after trim (trim runs of 2026-12-25, nominal). Tails of
+27, 30.5, 33 and 35.5 um gave 16.7, 10.6, 12.8 and 17.5 ppm/C at tt.
+
+16. Trim step above 0.15% after re-centring
+===========================================
+
+Shortening R2 raises the branch current, so the R3 base had to fall by 3% to
+keep VREF at code 32. With the old trim unit (l 1.234 um, 467 Ohm) the step
+would then have been 0.150%, at the limit of 0.15%. The unit is now l 1.12 um
+(427 Ohm), a step of 0.137%, and codes 0 and 63 reach -4.38% and +4.25% about
+code 32 at tt. The step constant of the trim procedure is written by
+scripts/gen_rstring.py from the same geometry (tanrota/rstring.py), and the
+trim bench prints the measured step beside it.
+
+17. False DC states when a sweep starts from another state
+==========================================================
+
+In the single-process frozen runs, a DC sweep solved after the last point of
+another phase or supply landed on false states of the poly resistors (A at
+-0.76 V at ff_hot, 1.62 V and 18 C, and B at -1.29 V on one seed at 27 C). A
+reset did not help where the point itself was hard to solve from the node
+guesses. Every sweep now starts from a checked operating point at 27 C of
+the same phase, code and supply, taken after a reset if the first try fails,
+and runs up and down in even steps from there.
+
+18. Corrected resistor in the simulated cells
+=============================================
+
+signoff checks that every subcircuit a schematic names is defined in the
+cells it lists, and it does not count the models of ``[spice] include``, so a
+schematic naming the corrected resistor was refused. The four cells that hold
+res_xhigh_po (string, amplifier, start-up, filter) are therefore given to
+signoff as netlists (``netlist`` in their ``[[cell]]`` entries), written by
+``make models`` into build/sim. ip/ keeps the kit's device name.

@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------------------
 # spice_from_json.py  Yosys JSON netlist to SPICE subcircuit
 # ---------------------------------------------------------------------------
-# yosys -q -s scripts/synth_sequencer.ys | python3 scripts/spice_from_json.py ip/tanrota_sequencer.spice
+# yosys -q -c scripts/synth_sequencer.ys | python3 scripts/spice_from_json.py ip/tanrota_sequencer.spice
 
 import json
 import os
