@@ -24,11 +24,11 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # rotating reference at typical
-vref:
+vref: models layout
 	signoff sim $(CONFIG) rotate --corner tt --samples 0
 
-signoff:
-	signoff run $(CONFIG)
+signoff: models layout
+	for config in signoff/tanrota.toml signoff/tanrota_drawn.toml; do signoff run $$config || exit 1; done
 
 # shortest benches at the crossings of the ranges, outside CI
 .PHONY: crossings

@@ -203,3 +203,66 @@ schematic naming the corrected resistor was refused. The four cells that hold
 res_xhigh_po (string, amplifier, start-up, filter) are therefore given to
 signoff as netlists (``netlist`` in their ``[[cell]]`` entries), written by
 ``make models`` into build/sim. ip/ keeps the kit's device name.
+
+19. Charge at the phase changes
+===============================
+
+At every phase change the NMOS halves of the switch matrix break before they
+make (88 ps at tt, 230 to 260 ps at ss_cold, 70 to 100 ps at ff_hot) and the
+PMOS halves mostly make first. The drain leaving TOP rises above TOP by
+48 mV at tt, 20 to 26 mV at ss_cold and up to 87 mV at ff_hot on one seed.
+The leg's own current can add at most about 15 mV in the break, so most of
+the rise is the charge of the 4 um TOP PMOS turning off. When a drain at A's
+level joins TOP, TOP dips by 66 mV (tt) to 125 mV (ff_hot) and the trim
+selector's output by 9 to 14 mV, recovering in 1 to 2 us. That shared drain
+charge sets the frozen gap (0.15 mV at tt, 0.28 mV at ff_hot on the worst of
+three seeds, extracted cells). A trial with a 0.3 ns overlap of the phase
+lines shorted TOP to A or B through a leg and raised the frozen gap at
+ff_hot from 0.15 mV to 0.93 mV and the ripple from 0.026 mV to 0.139 mV, so
+the sequencer stays break-before-make and the switch is unchanged.
+
+20. Loop probe and the Miller capacitor
+=======================================
+
+The first stab bench broke the loop at the drains of the output stage with
+the Miller capacitor left on GP. The path X, Cc, GP, mirror, B, first stage
+and back to X then stays closed. It is positive feedback, so the measured
+loop gain had right-half-plane poles and its phase sat near +90 degrees from
+about 100 Hz. The probe now sits between the whole amplifier output (drains
+of xm5 and xm6 and the capacitor's output plate) and GP, with the bias
+filter, the mirror gates and the start-up on the GP side. tt reads 70.9
+degrees at 87.6 kHz, in line with a current step into GP that settled with
+no ringing. tanrota/loopgain.py refuses a loop whose phase leads by more
+than 45 degrees below the crossover.
+
+21. Node guesses in a power-up run
+==================================
+
+In a ``uic`` transient ngspice takes every ``.nodeset`` as the starting value
+of its node, so the first start-up runs began with VREF at 0.9 V and the
+core half running. The startup bench strips the guesses from the frozen deck
+and ramps the supply, phase and code sources together from 0.
+
+22. False transient step of the poly resistors
+==============================================
+
+During a collapse of the start-up at ss_cold, one time step jumped to about
+0.5 A of supply current with A at -0.83 V, and ngspice reported no error. The
+jump reproduced with that phase alone and the same mismatch sample, and was
+gone with a maximum step four times finer. The startup bench flags a phase
+with more than 1 mA of supply current or a node below -0.1 V, runs it again
+alone with the finer step, and fails if it jumps again.
+
+23. Drawing with the kit's generators
+=====================================
+
+Magic flagged via1 enclosure errors on the 0.23 um contact strips of the
+generated devices (128 in the mirror and 144 in the switch), because the
+0.26 um via is wider than the strip. Every via1 now has its own metal1 and
+metal2 pads. The VDD bus of the mirror ended on its tap-ring vias (metal2
+end rule in both decks) and now runs 0.4 um past them. Magic exits 0 after a
+script error and only warns about a missing cell, so a broken script could
+leave a partial layout. The script now draws under ``catch`` with ``exit 1``
+and checks every placed cell. Buses are drawn over the vias that land on
+them, so that a slip in the placement order shows up in LVS rather than
+crashing the script.

@@ -85,10 +85,24 @@ took 1772 s (about 30 minutes) on 8 cores.
 ## 4. Operation
 
 Code k selects the tap at R_base + k R_unit of the output string, so VREF(k) = VREF(32) (1 + s (k -
-32)) with a step s of 0.1456%. The trim procedure (`python3 -m tanrota.trim RECORD`) reads a tester
-record of a 27 C, 1.8 V measurement at code 32, returns the nearest code, and after a verify
-measurement moves one code if the error still exceeds half a step. The record format is plain text
-(see tests/cases/good_w07.rec).
+32)) with a step s of 0.137%. The step constant is written by scripts/gen_rstring.py from the same
+geometry as the string (tanrota/rstring.py), and the trim bench prints the step that it measures
+from codes 0 and 63 beside it (0.1370% at tt, 0.1366% at ss_cold and 0.1375% at ff_hot).
+
+The trim procedure (`python3 -m tanrota.trim RECORD`) reads a tester record of a 27 C, 1.8 V
+measurement at code 32, returns the nearest code, and after a verify measurement moves one code if
+the error still exceeds half a step. The record format is plain text (see tests/cases/good_w07.rec).
+The measurement must be taken with the part rotating. The record states its condition in three
+keys, and the procedure refuses a record without them or with any of them otherwise.
+
+| Key      | Required value                                           |
+|----------|----------------------------------------------------------|
+| clock_hz | the 100 kHz rotation clock running, within 5%            |
+| rst_n    | high, so the sequencer rotates                           |
+| cycles   | 1 or more, VREF averaged over that many whole rotation cycles |
+
+A part measured frozen (RST_N low or the clock stopped) carries the mirror error of phase 0, about
+4.3 mV sigma, which rotation later removes, so trimming it frozen would leave it off by that much.
 
 RST_N low stops the rotation in phase 0. With RST_N high the sequencer leaves any state, including
 all zeros, within three clock edges. A start-up circuit pulls GP low until a replica of branch A
@@ -98,26 +112,43 @@ shows a conducting PNP.
 
 The project needs the sign-off command `signoff` (installed on the design machines as
 /usr/local/bin/signoff). Only a last line of SIGNOFF PASS from `signoff run` means signed off. It also
-needs ngspice 45, Yosys, the SKY130 kit under `$PDK_ROOT` and Python 3.11 with numpy, scipy and
-pytest (`python3 -m pip install numpy scipy pytest`).
+needs ngspice 45, Yosys, Magic, KLayout, the SKY130 kit under `$PDK_ROOT` and Python 3.11 with numpy,
+scipy and pytest (`python3 -m pip install numpy scipy pytest`).
 
 Two commands serve for set-up:
 
 ```
-make vref     # the rotating reference at typical, prints VREF (about 4 minutes)
-make test     # tests of the trim procedure and of the measurements
+make vref     # the rotating reference at typical, prints VREF (about 2 minutes)
+make test     # tests of the trim procedure, the measurements and the deck plumbing
 ```
 
-`make netlists` rebuilds the generated netlists (sequencer, trim tree, resistor string),
-`make signoff` runs the whole sign-off, and `make tc1` runs the check of section 6. `.ci/run` runs
-all of it on a clean clone.
+`make netlists` rebuilds the generated netlists (sequencer, trim tree, resistor string and the trim
+step), `make models` writes the simulated cells with the corrected resistor (section 6), `make
+layout` draws the mirror, the switch matrix and the PNP array into build/layout, and `make signoff`
+runs the whole sign-off of both configurations. `make tc1`, `make crossings` and `make
+startup-slow` run the longer records outside CI (doc/crossings.rst, doc/startup_slow.rst). `.ci/run`
+runs the build, the tests and the sign-off on a clean clone.
 
 ## 6. Limitations
 
 ngspice ignores the temperature coefficient of the body of res_xhigh_po, because the kit writes
-that body as a voltage-dependent expression resistor. Every figure in section 3 lacks it. The check
-`make tc1` (scripts/tc1_check.py) applies the kit's tc1 and tc2 to every such resistor and shows the
-effect. At tt it gives a box TC of 75.1 ppm/C against 16.1 ppm/C without the coefficient, so the trimmed TC would miss the specification's 50 ppm/C. The ladder alone then settles in 212 us at -40 C (185 us without) and attenuates 33 kHz by 25.1 dB at 105 C (27.8 dB without). This stays open in `signoff/pending`.
+that body as a voltage-dependent expression resistor, and ngspice turns such a resistor into a
+behavioural source that drops the tc1 and tc2 of its model. This is a known inconsistency between
+the kit's model and ngspice. On silicon the body moves by about -2.47e-3/K, so every run of this
+project simulates the resistor with the kit's own coefficients restored. `make models`
+(scripts/make_models.py) reads the kit's res_xhigh_po at build time, renames it
+tanrota_res_xhigh_po_tc and moves the body's tc1 and tc2 onto the body's instance line, where ngspice
+applies them. The cells that hold the resistor are simulated from copies in build/sim that name the
+corrected device, while ip/ keeps the kit's name for LVS. tests/test_resistor.py checks the
+corrected resistor against the kit's coefficients at -40, 27 and 105 C and shows the kit's device
+flat in ngspice. For the record, `make tc1` gives the untrimmed box TC of the present core at tt as
+9.3 ppm/C with the coefficient and 72.9 ppm/C with the kit's device as ngspice runs it, and the
+ladder alone settles in 211.7 us at -40 C with it (184.5 us without) and attenuates 33 kHz by
+25.1 dB at 105 C with it (27.8 dB without). Those figures come from `make tc1` on 2026-12-25.
+
+The drawn cells are checked by DRC and LVS, which do not check the placement order of the mirror
+legs. A mirror row placed out of common-centroid order would pass both and every row. The order
+D 0u 1u 2u 2l 1l 0l D is set in scripts/layout.tcl and was read there, not checked by a tool.
 
 Rows that are not yet met, and benches and parts that are not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints. The design review of the plan and the notes on design
