@@ -266,3 +266,48 @@ leave a partial layout. The script now draws under ``catch`` with ``exit 1``
 and checks every placed cell. Buses are drawn over the vias that land on
 them, so that a slip in the placement order shows up in LVS rather than
 crashing the script.
+
+24. Settling at ss_cold with the real resistor
+==============================================
+
+With the body TC of res_xhigh_po restored and the drawn cells extracted, the
+settle bench gave 295.6 us at ss_cold against 300 us, a margin of 4.4 us. The
+ladder alone is 18% slower at -40 C, and the core releases its start-up only
+63 us after the ramp starts there. Both ladder sections were cut to 0.8 of
+their resistance (0.8 MOhm and 5.1 MOhm, capacitors unchanged). ss_cold then
+settles in 226.8 us, the worst of 10 seeds at ff_hot ripples by 1.14 mV
+against 2 mV (0.82 mV before), and the 10 kHz rejection at ff_hot falls from
+46.8 dB to 45.4 dB (settle, rotate and psrr runs of 2026-12-25).
+
+25. Start-up relaxation
+=======================
+
+The start-up fires, collapses and fires again before it holds (three firings
+at ss_cold, about 40 us at tt), with the supply current peaking near 33 uA
+and TAP near 1.46 V for about 15 us. After the kick the amplifier's bias gate
+GB lags GP by about 0.7 V behind the bias filter, NB sits near 0.04 V, and the
+amplifier has no tail or sink current until GB catches up. Pulling GB towards
+GP from the start-up was tried in copies of the cells. A PMOS switch stops a
+threshold above GP and leaves GB to relax through the filter, with 1 to 3 mV
+of error between A and B for 50 to 100 us. A transmission gate copies the
+overdriven GP at release and drifts the other way. Both removed the extra
+firings but settled 4 to 11 us later at ss_cold with the first ladder,
+because the overshoot of the relaxation precharges the ladder. The
+relaxation is left in place. Every seed of every corner still starts and
+reaches the startup window, and settling keeps 73 us of margin with the cut
+ladder, which covers the 11 us that a clean start would cost.
+
+26. Phase margin at slow devices, -40 C and 1.98 V
+==================================================
+
+The crossing runs (``make crossings``) found 41.9 degrees of phase margin at
+ss, -40 C and 1.98 V with high passives, against 70 degrees at ss_cold
+(1.62 V). The standing tail current of the amplifier comes from a chain of
+regular PMOS devices across the supply, and at ss and -40 C it rose from
+0.21 uA at 1.62 V to 0.51 uA at 1.98 V, which raised the input pair's gm by
+44% and the crossover from 170 kHz to 266 kHz. The standing share of the tail
+(xmts) is now one unit instead of two. The margin there is 68.6 degrees at
+177 kHz, and tt, ss_cold and ff_hot read 73.7, 83.3 and 67.9 degrees. The
+case is kept as the row phase_margin_high_vdd of the project's own
+configuration. Half a unit gave more margin still, but its start-up run at
+ss_cold stopped with a time step too small, so it was not taken.

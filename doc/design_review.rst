@@ -41,7 +41,7 @@ the run that covers it. Figures marked tt come from the run named in section
      - high
      - Tapered ladder: 1 MOhm and 20 pF, then 6.4 MOhm into 1 pF and the
        2 pF load, with a start-up that releases on PNP conduction.
-     - settle bench, settling row. Met: 204 us at tt, 251 us at ss_cold, 166 us at ff_hot.
+     - settle bench, settling row at every corner (finding 14 for the present figures).
    * - 2
      - An offset between A and B reaches VREF with a gain of about 9.5 (16
        through taps of R2). With taps the untrimmed spread could leave the
@@ -62,9 +62,9 @@ the run that covers it. Figures marked tt come from the run named in section
      - A trim unit of l = 1.1 um gives a 0.120% step, and codes 0 and 63
        reach only -3.84% and +3.72% about code 32.
      - medium
-     - Unit of w = 5.73 um and l = 1.234 um, 467 Ohm with its heads, a
-       0.1456% step.
-     - trim bench prints the span of codes 0 and 63 (-4.66% and +4.51% at tt);
+     - Unit of w = 5.73 um, with its heads a step of 0.137% after the
+       re-centring of finding 19 (l = 1.12 um).
+     - trim bench prints the span of codes 0 and 63 (-4.38% and +4.25% at tt);
        tests/test_trim.py checks the code arithmetic.
    * - 5
      - The frozen mirror error counts only the TOP leg. The A and B legs act
@@ -106,8 +106,7 @@ the run that covers it. Figures marked tt come from the run named in section
      - high
      - Release on PNP conduction sensed by a replica of branch A with a scaled
        R2; the startup row has 10 seeds at every corner.
-     - startup bench, not built yet (listed in signoff/pending). The settle
-       bench exercises the start-up at tt.
+     - startup bench, startup row with 10 seeds at every corner.
    * - 10
      - The model left out the TOP leg's drain, 0.29 to 0.45 V above A and B,
        worth 2.6 to 4 mV through the drain conductance against the 2 mV
@@ -128,23 +127,123 @@ the run that covers it. Figures marked tt come from the run named in section
      - medium
      - Settled by finding 3: the pair sits on A (about 20 kOhm) and B (about
        56 kOhm).
-     - phase_margin row, stab bench not built yet (listed). A loop-gain run
-       at tt broken at the mirror gates gave 70 degrees at 87 kHz.
+     - stab bench, phase_margin row at every corner (finding 21).
    * - 13
      - ngspice drops the body tc1 of res_xhigh_po (about -2.5e-3/K). The branch
-       currents and so VBE move with R1, and a design tuned without it
-       misses 50 ppm/C in silicon.
+       currents and so VBE move with R1, and a core centred on flat resistors
+       reads 75 to 78 ppm/C against 50 ppm/C.
      - high
-     - None yet. Signoff's simulations use the kit's model as it is, so a
-       correction in the project's runs alone would judge another circuit.
-     - make tc1. Holds: 75.1 ppm/C with tc1 applied against 16.1 ppm/C without (tt, code 32). Listed as tc1_box_tc in signoff/pending.
+     - Closed. Every run simulates the kit's resistor with its body tc1 and
+       tc2 restored (make models). R2 shortened to 9 units and a 31.5 um
+       tail, R3 base re-centred.
+     - trim bench, tc_box row at every corner: 10.2, 11.2 and 12.0 ppm/C
+       nominal at tt, ss_cold and ff_hot. make tc1: 9.3 ppm/C with the
+       coefficient, 72.9 ppm/C with the kit's device as ngspice runs it.
+       tests/test_resistor.py checks the correction.
    * - 14
-     - The same tc1 raises the ladder's resistance by 17% at -40 C and lowers
-       it to 0.80 at 105 C, so settling at ss_cold and ripple at ff_hot are
-       understated.
+     - The same coefficient makes the ladder 18% slower at -40 C and weaker
+       at 105 C, so settling at ss_cold and ripple at ff_hot are understated.
      - high
-     - None yet, as for finding 13.
-     - make tc1. Holds in part: the ladder alone settles in 212 us at -40 C against 185 us, and attenuates 33 kHz by 25.1 dB at 105 C against 27.8 dB. With the present ladder the whole reference settles in 251 us at ss_cold and ripples by at most 0.93 mV, so the margin is 49 us and 1.07 mV before the effect. Listed as tc1_ladder.
+     - Closed. Ladder rebudgeted with the real resistor: both sections cut
+       to 0.8 of their resistance (design note 24).
+     - settling row at ss_cold: 226.8 us (295.6 us before the cut). ripple
+       row at ff_hot, worst of 10 seeds: 1.14 mV against 2 mV.
+   * - 15
+     - The trim bench trims at the corner's temperature: a reset restores the
+       deck's .temp after ``option temp=27``.
+     - high
+     - One ngspice process a sample, sources altered in place with no reset,
+       temperature set on every point (design note 14).
+     - tests/test_runs.py (stand-in deck with its header at 105 C, every
+       point, code and sweep checked). trimmed_error row, 20 seeds at every
+       corner.
+   * - 16
+     - No bench checks that all three phases are visited. A sequencer that
+       alternates phases 0 and 1 passes every row.
+     - high
+     - The rotate and psrr benches fail unless exactly one phase is high at
+       every point (10 ns allowed at an edge) and each is high for a third of
+       the window within 0.01.
+     - tests/test_measure.py (two-phase train, overlaps, gaps, stuck
+       phases). Every rotate and psrr run.
+   * - 17
+     - The settle bench cannot fail on a wrong start, since its final value is
+       its own last three cycles.
+     - medium
+     - The bench fails unless the final value lies in the function window, A
+       and B are within 5 mV and the start-up pull-down is off. final_v is the
+       settle_final row of the project's own configuration.
+     - settle bench, settle_final row at every corner.
+   * - 18
+     - The trim procedure accepts a measurement taken frozen, and trims phase
+       0's mirror error (about 4.3 mV sigma) into the part.
+     - high
+     - The tester record states clock, RST_N and the count of whole rotation
+       cycles averaged, and the procedure refuses a record without them.
+     - tests/test_trim.py, a case each way (frozen, clock stopped, no
+       average, no condition keys).
+   * - 19
+     - The trim procedure's step constant and the resistor string are set in
+       two places, so a re-centred R3 leaves a stale step.
+     - medium
+     - scripts/gen_rstring.py writes the string and the constant
+       (tanrota/rstring.py) from one geometry. The trim bench prints the
+       measured step beside the constant. Re-centring raised the step to
+       0.150%, so the trim unit was cut to l 1.12 um (design note 16).
+     - trim bench: 0.1370% measured against 0.1370% at tt, 0.1366% and
+       0.1375% at ss_cold and ff_hot. CI checks that the committed constant
+       equals its generator's.
+   * - 20
+     - A leg left open at a phase change dumps its drain charge on the next
+       node, and the rotated mean of three frozen solutions would hide it.
+     - medium
+     - Measured, not mended: the charge comes from the TOP PMOS turning off,
+       and a make-before-break overlap made it six times worse (design note
+       19).
+     - rotate bench, frozen_gap row (at most 1 mV) with 10 seeds at every
+       corner: 0.17 mV at tt, 0.30 mV at ff_hot (worst seed).
+   * - 21
+     - A loop probe at the output stage's drains leaves the Miller path from X
+       to GP closed, so the loop gain has right-half-plane poles and no
+       readable margin.
+     - medium
+     - The probe sits between the whole amplifier output, Miller capacitor
+       included, and GP (design note 20). The measurement refuses a phase
+       lead of more than 45 degrees below the crossover.
+     - tests/test_loopgain.py. stab bench, phase_margin row: 70.9, 69.9 and
+       67.4 degrees at tt, ss_cold and ff_hot.
+   * - 22
+     - The start-up fires three times before it holds at ss_cold, with the
+       supply current near 33 uA and TAP near 1.46 V for about 15 us.
+     - low
+     - Not mended. Two bias pulls tried in copies removed the extra firings
+       but settled later (design note 25). The startup row holds on every
+       seed and settling keeps 73 us of margin.
+     - startup bench, startup row with 10 seeds at every corner.
+   * - 23
+     - LVS and the rows do not check the placement order of the mirror legs,
+       so a row out of common-centroid order would pass.
+     - low
+     - None in a tool. The order D 0u 1u 2u 2l 1l 0l D was read in
+       scripts/layout.tcl. A slip that swaps a device's leg is caught by LVS
+       (fault layout_mirror_order).
+     - signoff/tanrota_drawn.toml, DRC and LVS of the three cells.
+   * - 24
+     - At the crossing of slow devices, -40 C and 1.98 V the amplifier's
+       standing tail current grows 2.5 times, and the phase margin falls to
+       41.9 degrees at 266 kHz.
+     - high
+     - Standing share of the tail halved (design note 26). The case is kept
+       as the row phase_margin_high_vdd.
+     - stab bench, phase_margin_high_vdd row. make crossings
+       (doc/crossings.rst) for the other crossings.
+   * - 25
+     - The last clean-clone run took about 212 CPU-minutes, too much for a
+       2-core machine inside 2 hours.
+     - medium
+     - One ngspice process a sample for the frozen runs, shorter rotating
+       windows, no run longer than its measurement needs.
+     - CI time recorded by .ci/run (section 3).
 
 3. Runs
 =======

@@ -22,6 +22,10 @@ xmnb NB  NB  VSS VSS sky130_fd_pr__nfet_01v8     w=2 l=4  ad=0.58 as=0.58 pd=4.5
 * A small tail current that needs no core current keeps the input stage alive
 * while the core starts. It feeds the tail alone, because a supply-dependent
 * current in the output sink would put the supply tone on GP.
+* The standing current grows with the supply (at ss and -40 C, 2.5 times more
+* at 1.98 V than at 1.62 V). Its share of the tail is kept to one unit, since
+* at two units the pair's gm put the crossover at 266 kHz and the phase
+* margin at 42 degrees there.
 xmns NS  NS  VSS VSS sky130_fd_pr__nfet_01v8     w=2 l=4  ad=0.58 as=0.58 pd=4.58 ps=4.58 ; standing bias diode
 xms1 NS  VSS ns1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 4 in series, about 0.1 uA
 xms2 ns1 VSS ns2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -30,7 +34,7 @@ xms4 ns3 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=17 ad=0.12 as=0.12 pd=1.42
 
 * input stage
 xmt  TAIL NB  VSS  VSS sky130_fd_pr__nfet_01v8 w=3  l=4  ad=0.87 as=0.87 pd=6.58  ps=6.58  ; 1.5 x bias, about 0.5 uA
-xmts TAIL NS  VSS  VSS sky130_fd_pr__nfet_01v8 w=4  l=4  ad=1.16 as=1.16 pd=8.58  ps=8.58  ; 2 x standing bias, about 0.2 uA
+xmts TAIL NS  VSS  VSS sky130_fd_pr__nfet_01v8 w=2  l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58  ; 1 x standing bias, about 0.1 uA
 xm1  D1   INN TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8  as=5.8  pd=40.58 ps=40.58 ; 200 um2, offset sigma about 0.24 mV
 xm2  X    INP TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8  as=5.8  pd=40.58 ps=40.58 ; matched to xm1
 xm3u l3   D1  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long load, low gm for low offset

@@ -37,9 +37,8 @@ CORNER_TEXT = {
 
 
 def run(cores):
-    out = ROOT / "build/crossings"
     command = ["signoff", "sim", CONFIG, *[name for name, _ in BENCHES], "--corner", ",".join(CORNERS),
-               "--samples", "0", "--out", str(out), "-j", str(cores)]
+               "--samples", "0", "--out", "build/crossings", "-j", str(cores)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return command, done.returncode, done.stdout + done.stderr
 
@@ -66,7 +65,13 @@ def report(command, status, log):
         "sample, with the corrected resistor and the extracted drawn cells. The",
         f"run was made on {datetime.date.today().isoformat()} with::", "",
         "   " + " ".join(command), "",
-        f"signoff exited with {status}. The corners are these.", "",
+        f"signoff exited with {status}. It judges every row at the corners given with",
+        "``--corner``, the rows that the specification sets at tt alone (supply_current)",
+        "among them, and its status counts those too. The first run of these crossings,",
+        "before the amplifier's standing tail was halved, missed the phase margin at",
+        "ss_cold_high_vdd with 41.9 degrees at 266 kHz (design note 26). That case is",
+        "now the row phase_margin_high_vdd of the sign-off configuration.", "",
+        "The corners are these.", "",
         ".. list-table::", "   :header-rows: 1", "",
         "   * - Corner", "     - Process, temperature, supply, passives",
     ]
