@@ -26,6 +26,23 @@ NAMES      = ["vref", "ph0", "a", "b", "zn"]
 VECTORS    = "v(vref) v(xdut.ph0) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.xstart.zn)"
 
 
+def final_state_faults(time, vref, node_a, node_b, zn, start, stop):
+    """What is wrong with the state over the final cycles, if anything."""
+    # A and B part by up to 15 mV for a few ns at each phase change, so their
+    # mean over the cycles is held to the limit.
+    final = measure.mean_over(time, vref, start, stop)
+    pair = measure.mean_over(time, node_a - node_b, start, stop)
+    start_up = measure.largest_over(time, zn, start, stop)
+    faults = []
+    if not FUNCTION_V[0] <= final <= FUNCTION_V[1]:
+        faults.append(f"final VREF {final:.4f} V outside {FUNCTION_V[0]} to {FUNCTION_V[1]} V")
+    if abs(pair) > PAIR_V:
+        faults.append(f"A and B {1e3 * pair:+.2f} mV apart over the final cycles")
+    if start_up > RELEASED_V:
+        faults.append(f"start-up not released, ZN reaches {start_up:.3f} V over the final cycles")
+    return faults
+
+
 def main():
     env = spice.environment()
 
@@ -40,19 +57,8 @@ def main():
     run_in = STOP_S - (CYCLES + 1.5) * runs.CYCLE_S
     start, stop = measure.cycle_window(time, data["ph0"], env["vdd"] / 2, run_in, CYCLES)
 
-    # final state checked against the running loop
-    # A and B part by up to 15 mV for a few ns at each phase change, so their
-    # mean over the cycles is held to the limit.
     final = measure.mean_over(time, data["vref"], start, stop)
-    pair = measure.mean_over(time, data["a"] - data["b"], start, stop)
-    start_up = measure.largest_over(time, data["zn"], start, stop)
-    faults = []
-    if not FUNCTION_V[0] <= final <= FUNCTION_V[1]:
-        faults.append(f"final VREF {final:.4f} V outside {FUNCTION_V[0]} to {FUNCTION_V[1]} V")
-    if abs(pair) > PAIR_V:
-        faults.append(f"A and B {1e3 * pair:+.2f} mV apart over the final cycles")
-    if start_up > RELEASED_V:
-        faults.append(f"start-up not released, ZN reaches {start_up:.3f} V over the final cycles")
+    faults = final_state_faults(time, data["vref"], data["a"], data["b"], data["zn"], start, stop)
     if faults:
         sys.exit("settle: " + "; ".join(faults) + ", so there is no figure")
 

@@ -311,3 +311,16 @@ regular PMOS devices across the supply, and at ss and -40 C it rose from
 case is kept as the row phase_margin_high_vdd of the project's own
 configuration. Half a unit gave more margin still, but its start-up run at
 ss_cold stopped with a time step too small, so it was not taken.
+
+27. False DC states that a reset does not clear
+===============================================
+
+The first clean-clone run lost two trim seeds at ff_hot (samples 3 and 9):
+the point at 1.62 V and 27 C landed on a false state (B at -1.30 V, or VREF at
+-0.60 V with A and B right) both from the previous state and after a reset,
+since ngspice solves an operating point from the same start every time. A
+smaller gmin leads Newton another way: 1e-13 or 1e-14 found the running
+state on both seeds and moves VREF by under 0.002 mV against the default
+1e-12. A failed point is now retried after a reset at the default gmin, then
+at 1e-13, 1e-14 and 1e-15, and the sweep that follows uses the gmin that
+served. All ten seeds at ff_hot then trim (worst error 0.288%).

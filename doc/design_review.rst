@@ -137,8 +137,8 @@ the run that covers it. Figures marked tt come from the run named in section
        tc2 restored (make models). R2 shortened to 9 units and a 31.5 um
        tail, R3 base re-centred.
      - trim bench, tc_box row at every corner: 10.2, 11.2 and 12.0 ppm/C
-       nominal at tt, ss_cold and ff_hot. make tc1: 9.3 ppm/C with the
-       coefficient, 72.9 ppm/C with the kit's device as ngspice runs it.
+       nominal at tt, ss_cold and ff_hot. make tc1: 9.2 ppm/C with the
+       coefficient, 72.8 ppm/C with the kit's device as ngspice runs it.
        tests/test_resistor.py checks the correction.
    * - 14
      - The same coefficient makes the ladder 18% slower at -40 C and weaker

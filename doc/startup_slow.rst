@@ -35,9 +35,9 @@ start of the ramp.
 =======  =========================  ======================  ======================  ======================  ===
 Corner   VREF (V), phases 0, 1, 2   Released (us)           Loop settled (us)       Ladder tail (mV)        Row
 =======  =========================  ======================  ======================  ======================  ===
-tt       0.90005, 0.90005, 0.90005  662.29, 662.10, 662.14  691.45, 691.46, 691.48  -0.000, -0.000, -0.000  met
-ss_cold  0.89998, 0.89998, 0.89998  821.38, 821.31, 821.39  862.59, 862.48, 862.57  -0.034, -0.034, -0.034  met
-ff_hot   0.89843, 0.89843, 0.89843  515.16, 515.02, 514.90  548.84, 548.82, 548.17  -0.000, -0.000, -0.000  met
+tt       0.90124, 0.90124, 0.90124  662.22, 662.00, 661.89  692.04, 692.02, 692.07  0.000, 0.000, 0.000     met
+ss_cold  0.90088, 0.90088, 0.90088  821.12, 821.14, 821.14  865.23, 865.24, 865.27  -0.004, -0.004, -0.004  met
+ff_hot   0.89970, 0.89970, 0.89970  515.07, 515.14, 515.13  548.92, 548.65, 548.85  0.000, 0.000, 0.000     met
 =======  =========================  ======================  ======================  ======================  ===
 
 3. Failures

@@ -7,6 +7,8 @@ import math
 from . import measure, spice
 
 ROOM_C     = 27.0          # C, where every DC sweep starts
+GMIN       = 1e-12         # ngspice's default
+RETRIES    = ((False, GMIN), (True, GMIN), (True, 1e-13), (True, 1e-14), (True, 1e-15))
 # Started from the frozen mean, the ripple at VREF and the rotating mean at
 # TAP come within 0.015 mV of their final figures one rotation cycle after
 # the first (ss_cold, ff_hot), so the window opens at the first PH0 edge
@@ -31,6 +33,7 @@ class FrozenRun:
         if deck is None:
             deck = spice.frozen_core_deck(env, 0, spice.MID_CODE, netlist, extra)
         self.session = spice.Session(env, name, deck)
+        self.gmin = GMIN
 
     def __enter__(self):
         return self
@@ -49,23 +52,29 @@ class FrozenRun:
     def point(self, phase, code, supply, temp):
         """VREF, A and B of one operating point, checked.
 
-        A point is solved from the one before. Where that lands on a false
-        state of the poly resistors, it is solved once more after a reset,
-        which starts again from the deck's node guesses.
+        Where the solution lands on a false state of the poly resistors, it is
+        solved again after a reset, then with a smaller gmin, which leads
+        Newton another way. gmin of 1e-13 to 1e-15 moves VREF by under
+        0.002 mV against the default 1e-12. The gmin that served is kept in
+        self.gmin for the sweep that follows.
         """
-        for fresh in (False, True):
-            commands = (["reset"] if fresh else []) + self.setting(phase, code, supply, temp) + ["op"]
+        found = None
+        for fresh, gmin in RETRIES:
+            commands = (["reset"] if fresh else []) + [f"option gmin={gmin}"]
+            commands += self.setting(phase, code, supply, temp) + ["op"]
             try:
-                vref, node_a, node_b = self.session.values(commands, self.PROBES)
-            except spice.SimulationError as error:
-                if fresh:
-                    raise
+                found = self.session.values(commands, self.PROBES)
+            except spice.SimulationError:
                 continue
-            if valid(vref, node_a, node_b):
-                return vref
+            finally:
+                self.session.send([f"option gmin={GMIN}"])
+            if valid(*found):
+                self.gmin = gmin
+                return found[0]
+        detail = "no solution" if found is None else (f"A {found[1]:.4f} V, B {found[2]:.4f} V, "
+                                                      f"VREF {found[0]:.4f} V")
         raise spice.SimulationError(f"{self.name}: no valid operating point at phase {phase}, "
-                                    f"code {code}, {supply} V, {temp} C (A {node_a:.4f} V, "
-                                    f"B {node_b:.4f} V, VREF {vref:.4f} V)")
+                                    f"code {code}, {supply} V, {temp} C ({detail})")
 
     def state(self, phase, code, supply, temp):
         """Every node voltage of one operating point."""
@@ -124,8 +133,8 @@ class FrozenRun:
         found, bad = {}, []
         for index, supply in enumerate(supplies):
             stem = f"{self.name}_p{phase}_c{code}_s{index}{tag}"
-            commands, parts = [], []
             self.point(phase, code, supply, ROOM_C)
+            commands, parts = [f"option gmin={self.gmin}"], []
             for part, end in (("up", last), ("down", first)):
                 count = _steps(end, step)
                 if count == 0 and part == "down" and parts:
@@ -134,7 +143,7 @@ class FrozenRun:
                 commands += [f"dc temp {ROOM_C} {end + delta / 1000:.6g} {delta:.6g}",
                              f"wrdata {stem}_{part}.txt " + " ".join(self.PROBES)]
                 parts.append(part)
-            self.session.send(commands)
+            self.session.send(commands + [f"option gmin={GMIN}"])
             for part in parts:
                 data = measure.read_columns(self.env["folder"] / f"{stem}_{part}.txt", ["vref", "a", "b"])
                 for temp, vref, node_a, node_b in zip(data["time"], data["vref"], data["a"], data["b"]):

@@ -50,6 +50,17 @@ def test_choose_code_rounds_to_nearest(code):
     assert choose_code(mid_vref(code - 0.4, STEP_FRACTION)) == code
 
 
+def test_step_constant_follows_the_string():
+    # the constant is the generator's, not a typed copy
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("gen_rstring", ROOT / "scripts/gen_rstring.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert STEP_FRACTION == pytest.approx(generator.trim_step(), abs=5e-7)
+    assert 0.0 < STEP_FRACTION <= 0.0015
+    assert 32 * STEP_FRACTION >= 0.04 and 31 * STEP_FRACTION >= 0.04
+
+
 def test_choose_code_other_target():
     assert choose_code(mid_vref(12, 0.0013, target=1.2), 0.0013, target=1.2) == 12
 

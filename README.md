@@ -142,9 +142,9 @@ applies them. The cells that hold the resistor are simulated from copies in buil
 corrected device, while ip/ keeps the kit's name for LVS. tests/test_resistor.py checks the
 corrected resistor against the kit's coefficients at -40, 27 and 105 C and shows the kit's device
 flat in ngspice. For the record, `make tc1` gives the untrimmed box TC of the present core at tt as
-9.3 ppm/C with the coefficient and 72.9 ppm/C with the kit's device as ngspice runs it, and the
-ladder alone settles in 211.7 us at -40 C with it (184.5 us without) and attenuates 33 kHz by
-25.1 dB at 105 C with it (27.8 dB without). Those figures come from `make tc1` on 2026-12-25.
+9.2 ppm/C with the coefficient and 72.8 ppm/C with the kit's device as ngspice runs it. The ladder
+alone settles in 175.4 us at -40 C with it (153.6 us without) and attenuates 33 kHz by 22.1 dB at
+105 C with it (24.7 dB without). Those figures come from `make tc1` on 2026-12-25.
 
 The drawn cells are checked by DRC and LVS, which do not check the placement order of the mirror
 legs. A mirror row placed out of common-centroid order would pass both and every row. The order
