@@ -277,7 +277,10 @@ ladder alone is 18% slower at -40 C, and the core releases its start-up only
 their resistance (0.8 MOhm and 5.1 MOhm, capacitors unchanged). ss_cold then
 settles in 226.8 us, the worst of 10 seeds at ff_hot ripples by 1.14 mV
 against 2 mV (0.82 mV before), and the 10 kHz rejection at ff_hot falls from
-46.8 dB to 45.4 dB (settle, rotate and psrr runs of 2026-12-25).
+46.8 dB to 45.4 dB (settle, rotate and psrr runs of 2026-12-25). With the
+amplifier's standing tail halved as well (note 26), the clean-clone run gives
+187.4 us at ss_cold, 1.07 mV of ripple on the worst seed at ff_hot and
+49.0 dB of rejection at ff_hot.
 
 25. Start-up relaxation
 =======================
@@ -294,8 +297,8 @@ overdriven GP at release and drifts the other way. Both removed the extra
 firings but settled 4 to 11 us later at ss_cold with the first ladder,
 because the overshoot of the relaxation precharges the ladder. The
 relaxation is left in place. Every seed of every corner still starts and
-reaches the startup window, and settling keeps 73 us of margin with the cut
-ladder, which covers the 11 us that a clean start would cost.
+reaches the startup window, and settling keeps 113 us of margin in the
+clean-clone run, which covers the 11 us that a clean start would cost.
 
 26. Phase margin at slow devices, -40 C and 1.98 V
 ==================================================

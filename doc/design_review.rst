@@ -16,7 +16,11 @@ only the requirements and the plan. They worked concrete cases by hand
 sequences, the CPU time of the longest run) and reported twelve faults, each
 with its failing case. A second reading of the plan found two more cases on
 the temperature coefficient of the poly resistors, which were then checked by
-a short simulation. The plan was fixed before the circuits were drawn up.
+a short simulation. The plan was fixed before the circuits were drawn up. A
+reading of the first landing found four faults in the benches and the trim
+procedure (findings 15 to 18). Findings 19 to 25 were met in the corner,
+stability and layout work that followed. No change of architecture was made
+in that work, so no further reading of the plan was asked for.
 
 2. Findings
 ===========
@@ -50,7 +54,8 @@ the run that covers it. Figures marked tt come from the run named in section
      - No taps. Input pair of 200 um2 devices and long loads, offset sigma
        about 0.4 mV at the nodes.
      - trim bench, untrimmed_error and trimmed_error rows, 20 seeds at every
-       corner. Untrimmed -1.30% to +0.68% over 60 runs (inside the ±4% trim range with a factor of 3 to spare); trimmed error at most 0.488%.
+       corner. Untrimmed -0.75% to +1.05% over 60 runs, inside the ±4% trim
+       range; trimmed error at most 0.324%.
    * - 3
      - Amplifier inputs on taps of R2 turn a tap ratio mismatch into an offset
        that scales with VBE, so one trim leaves about ±0.8% over temperature
@@ -74,7 +79,8 @@ the run that covers it. Figures marked tt come from the run named in section
      - Legs of 600 um2 (0.25% sigma), ripple budgeted at ff_hot with low
        passives.
      - dem bench (30 seeds, mirror mismatch alone) and rotate bench (ripple
-       row, 10 seeds at every corner). Frozen sigma 4.65 mV over 30 seeds at tt, so the mirror term is smaller than the review's 8.6 mV; ripple at most 0.93 mV (ff_hot, seed 7).
+       row, 10 seeds at every corner). Frozen sigma 4.27 mV over 30 seeds at tt, so the mirror term is smaller
+       than the review's 8.6 mV. Ripple at most 1.07 mV (ff_hot, seed 7).
    * - 6
      - The regular pfet_01v8 threshold (about 1.05 V, 1.17 V at ss and -40 C)
        leaves GP near 0.12 V at 1.62 V, and a PMOS input pair on 0.48 V taps
@@ -98,7 +104,8 @@ the run that covers it. Figures marked tt come from the run named in section
      - high
      - PMOS output stage from VDD and a PMOS-loaded first stage, so GP follows
        VDD above the crossover.
-     - psrr bench, psrr_10k row. Met: 49.9 dB at tt, 47.1 dB at ff_hot.
+     - psrr bench, psrr_10k row. Met: 51.7 dB at tt, 49.6 dB at ss_cold,
+       49.0 dB at ff_hot.
    * - 9
      - With the PNPs off, A and B both sit at I R2. A seed whose offset has the
        wrong sign drives the current back to zero if the start-up releases
@@ -120,7 +127,7 @@ the run that covers it. Figures marked tt come from the run named in section
      - medium
      - Rotating runs start from the mean of the three frozen phases (.ic), with
        the window after a run-in.
-     - CI time of the full run. The whole of .ci/run took 1772 s on 8 cores; the rotate runs start from .ic and take under 3 minutes each at tt.
+     - CI time of the full run (finding 25).
    * - 12
      - A larger input pair on taps of about 122 kOhm puts a pole near the
        crossover, so offset and phase margin could not both be met.
@@ -136,7 +143,7 @@ the run that covers it. Figures marked tt come from the run named in section
      - Closed. Every run simulates the kit's resistor with its body tc1 and
        tc2 restored (make models). R2 shortened to 9 units and a 31.5 um
        tail, R3 base re-centred.
-     - trim bench, tc_box row at every corner: 10.2, 11.2 and 12.0 ppm/C
+     - trim bench, tc_box row at every corner: 9.7, 10.0 and 12.3 ppm/C
        nominal at tt, ss_cold and ff_hot. make tc1: 9.2 ppm/C with the
        coefficient, 72.8 ppm/C with the kit's device as ngspice runs it.
        tests/test_resistor.py checks the correction.
@@ -146,8 +153,8 @@ the run that covers it. Figures marked tt come from the run named in section
      - high
      - Closed. Ladder rebudgeted with the real resistor: both sections cut
        to 0.8 of their resistance (design note 24).
-     - settling row at ss_cold: 226.8 us (295.6 us before the cut). ripple
-       row at ff_hot, worst of 10 seeds: 1.14 mV against 2 mV.
+     - settling row at ss_cold: 187.4 us (295.6 us before the cut). ripple
+       row at ff_hot, worst of 10 seeds: 1.07 mV against 2 mV.
    * - 15
      - The trim bench trims at the corner's temperature: a reset restores the
        deck's .temp after ``option temp=27``.
@@ -201,7 +208,7 @@ the run that covers it. Figures marked tt come from the run named in section
        and a make-before-break overlap made it six times worse (design note
        19).
      - rotate bench, frozen_gap row (at most 1 mV) with 10 seeds at every
-       corner: 0.17 mV at tt, 0.30 mV at ff_hot (worst seed).
+       corner: 0.17 mV at tt, 0.30 mV at ff_hot (seed 6).
    * - 21
      - A loop probe at the output stage's drains leaves the Miller path from X
        to GP closed, so the loop gain has right-half-plane poles and no
@@ -210,15 +217,15 @@ the run that covers it. Figures marked tt come from the run named in section
      - The probe sits between the whole amplifier output, Miller capacitor
        included, and GP (design note 20). The measurement refuses a phase
        lead of more than 45 degrees below the crossover.
-     - tests/test_loopgain.py. stab bench, phase_margin row: 70.9, 69.9 and
-       67.4 degrees at tt, ss_cold and ff_hot.
+     - tests/test_loopgain.py. stab bench, phase_margin row: 73.7, 83.3 and
+       67.9 degrees at tt, ss_cold and ff_hot.
    * - 22
      - The start-up fires three times before it holds at ss_cold, with the
        supply current near 33 uA and TAP near 1.46 V for about 15 us.
      - low
      - Not mended. Two bias pulls tried in copies removed the extra firings
        but settled later (design note 25). The startup row holds on every
-       seed and settling keeps 73 us of margin.
+       seed and settling keeps 113 us of margin.
      - startup bench, startup row with 10 seeds at every corner.
    * - 23
      - LVS and the rows do not check the placement order of the mirror legs,
@@ -235,7 +242,7 @@ the run that covers it. Figures marked tt come from the run named in section
      - high
      - Standing share of the tail halved (design note 26). The case is kept
        as the row phase_margin_high_vdd.
-     - stab bench, phase_margin_high_vdd row. make crossings
+     - stab bench, phase_margin_high_vdd row: 68.6 degrees. make crossings
        (doc/crossings.rst) for the other crossings.
    * - 25
      - The last clean-clone run took about 212 CPU-minutes, too much for a
@@ -243,14 +250,19 @@ the run that covers it. Figures marked tt come from the run named in section
      - medium
      - One ngspice process a sample for the frozen runs, shorter rotating
        windows, no run longer than its measurement needs.
-     - CI time recorded by .ci/run (section 3).
+     - .ci/run records it: 1024 s of wall time and 128.4 CPU-minutes (user
+       plus system) on 8 cores.
 
 3. Runs
 =======
 
 Unless a row says otherwise, the results come from ``.ci/run`` on a clean
-clone of main on 2026-12-25, which runs ``signoff run signoff/tanrota.toml``
-over tt, ss_cold and ff_hot with the seeds that the limits ask for. Findings
-13 and 14 come from ``make tc1`` (scripts/tc1_check.py) on the same day. The
-loop gain of finding 12 was run by hand at tt and is not yet a sign-off
-figure.
+clone of main at commit 31a6704 on 2026-12-25, which runs ``signoff run`` on
+signoff/tanrota.toml over tt, ss_cold and ff_hot with the seeds that the
+limits ask for, and on signoff/tanrota_drawn.toml. Every run simulates the
+poly resistor with its body TC restored and the mirror, switches and PNP
+array from their extracted layouts. The tc1 figures of finding 13 come from
+``make tc1`` and the crossing of finding 24 from ``make crossings``
+(doc/crossings.rst), both on the same day. The figures of findings 14 and 19
+to 22 that name no corner run come from single-bench runs of ``signoff sim``
+on the same day, as design notes 19 to 25 describe.

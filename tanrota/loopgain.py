@@ -224,9 +224,9 @@ def _crossings(x, y, other, level):
     return found
 
 
-def _as_real(name, data):
+def _as_vector(name, data, kind):
     try:
-        array = np.asarray(data, dtype=float)
+        array = np.asarray(data, dtype=kind)
     except (TypeError, ValueError):
         raise LoopGainError(f"{name} is not numeric") from None
     if array.ndim != 1 or array.size == 0:
@@ -234,15 +234,11 @@ def _as_real(name, data):
     if not np.all(np.isfinite(array)):
         raise LoopGainError(f"{name} holds NaN or inf")
     return array
+
+
+def _as_real(name, data):
+    return _as_vector(name, data, float)
 
 
 def _as_complex(name, data):
-    try:
-        array = np.asarray(data, dtype=complex)
-    except (TypeError, ValueError):
-        raise LoopGainError(f"{name} is not numeric") from None
-    if array.ndim != 1 or array.size == 0:
-        raise LoopGainError(f"{name} must be a non-empty vector")
-    if not np.all(np.isfinite(array)):
-        raise LoopGainError(f"{name} holds NaN or inf")
-    return array
+    return _as_vector(name, data, complex)

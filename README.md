@@ -42,45 +42,52 @@ The top cell `tanrota` (ip/tanrota.spice) has the following pins.
 
 ## 3. Results
 
-The table lists every row of the locked limits. Typical is the nominal run at tt (1.8 V, 27 C,
-no mismatch). Worst is the worst value over the row's corners and mismatch seeds. Every figure comes
-from the schematic (transistor level, estimated wire loads), since no block is drawn yet. All figures
-are from `.ci/run` on a clean clone of main on 2026-12-25 (`signoff run signoff/tanrota.toml`,
-report in build/signoff/tanrota/report.json), except where the table names another run.
+The table lists every row of the locked limits and the rows of the project's own configuration.
+Typical is the nominal run at tt (1.8 V, 27 C, no mismatch). Worst is the worst value over the
+row's corners and mismatch seeds. Every figure comes from transistor-level simulation with the
+poly resistor's body TC restored (section 6). The mirror, the switch matrix and the PNP array are
+simulated from their extracted layouts (capacitance only). The resistor string, trim tree,
+amplifier, start-up, filter and sequencer are simulated from their schematics with estimated wire
+loads, since they are not drawn. All figures are from `.ci/run` on a clean clone of main at commit
+31a6704 on 2026-12-25 (`signoff run signoff/tanrota.toml`, report in build/signoff/tanrota/report.json).
+That run ended SIGNOFF OPEN, with every open item in `signoff/pending`, and took 1024 s of wall time
+and 128.4 CPU-minutes (user plus system) on 8 cores.
 
-| Row                | Figure                  | Limit            | Typical   | Worst                      | Status  |
-|--------------------|-------------------------|------------------|-----------|----------------------------|---------|
-| trimmed_error      | trim.error_pct          | at most 1.0 %    | 0.324     | 0.488 (tt, seed 10)        | met     |
-| tc_box             | trim.tc_ppm             | at most 50 ppm/C | 18.3      | 19.0 (ss_cold)             | met     |
-| ripple             | rotate.ripple_mv        | at most 2.0 mV   | 0.010     | 0.926 (ff_hot, seed 7)     | met     |
-| psrr_10k           | psrr.psrr_db            | at least 40 dB   | 49.9      | 47.1 (ff_hot)              | met     |
-| settling           | settle.settle_us        | at most 300 us   | 204       | 251 (ss_cold)              | met     |
-| supply_current     | rotate.idd_ua           | at most 16 uA    | 12.05     | tt only                    | met     |
-| function_typical   | rotate.vref_v           | 0.864 to 0.936 V | 0.9011    | tt only                    | met     |
-| function           | rotate.vref_v           | 0.864 to 0.936 V | 0.9011    | 0.8984 (ff_hot)            | met     |
-| phase_margin       | stab.pm_deg             | at least 50 deg  | 70 (1)    | not yet measured           | pending |
-| startup            | startup.vref_v          | 0.85 to 0.95 V   | none      | not yet measured           | pending |
-| dem_sigma_frozen   | dem.frozen_mv           | stretch, sigma   | 4.65      | 30 seeds at tt             | printed |
-| dem_sigma_rotating | dem.rotating_mv         | stretch, sigma   | 0.0058    | 30 seeds at tt             | printed |
-| dem_sigma_ratio    | goal, rotating / frozen | at most 0.3      | 0.0013    | 30 seeds at tt             | met     |
-| model_agreement    | model.agreement_mv      | at most 2.0 mV   | none      | not yet measured           | pending |
-| sequencer_bench    | sequencer.errors        | at most 0        | none      | not yet measured           | pending |
-| sequencer_reset    | sequencer.unknown_bits  | at most 0        | none      | not yet measured           | pending |
-| flow_violations    | flow.violations         | at most 0        | none      | not yet measured           | pending |
-| setup_slack        | flow.setup_slack_ns     | at least 0 ns    | none      | not yet measured           | pending |
-| hold_slack         | flow.hold_slack_ns      | at least 0 ns    | none      | not yet measured           | pending |
-| untrimmed_error    | trim.untrimmed_pct      | stretch          | 0.131     | -1.30 to +0.68 (60 runs)   | printed |
-| noise_10hz         | noise.vn_10hz_uv        | stretch, 1 uV/rtHz | none    | not yet measured           | pending |
-| model_yield        | model.yield_pct         | stretch, 99 %    | none      | not yet measured           | pending |
+| Row                   | Figure                  | Limit              | Typical  | Worst                      | Status  |
+|-----------------------|-------------------------|--------------------|----------|----------------------------|---------|
+| trimmed_error         | trim.error_pct          | at most 1.0 %      | 0.181    | 0.324 (tt, seed 18)        | met     |
+| tc_box                | trim.tc_ppm             | at most 50 ppm/C   | 9.69     | 12.34 (ff_hot)             | met     |
+| ripple                | rotate.ripple_mv        | at most 2.0 mV     | 0.029    | 1.07 (ff_hot, seed 7)      | met     |
+| psrr_10k              | psrr.psrr_db            | at least 40 dB     | 51.7     | 49.0 (ff_hot)              | met     |
+| settling              | settle.settle_us        | at most 300 us     | 165.6    | 187.4 (ss_cold)            | met     |
+| supply_current        | rotate.idd_ua           | at most 16 uA      | 12.20    | tt only                    | met     |
+| function_typical      | rotate.vref_v           | 0.864 to 0.936 V   | 0.9010   | tt only                    | met     |
+| function              | rotate.vref_v           | 0.864 to 0.936 V   | 0.9010   | 0.8994 (ff_hot)            | met     |
+| phase_margin          | stab.pm_deg             | at least 50 deg    | 73.7     | 67.9 (ff_hot)              | met     |
+| startup               | startup.vref_v          | 0.85 to 0.95 V     | seeds only | 0.8843 (ss_cold, seed 7) | met     |
+| dem_sigma_frozen      | dem.frozen_mv           | stretch, sigma     | 4.27     | 30 seeds at tt             | printed |
+| dem_sigma_rotating    | dem.rotating_mv         | stretch, sigma     | 0.0035   | 30 seeds at tt             | printed |
+| dem_sigma_ratio       | goal, rotating / frozen | at most 0.3        | 0.0008   | 30 seeds at tt             | met     |
+| model_agreement       | model.agreement_mv      | at most 2.0 mV     | none     | not yet measured           | pending |
+| sequencer_bench       | sequencer.errors        | at most 0          | none     | not yet measured           | pending |
+| sequencer_reset       | sequencer.unknown_bits  | at most 0          | none     | not yet measured           | pending |
+| flow_violations       | flow.violations         | at most 0          | none     | not yet measured           | pending |
+| setup_slack           | flow.setup_slack_ns     | at least 0 ns      | none     | not yet measured           | pending |
+| hold_slack            | flow.hold_slack_ns      | at least 0 ns      | none     | not yet measured           | pending |
+| untrimmed_error       | trim.untrimmed_pct      | stretch            | 0.131    | -0.75 to +1.05 (60 runs)   | printed |
+| noise_10hz            | noise.vn_10hz_uv        | stretch, 1 uV/rtHz | none     | not yet measured           | pending |
+| model_yield           | model.yield_pct         | stretch, 99 %      | none     | not yet measured           | pending |
+| phase_margin_high_vdd | stab.pm_deg (own)       | at least 50 deg    | ss_cold at 1.98 V | 68.6              | met     |
+| settle_final          | settle.final_v (own)    | 0.864 to 0.936 V   | 0.9009   | 0.8994 (ff_hot)            | met     |
+| frozen_gap            | rotate.frozen_gap_mv (own) | at most 1 mV    | 0.174    | 0.300 (ff_hot, seed 6)     | met     |
 
-(1) Not a sign-off figure. Loop gain of tanrota_core in frozen phase 0 at tt, broken at the mirror
-gates with the amplifier loaded by a replica of the mirror, run by hand on 2026-12-25: 70 degrees at
-87 kHz.
-
-The rotated mean is held by the dem bench as the mean of the three frozen phases, which removes the
-mirror mismatch almost exactly, so the ratio is far below 0.3. The trim bench also prints the code and
-the span that codes 0 and 63 reach about code 32 (-4.66% and +4.51% at tt). The whole of `.ci/run`
-took 1772 s (about 30 minutes) on 8 cores.
+The trim bench also prints the span that codes 0 and 63 reach about code 32 (-4.38% and +4.25% at
+tt) and the measured step (0.1370% at tt). The planted faults (an off-by-one code and a swapped sign
+in the trim procedure, the Miller capacitor bypassing its zero resistor) were each caught in that
+run. The drawn configuration `signoff/tanrota_drawn.toml` ended SIGNOFF PASS in the same run: DRC
+(the kit's KLayout deck and Magic's full rules) and LVS are clean on all three cells, its own rows
+hold at every corner, and its planted layout fault (a mirror device placed on the wrong leg) was
+caught by LVS. The crossing runs are in doc/crossings.rst.
 
 ## 4. Operation
 
