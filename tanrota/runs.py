@@ -77,14 +77,11 @@ class FrozenRun:
                                     f"code {code}, {supply} V, {temp} C ({detail})")
 
     def state(self, phase, code, supply, temp):
-        """Every node voltage of one operating point."""
+        """Every node voltage of one operating point, solved and checked as in point."""
+        self.point(phase, code, supply, temp)
         path = self.env["folder"] / f"{self.name}_p{phase}_c{code}.txt"
-        self.session.send(self.setting(phase, code, supply, temp) + ["op", f"print all > {path.name}"])
-        state = spice.read_values(path)
-        nodes = [state.get(key) for key in ("vref", "xdut.xcore.a", "xdut.xcore.b")]
-        if None in nodes or not valid(*nodes):
-            raise spice.SimulationError(f"{self.name}: no valid operating point in phase {phase} ({nodes})")
-        return state
+        self.session.send([f"print all > {path.name}"])
+        return spice.read_values(path)
 
     def codes(self, codes, supply, temp):
         """{code: [VREF of phase 0, 1, 2]}."""

@@ -97,6 +97,12 @@ def test_sweep_to_one_temperature(run):
     assert points[(1.8, -40)] == pytest.approx([expected_a(-40) + OFFSET_V] * 3, abs=1e-5)
 
 
+def test_state_holds_every_node(run):
+    state = run.state(2, 17, 1.62, -40.0)
+    assert state["vref"] == pytest.approx(expected_a(-40.0) + OFFSET_V, abs=1e-5)
+    assert state["xdut.xcore.a"] == pytest.approx(expected_a(-40.0), abs=1e-5)
+
+
 def test_header_temperature_differs():
     # the stand-in itself tells the header's temperature from 27 C
     assert abs(expected_a(HEADER_TEMP) - expected_a(27.0)) > 0.1
