@@ -51,7 +51,9 @@ amplifier, start-up, filter and sequencer are simulated from their schematics wi
 loads, since they are not drawn. All figures are from `.ci/run` on a clean clone of main at commit
 31a6704 on 2026-12-25 (`signoff run signoff/tanrota.toml`, report in build/signoff/tanrota/report.json).
 That run ended SIGNOFF OPEN, with every open item in `signoff/pending`, and took 1024 s of wall time
-and 128.4 CPU-minutes (user plus system) on 8 cores.
+and 128.4 CPU-minutes (user plus system) on 8 cores. Two later clean-clone runs at 09c5a26 and
+946bfa4 gave the same figures in 1162 s and 1263 s, with 145.5 and 159.2 CPU-minutes, so the CPU
+time of the same work varied by about a quarter on this machine.
 
 | Row                   | Figure                  | Limit              | Typical  | Worst                      | Status  |
 |-----------------------|-------------------------|--------------------|----------|----------------------------|---------|
