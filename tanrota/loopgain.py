@@ -4,9 +4,10 @@
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
+
+from .measure import MeasureError, read_wrdata
 
 MIN_POINTS     = 3
 DC_PHASE_LIMIT = 90.0      # deg, beyond this the loop is positive feedback
@@ -32,48 +33,18 @@ class Margins:
 def read_ac(path, names):
     """Complex vectors written by wrdata after an AC run.
 
-    wrdata writes frequency, real and imaginary part for every complex
-    vector. Returns {"frequency": array, name: complex array, ...}.
+    Returns {"frequency": array, name: complex array, ...}.
     """
     names = list(names)
     if not names or len(set(names)) != len(names) or "frequency" in names:
         raise LoopGainError(f"vector names must be unique, not empty and not 'frequency': {names}")
-
-    path = Path(path)
     try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise LoopGainError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as err:
-        raise LoopGainError(f"{path}: cannot read file ({err})") from None
-
-    width = 3 * len(names)
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != width:
-            raise LoopGainError(f"{path}:{number}: {len(words)} columns, expected {width} "
-                                f"for {len(names)} complex vector(s)")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise LoopGainError(f"{path}:{number}: cannot parse {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise LoopGainError(f"{path}:{number}: NaN or inf in {line.strip()!r}")
-        rows.append(row)
-    if not rows:
-        raise LoopGainError(f"{path}: file is empty")
-
-    data = np.array(rows)
-    frequency = data[:, 0]
-    for index in range(1, len(names)):
-        if not np.array_equal(data[:, 3 * index], frequency):
-            raise LoopGainError(f"{path}: frequency column of {names[index]!r} differs from the first")
+        frequency, vectors = read_wrdata(path, names, axis="frequency", parts=2)
+    except MeasureError as err:
+        raise LoopGainError(str(err)) from None
     columns = {"frequency": frequency}
-    for index, name in enumerate(names):
-        columns[name] = data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2]
+    for name, vector in zip(names, vectors):
+        columns[name] = vector[:, 0] + 1j * vector[:, 1]
     return columns
 
 

@@ -127,13 +127,12 @@ def _fourier_integral(t, v, omega):
 # Reading ngspice data
 # ---------------------------------------------------------------------------
 
-def read_columns(path, names):
-    names = list(names)
-    if not names:
-        raise MeasureError("no vector names given")
-    if len(set(names)) != len(names) or "time" in names:
-        raise MeasureError(f"vector names must be unique and not 'time': {names}")
+def read_wrdata(path, names, axis="time", parts=1):
+    """Vectors written by wrdata, which puts the axis column in front of each.
 
+    parts is 1 for real vectors and 2 for complex ones (real and imaginary).
+    Returns the axis and an array of shape (points, parts) for each name.
+    """
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -142,8 +141,8 @@ def read_columns(path, names):
     except (OSError, UnicodeDecodeError) as err:
         raise MeasureError(f"{path}: cannot read file ({err})") from None
 
-    # wrdata writes a time column in front of every vector
-    width = 2 * len(names)
+    stride = 1 + parts
+    width = stride * len(names)
     rows = []
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
@@ -164,14 +163,24 @@ def read_columns(path, names):
         raise MeasureError(f"{path}: file is empty")
 
     data = np.array(rows)
-    time = data[:, 0]
+    first = data[:, 0]
     for index in range(1, len(names)):
-        if not np.array_equal(data[:, 2 * index], time):
-            raise MeasureError(f"{path}: time column of {names[index]!r} differs from the first")
+        if not np.array_equal(data[:, stride * index], first):
+            raise MeasureError(f"{path}: {axis} column of {names[index]!r} differs from the first")
+    return first, [data[:, stride * index + 1:stride * (index + 1)] for index in range(len(names))]
 
+
+def read_columns(path, names):
+    names = list(names)
+    if not names:
+        raise MeasureError("no vector names given")
+    if len(set(names)) != len(names) or "time" in names:
+        raise MeasureError(f"vector names must be unique and not 'time': {names}")
+
+    time, vectors = read_wrdata(path, names)
     columns = {"time": time}
-    for index, name in enumerate(names):
-        columns[name] = data[:, 2 * index + 1]
+    for name, vector in zip(names, vectors):
+        columns[name] = vector[:, 0]
     return columns
 
 

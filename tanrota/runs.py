@@ -61,13 +61,11 @@ class FrozenRun:
         found = None
         for fresh, gmin in RETRIES:
             commands = (["reset"] if fresh else []) + [f"option gmin={gmin}"]
-            commands += self.setting(phase, code, supply, temp) + ["op"]
+            commands += self.setting(phase, code, supply, temp) + ["op", f"option gmin={GMIN}"]
             try:
                 found = self.session.values(commands, self.PROBES)
             except spice.SimulationError:
                 continue
-            finally:
-                self.session.send([f"option gmin={GMIN}"])
             if valid(*found):
                 self.gmin = gmin
                 return found[0]
@@ -215,12 +213,6 @@ def rotating_deck(env, code, state=None, supply="dc {vsupply}", reset=True, tied
 def valid(vref, node_a, node_b):
     """A settled loop: A and B together, in range, and VREF near its target."""
     return abs(node_a - node_b) < 0.005 and 0.2 < node_a < 1.0 and 0.6 < vref < 1.2
-
-
-def codes_at(env, codes, supply, temp, tag=""):
-    """VREF of each frozen phase at several codes: {code: [phase 0, 1, 2]}."""
-    with FrozenRun(env, f"codes{tag}") as run:
-        return run.codes(codes, supply, temp)
 
 
 def sweep(env, code, supplies, temperatures, netlist=None, extra=(), tag=""):

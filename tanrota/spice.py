@@ -87,11 +87,6 @@ def trim_sources(code):
     return lines
 
 
-def code_change(code):
-    """Control lines that set another code; a reset must follow."""
-    return [f"alterparam trimbit{bit}={value}" for bit, value in enumerate(code_bits(code))]
-
-
 def phase_sources(phase):
     """Frozen phase lines, one-hot PH and its complement.
 
