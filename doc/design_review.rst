@@ -251,8 +251,9 @@ the run that covers it. Figures marked tt come from the run named in section
      - One ngspice process a sample for the frozen runs, shorter rotating
        windows, no run longer than its measurement needs.
      - .ci/run records it: 1024 s of wall time and 128.4 CPU-minutes (user
-       plus system) on 8 cores. Two later runs of the same work took 145.5 and
-       159.2 CPU-minutes, under the 180 that a 2-core machine allows.
+       plus system) on 8 cores. Three later runs of the same work took 145.5,
+       159.2 and 172.8 CPU-minutes, under the 180 that a 2-core machine
+       allows but with little margin.
 
 3. Runs
 =======

@@ -51,9 +51,10 @@ amplifier, start-up, filter and sequencer are simulated from their schematics wi
 loads, since they are not drawn. All figures are from `.ci/run` on a clean clone of main at commit
 31a6704 on 2026-12-25 (`signoff run signoff/tanrota.toml`, report in build/signoff/tanrota/report.json).
 That run ended SIGNOFF OPEN, with every open item in `signoff/pending`, and took 1024 s of wall time
-and 128.4 CPU-minutes (user plus system) on 8 cores. Two later clean-clone runs at 09c5a26 and
-946bfa4 gave the same figures in 1162 s and 1263 s, with 145.5 and 159.2 CPU-minutes, so the CPU
-time of the same work varied by about a quarter on this machine.
+and 128.4 CPU-minutes (user plus system) on 8 cores. Three later clean-clone runs at 09c5a26, 946bfa4 and
+119ccae gave the same figures in 1162 s, 1263 s and 1370 s, with 145.5, 159.2 and 172.8
+CPU-minutes. The CPU time of the same work rose by a third from run to run on this machine, so the
+180 CPU-minute budget has little margin left.
 
 | Row                   | Figure                  | Limit              | Typical  | Worst                      | Status  |
 |-----------------------|-------------------------|--------------------|----------|----------------------------|---------|
