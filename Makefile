@@ -67,3 +67,57 @@ layout-png: layout
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Sequencer flow
+# ---------------------------------------------------------------------------
+
+.PHONY: flow
+
+# routed sequencer, its checks at slow and fast, and its picture
+flow:
+	$(PYTHON) benches/flow.py
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -r scripts/flow/layout_png.py
+
+# ---------------------------------------------------------------------------
+# Noise spectrum
+# ---------------------------------------------------------------------------
+
+# output noise estimate at each corner for the datasheet, outside CI
+.PHONY: noise-spectrum
+
+noise-spectrum: models layout
+	mkdir -p build/noise_spectrum
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) noise --corner $$corner --out build/noise_spectrum/$$corner -j 1 \
+	        > build/noise_spectrum/$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) benches/noise.py --record build/noise_spectrum doc/noise_spectrum.txt
+
+# ---------------------------------------------------------------------------
+# Model records and datasheet
+# ---------------------------------------------------------------------------
+
+.PHONY: model-records datasheet-records datasheet
+
+# trim linearity and yield against the trim limit, from the model, outside CI
+model-records: models layout
+	mkdir -p build/model_records
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model_records/sim_$$corner -j 1 \
+	        > build/model_records/$$corner.log 2>&1; \
+	    echo $$? > build/model_records/$$corner.status; \
+	    mkdir -p build/model_records/$$corner; \
+	    cp build/model_records/sim_$$corner/spec/model/$$corner/model_parameters.json build/model_records/$$corner/; \
+	done
+	$(PYTHON) scripts/model_records.py build/model_records "make model-records on $$(git rev-parse --short HEAD)"
+
+# curves of the datasheet from a whole sign-off run, RUN its folder and LABEL its name
+RUN   ?= build/signoff/tanrota
+LABEL ?= signoff run at $(shell git rev-parse --short HEAD)
+
+datasheet-records:
+	$(PYTHON) scripts/datasheet.py record $(RUN) "$(LABEL)"
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py plot

@@ -11,10 +11,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tanrota import measure, runs, spice
 
 RAMP_S     = 10e-6
-# settling_time wants as long again in the band after the settling time, so
-# twice the specification's 300 us (and the closing PH0 edge) can judge any
-# figure that passes. The final value is taken over the last three cycles.
-STOP_S     = 615e-6
+# Any figure up to the specification's 300 us can be judged, with a dwell in
+# the band after it that holds the three cycles of the final value and a
+# fourth, and the closing PH0 edge.
+LIMIT_S    = 300e-6
+DWELL_S    = 4 * runs.CYCLE_S
+STOP_S     = LIMIT_S + DWELL_S + 15e-6
 MAX_STEP_S = 0.5e-6
 TOLERANCE  = 0.01
 CYCLES     = 3
@@ -63,7 +65,7 @@ def main():
         sys.exit("settle: " + "; ".join(faults) + ", so there is no figure")
 
     # The ramp starts at 0, but a uic run writes its first point one step later.
-    settled = measure.settling_time(time, data["vref"], final, TOLERANCE, time[0]) + time[0]
+    settled = measure.settling_time(time, data["vref"], final, TOLERANCE, time[0], DWELL_S) + time[0]
 
     print(f"final_v = {final:.6f}")
     print(f"settle_us = {1e6 * settled:.2f}")

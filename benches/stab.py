@@ -33,20 +33,6 @@ iloop 0 GP dc 0 ac {stab_current}"""
 # Netlist with the loop broken
 # ---------------------------------------------------------------------------
 
-def inlined(path, depth=0):
-    """Netlist text with its .include lines replaced by the files."""
-    if depth > 4:
-        raise spice.SimulationError(f"{path}: includes nested too deep")
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.IGNORECASE)
-        if match:
-            lines.append(inlined(Path(path).parent / match[1], depth + 1))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
 def broken_amplifier(text):
     """tanrota_amp with its output stage and Miller capacitor moved onto GPO."""
     pattern = r"(?ims)^\.subckt\s+tanrota_amp\b.*?^\.ends\b[^\n]*"
@@ -70,7 +56,7 @@ def broken_amplifier(text):
 
 def probe_netlist(env):
     path = env["folder"] / "cells_stab.spice"
-    path.write_text(broken_amplifier(inlined(env["netlist"])) + "\n")
+    path.write_text(broken_amplifier(spice.inlined(env["netlist"])) + "\n")
     return path
 
 

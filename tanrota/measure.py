@@ -321,7 +321,12 @@ def frozen_gap(t, v, t0, t1, frozen):
     return abs(mean_over(t, v, t0, t1) - float(frozen.mean()))
 
 
-def settling_time(t, v, final, tolerance=0.01, t_start=0.0):
+def settling_time(t, v, final, tolerance=0.01, t_start=0.0, dwell=None):
+    """Time from t_start to the last entry into the band about final.
+
+    The data must run on in the band for dwell after settling, or for the
+    settling time itself where no dwell is given.
+    """
     t, v = _check_trace(t, v)
     final = _as_number("final value", final)
     tolerance = _as_positive("tolerance", tolerance)
@@ -345,12 +350,14 @@ def settling_time(t, v, final, tolerance=0.01, t_start=0.0):
     else:
         settled = t_start
 
-    # The data must run on after settling for at least the settling time itself,
-    # to show that the output stays in the band.
     elapsed = settled - t_start
-    if t_end - settled < elapsed:
-        raise MeasureError(f"data end {t_end - settled:g} s after settling, at least the "
-                           f"settling time ({elapsed:g} s) is needed")
+    if dwell is None:
+        needed, what = elapsed, "the settling time"
+    else:
+        needed, what = _as_positive("dwell", dwell), "the dwell"
+    if t_end - settled < needed:
+        raise MeasureError(f"data end {t_end - settled:g} s after settling, at least {what} "
+                           f"({needed:g} s) is needed")
     return float(elapsed)
 
 

@@ -15,6 +15,7 @@ SOURCE_OHM = 1000          # source impedance of every driven bench signal
 EDGE_S     = 5e-9          # clock and control edges
 CLOCK_HZ   = 100e3
 LOAD_SIDE  = 31.6          # um, cap_mim_m3_1 side of the 2 pF gate load
+NODESET_V  = 1.62          # supply that the nodesets are written for
 
 # The kit's standard cells carry no junction areas, so their latch nodes hold
 # little charge. With the default tolerances ngspice loses sequencer edges and
@@ -121,10 +122,14 @@ def nodesets():
     """
     # A and B sit a little above their typical value, with GP lower, so that
     # Newton comes in from the conducting side and not from the state in which
-    # both PNPs are off.
+    # both PNPs are off. The supply-side guesses are made for the bottom of the
+    # supply range, which keeps GP low at every supply. Made for 1.98 V, they
+    # sent every point at 1.62 V (ff, 105 C) into gmin stepping, ten times
+    # slower, because a frozen run visits every supply from one deck.
     top = 0.9 * (BASE_OHM + 64 * UNIT_OHM) / (BASE_OHM + MID_CODE * UNIT_OHM)
-    guesses = {"gp": "{vsupply-0.9}", "x": "{vsupply-0.78}", "xamp.d1": "{vsupply-0.75}",
-               "xamp.gb": "{vsupply-0.9}", "xamp.nb": 0.61, "a": 0.75, "b": 0.75,
+    low = NODESET_V
+    guesses = {"gp": round(low - 0.9, 4), "x": round(low - 0.78, 4), "xamp.d1": round(low - 0.75, 4),
+               "xamp.gb": round(low - 0.9, 4), "xamp.nb": 0.61, "a": 0.75, "b": 0.75,
                "e8": 0.7, "top": round(top, 4), "tap": 0.9, "d0": 0.75, "d1": 0.75, "d2": round(top, 4),
                "xstart.sns": 0.7, "xstart.zn": 0}
     lines = [".nodeset v(vref)=0.9 " + " ".join(f"v(xdut.xcore.{node})={value}" for node, value in guesses.items())]
@@ -287,6 +292,20 @@ def frozen_levels(phase, code, supply):
     for bit, value in enumerate(code_bits(code)):
         lines.append(f"alter vtrim{bit} dc={supply * value}")
     return lines
+
+
+def inlined(path, depth=0):
+    """Netlist text with its .include lines replaced by the files."""
+    if depth > 4:
+        raise SimulationError(f"{path}: includes nested too deep")
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.IGNORECASE)
+        if match:
+            lines.append(inlined(Path(path).parent / match[1], depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
 
 
 def read_values(path):

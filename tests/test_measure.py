@@ -308,6 +308,17 @@ def test_settling_time_unsettled():
         settling_time(t, v, 0.9)
 
 
+def test_settling_time_with_a_dwell():
+    # settles at 69 us; 31 us of data follow
+    t = np.linspace(0.0, 100e-6, 2001)
+    v = 0.9 * (1.0 - np.exp(-t / 15e-6))
+    assert settling_time(t, v, 0.9, dwell=30e-6) == pytest.approx(15e-6 * math.log(100.0), rel=1e-3)
+    with pytest.raises(MeasureError, match="at least the dwell"):
+        settling_time(t, v, 0.9, dwell=32e-6)
+    with pytest.raises(MeasureError, match="dwell"):
+        settling_time(t, v, 0.9, dwell=0.0)
+
+
 # ---------------------------------------------------------------------------
 # Tones
 # ---------------------------------------------------------------------------

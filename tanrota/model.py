@@ -1,0 +1,389 @@
+# ---------------------------------------------------------------------------
+# model.py  error model of the reference, from block simulations
+# ---------------------------------------------------------------------------
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import record, trim
+
+FORMAT        = "tanrota-model 1"
+TRIM_TEMP_C   = record.TRIM_TEMP_C
+TRIM_VDD_V    = record.TRIM_VDD_V
+YIELD_LIMIT   = 0.0075     # after trim, over temperature and supply
+PARTS         = 2000
+SEED          = 1
+TRIM_UNITS    = 64
+PHASES        = 3
+
+# Emitter currents between which the Banba loop is searched, A
+CURRENT_RANGE = (1e-9, 1e-4)
+BISECTIONS    = 36         # 1e-9 of the log range
+NEWTON_STEPS  = 12
+
+
+class ModelError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Parameters
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Parameters:
+    """Block figures at one corner, on a grid of temperature and supply.
+
+    pnp_current holds the emitter currents of the VEB tables; veb1 and veb8
+    hold one table a temperature for Q1 and for the array of eight. Each
+    resistor entry is at one temperature (r1, r2a, r2b, r3 in ohm and taps,
+    the fraction of R3 below tap k). Each leg entry is at one temperature and
+    supply: r_b and r_top are the currents of the B and TOP positions over A,
+    top_v the TOP voltage at which r_top was taken and kappa its slope per
+    volt. offset_v is the amplifier's offset, B minus A, at the same point.
+    """
+
+    corner:      str
+    temps:       list
+    supplies:    list
+    pnp_current: np.ndarray
+    veb1:        np.ndarray    # [temperature, current]
+    veb8:        np.ndarray
+    resistors:   list          # one dict a temperature
+    legs:        dict          # (temperature, supply) -> dict
+    offset_v:    dict          # (temperature, supply) -> V
+    sigma:       dict          # relative, or V for the offset
+
+    def temp_index(self, temp):
+        for index, value in enumerate(self.temps):
+            if abs(value - temp) < 1e-6:
+                return index
+        raise ModelError(f"{self.corner}: no block figures at {temp} C")
+
+    def point(self, temp, supply):
+        key = (_round(temp), _round(supply))
+        if key not in self.legs or key not in self.offset_v:
+            raise ModelError(f"{self.corner}: no block figures at {temp} C and {supply} V")
+        return self.legs[key], self.offset_v[key]
+
+
+SIGMA_KEYS = ("leg", "offset", "q1", "q8", "r1", "r2a", "r2b", "base", "unit")
+LEG_KEYS   = ("r_b", "r_top", "top_v", "kappa")
+RES_KEYS   = ("r1", "r2a", "r2b", "r3")
+
+
+def _round(value):
+    return round(float(value), 6)
+
+
+def _key(temp, supply):
+    return f"{_round(temp):g}/{_round(supply):g}"
+
+
+def _finite(name, values):
+    array = np.asarray(values, dtype=float)
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} is empty or not finite")
+    return array
+
+
+def to_json(parameters):
+    return {
+        "format": FORMAT,
+        "corner": parameters.corner,
+        "temps": [float(t) for t in parameters.temps],
+        "supplies": [float(v) for v in parameters.supplies],
+        "pnp_current": parameters.pnp_current.tolist(),
+        "veb1": parameters.veb1.tolist(),
+        "veb8": parameters.veb8.tolist(),
+        "resistors": [{key: (value.tolist() if isinstance(value, np.ndarray) else value)
+                       for key, value in entry.items()} for entry in parameters.resistors],
+        "legs": {_key(*key): value for key, value in parameters.legs.items()},
+        "offset_v": {_key(*key): value for key, value in parameters.offset_v.items()},
+        "sigma": parameters.sigma,
+    }
+
+
+def write_parameters(path, parameters):
+    Path(path).write_text(json.dumps(to_json(parameters), indent=1) + "\n")
+
+
+def read_parameters(path, corner):
+    """Block figures written by the model bench at the given corner."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ModelError(f"{path}: file not found") from None
+    except (OSError, ValueError) as err:
+        raise ModelError(f"{path}: cannot read ({err})") from None
+    if not isinstance(data, dict) or data.get("format") != FORMAT:
+        raise ModelError(f"{path}: not a '{FORMAT}' file")
+    if data.get("corner") != corner:
+        raise ModelError(f"{path}: figures of corner {data.get('corner')!r}, wanted {corner!r}")
+    try:
+        return _from_json(data)
+    except (KeyError, TypeError, ValueError) as err:
+        raise ModelError(f"{path}: {err}") from None
+
+
+def _from_json(data):
+    temps = [float(t) for t in _finite("temps", data["temps"])]
+    supplies = [float(v) for v in _finite("supplies", data["supplies"])]
+    current = _finite("pnp_current", data["pnp_current"])
+    if np.any(current <= 0) or np.any(np.diff(current) <= 0):
+        raise ModelError("pnp_current must rise and stay positive")
+    veb1 = _finite("veb1", data["veb1"])
+    veb8 = _finite("veb8", data["veb8"])
+    for name, table in (("veb1", veb1), ("veb8", veb8)):
+        if table.shape != (len(temps), len(current)):
+            raise ModelError(f"{name} is {table.shape}, wanted {(len(temps), len(current))}")
+    resistors = []
+    if len(data["resistors"]) != len(temps):
+        raise ModelError("one resistor entry a temperature is needed")
+    for entry in data["resistors"]:
+        values = {key: float(_finite(key, entry[key])) for key in RES_KEYS}
+        values["taps"] = _finite("taps", entry["taps"])
+        if values["taps"].shape != (TRIM_UNITS,) or np.any(np.diff(values["taps"]) <= 0):
+            raise ModelError("taps must be 64 rising fractions")
+        resistors.append(values)
+    legs, offsets = {}, {}
+    for temp in temps:
+        for supply in supplies:
+            key = _key(temp, supply)
+            legs[(_round(temp), _round(supply))] = {name: float(_finite(name, data["legs"][key][name]))
+                                                    for name in LEG_KEYS}
+            offsets[(_round(temp), _round(supply))] = float(_finite("offset_v", data["offset_v"][key]))
+    sigma = {name: float(_finite(name, data["sigma"][name])) for name in SIGMA_KEYS}
+    return Parameters(data["corner"], temps, supplies, current, veb1, veb8, resistors, legs, offsets, sigma)
+
+
+# ---------------------------------------------------------------------------
+# Mismatch draws
+# ---------------------------------------------------------------------------
+
+def no_mismatch(count=1):
+    """Every mismatch term at zero, for count parts."""
+    return {"leg": np.zeros((count, PHASES)), "offset": np.zeros(count), "q1": np.zeros(count),
+            "q8": np.zeros(count), "r1": np.zeros(count), "r2a": np.zeros(count), "r2b": np.zeros(count),
+            "base": np.zeros(count), "unit": np.zeros((count, TRIM_UNITS))}
+
+
+def draw(sigma, count, seed=SEED):
+    """Mismatch of count parts, every term an independent normal draw."""
+    generator = np.random.default_rng(seed)
+    sample = {}
+    for name, zero in no_mismatch(count).items():
+        sample[name] = sigma[name] * generator.standard_normal(zero.shape)
+    return sample
+
+
+def _part(sample, index):
+    return {name: values[index:index + 1] for name, values in sample.items()}
+
+
+# ---------------------------------------------------------------------------
+# Banba cell
+# ---------------------------------------------------------------------------
+
+def _veb(parameters, table, current, area_error):
+    """VEB of a device whose saturation current is off by area_error.
+
+    Interpolated in log current, and carried on straight beyond the table.
+    """
+    x = np.log(parameters.pnp_current)
+    wanted = np.log(current / (1.0 + area_error))
+    inside = np.interp(wanted, x, table)
+    low = table[0] + (wanted - x[0]) * (table[1] - table[0]) / (x[1] - x[0])
+    high = table[-1] + (wanted - x[-1]) * (table[-1] - table[-2]) / (x[-1] - x[-2])
+    return np.where(wanted < x[0], low, np.where(wanted > x[-1], high, inside))
+
+
+def _bisect(function, count):
+    """Root in log current of a function that rises through zero."""
+    low = np.full(count, math.log(CURRENT_RANGE[0]))
+    high = np.full(count, math.log(CURRENT_RANGE[1]))
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        above = function(np.exp(middle)) > 0
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return np.exp(0.5 * (low + high))
+
+
+def _emitter_current(parameters, table, area_error, resistance, voltage):
+    """I such that VEB(I) + I R = voltage, by Newton steps in log current.
+
+    The left side rises with I and bends one way only, so the steps, held to
+    one decade, close in from the start at 1 uA.
+    """
+    x = np.log(parameters.pnp_current)
+    slope_table = np.gradient(table, x)
+    log_i = np.full(np.shape(voltage), math.log(1e-6))
+    for _ in range(NEWTON_STEPS):
+        current = np.exp(log_i)
+        error = _veb(parameters, table, current, area_error) + current * resistance - voltage
+        slope = np.interp(log_i - np.log1p(area_error), x, slope_table) + current * resistance
+        log_i = log_i - np.clip(error / slope, -math.log(10), math.log(10))
+    return np.exp(log_i)
+
+
+def phase_top(parameters, phase, temp, supply, sample):
+    """V_TOP of one frozen phase for every part of the sample.
+
+    Position k (A, B, TOP) holds leg (k - phase) mod 3. With the amplifier
+    holding B at A plus its offset:
+
+        V_A   = VEB1(I_E1)
+        I     = (I_E1 + V_A / R2a) / (1 + d_A)
+        V_B   = V_A + V_os = VEB8(I_E8) + I_E8 R1
+        0     = I r_B (1 + d_B) - I_E8 - V_B / R2b
+        I_TOP = I r_TOP (1 + d_TOP) (1 + kappa (V_TOP - V_TOP0))
+        V_TOP = I_TOP R3
+    """
+    index = parameters.temp_index(temp)
+    legs, offset = parameters.point(temp, supply)
+    resistors = parameters.resistors[index]
+    veb1, veb8 = parameters.veb1[index], parameters.veb8[index]
+    count = len(sample["offset"])
+
+    leg = sample["leg"]
+    d_a, d_b, d_top = (leg[:, (position - phase) % PHASES] for position in range(PHASES))
+    r1 = resistors["r1"] * (1 + sample["r1"])
+    r2a = resistors["r2a"] * (1 + sample["r2a"])
+    r2b = resistors["r2b"] * (1 + sample["r2b"])
+    v_os = offset + sample["offset"]
+
+    def branch_b(i_e1):
+        v_a = _veb(parameters, veb1, i_e1, sample["q1"])
+        current = (i_e1 + v_a / r2a) / (1 + d_a)
+        v_b = v_a + v_os
+        i_e8 = _emitter_current(parameters, veb8, sample["q8"], r1, v_b)
+        return current, v_b, i_e8
+
+    def balance(i_e1):
+        current, v_b, i_e8 = branch_b(i_e1)
+        return current * legs["r_b"] * (1 + d_b) - i_e8 - v_b / r2b
+
+    # Below the operating point the array of eight takes the larger share,
+    # so the balance rises through zero with I_E1.
+    i_e1 = _bisect(balance, count)
+    current, _, _ = branch_b(i_e1)
+
+    r3 = string_total(parameters, index, sample)
+    drive = current * legs["r_top"] * (1 + d_top)
+    i_top = drive * (1 - legs["kappa"] * legs["top_v"]) / (1 - drive * legs["kappa"] * r3)
+    return i_top * r3
+
+
+def _string_pieces(parameters, index, sample):
+    resistors = parameters.resistors[index]
+    taps = np.append(resistors["taps"], 1.0)
+    base = resistors["r3"] * taps[0] * (1 + sample["base"])
+    units = resistors["r3"] * np.diff(taps)[None, :] * (1 + sample["unit"])
+    return base, units
+
+
+def string_total(parameters, index, sample):
+    base, units = _string_pieces(parameters, index, sample)
+    return base + units.sum(axis=1)
+
+
+def tap_fractions(parameters, temp, sample):
+    """Fraction of V_TOP at each tap, [part, code], with the string's mismatch."""
+    base, units = _string_pieces(parameters, parameters.temp_index(temp), sample)
+    below = base[:, None] + np.cumsum(units, axis=1) - units
+    return below / (base + units.sum(axis=1))[:, None]
+
+
+def rotated_top(parameters, temp, supply, sample):
+    """Mean V_TOP of the three frozen phases."""
+    return sum(phase_top(parameters, phase, temp, supply, sample) for phase in range(PHASES)) / PHASES
+
+
+def phase_vref(parameters, phase, temp, supply, code, sample):
+    return phase_top(parameters, phase, temp, supply, sample) * tap_fractions(parameters, temp, sample)[:, code]
+
+
+def rotated_vref(parameters, temp, supply, code, sample):
+    """The rotated output, the mean of the three frozen phases."""
+    return rotated_top(parameters, temp, supply, sample) * tap_fractions(parameters, temp, sample)[:, code]
+
+
+# ---------------------------------------------------------------------------
+# Spread and yield
+# ---------------------------------------------------------------------------
+
+def spread_terms(parameters, temp=TRIM_TEMP_C, supply=TRIM_VDD_V, code=trim.MID_CODE):
+    """Sigma of the untrimmed rotated VREF that each mismatch term gives, V.
+
+    Each term is the VREF shift for one sigma of every element in it, taken
+    one element at a time, plus and minus, and added in power.
+    """
+    rows = [("", None, 0.0)]
+    for name, zero in no_mismatch().items():
+        for element in range(zero.shape[1] if zero.ndim > 1 else 1):
+            rows += [(name, element, sign * parameters.sigma[name]) for sign in (1, -1)]
+    sample = no_mismatch(len(rows))
+    for row, (name, element, value) in enumerate(rows):
+        if not name:
+            continue
+        if sample[name].ndim > 1:
+            sample[name][row, element] = value
+        else:
+            sample[name][row] = value
+    vref = rotated_vref(parameters, temp, supply, code, sample)
+    power = {}
+    for row, (name, _, _) in enumerate(rows):
+        if name:
+            power[name] = power.get(name, 0.0) + 0.5 * (vref[row] - vref[0]) ** 2
+    return {name: math.sqrt(value) for name, value in power.items()}
+
+
+def trimmed_code(vref_mid, vref_of_code):
+    """The tester's trim of one part: the record, the code and the verify step."""
+    tester = record.Record(part="model", temp_c=TRIM_TEMP_C, vdd_v=TRIM_VDD_V, code=trim.MID_CODE,
+                           vref_v=float(vref_mid), clock_hz=record.CLOCK_HZ, rst_n="high", cycles=1)
+    code = trim.trim(tester)
+    return trim.verify_step(code, float(vref_of_code(code)))
+
+
+@dataclass
+class Population:
+    untrimmed_v: np.ndarray     # rotated VREF at code 32, 27 C, 1.8 V
+    codes:       np.ndarray     # -1 where the part is out of trim range
+    worst_error: np.ndarray     # largest |VREF / target - 1| after trim
+
+    def yield_fraction(self, limit=YIELD_LIMIT):
+        return float(np.mean((self.codes >= 0) & (self.worst_error <= limit)))
+
+
+def population(parameters, count=PARTS, seed=SEED):
+    """Monte Carlo of the model: each part trimmed, then judged over temperature and supply."""
+    sample = draw(parameters.sigma, count, seed)
+    rows = np.arange(count)
+
+    # every code at the trim point, so that the verify step reads a table
+    at_trim = (rotated_top(parameters, TRIM_TEMP_C, TRIM_VDD_V, sample)[:, None]
+               * tap_fractions(parameters, TRIM_TEMP_C, sample))
+    untrimmed = at_trim[:, trim.MID_CODE]
+    codes = np.full(count, -1)
+    for part in rows:
+        try:
+            codes[part] = trimmed_code(untrimmed[part], lambda code: at_trim[part, code])
+        except ValueError:
+            pass
+
+    worst = np.zeros(count)
+    chosen = np.maximum(codes, 0)
+    for temp in parameters.temps:
+        fraction = tap_fractions(parameters, temp, sample)[rows, chosen]
+        for supply in parameters.supplies:
+            vref = rotated_top(parameters, temp, supply, sample) * fraction
+            worst = np.maximum(worst, np.abs(vref / trim.TARGET_V - 1))
+    worst[codes < 0] = np.inf
+    return Population(untrimmed, codes, worst)

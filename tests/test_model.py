@@ -1,0 +1,226 @@
+# ---------------------------------------------------------------------------
+# test_model.py  tests of the error model
+# ---------------------------------------------------------------------------
+
+import json
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from tanrota import model, trim
+
+CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
+
+THERMAL_V = 0.025852       # kT/q at 300 K
+SATURATION_A = 1e-17
+R1 = 43.7e3
+R2 = 400e3
+BASE = 298e3
+UNIT = 427.0
+TEMPS = [-40.0, 27.0, 105.0]
+SUPPLIES = [1.62, 1.8, 1.98]
+ZERO_SIGMA = {name: 0.0 for name in model.SIGMA_KEYS}
+
+
+def ideal_parameters(r3_scale=1.0, sigma=None, corner="tt"):
+    """Ideal diodes and resistors, the same at every temperature and supply."""
+    current = np.logspace(-9, -4, 101)
+    veb1 = THERMAL_V * np.log(current / SATURATION_A)
+    veb8 = THERMAL_V * np.log(current / (8 * SATURATION_A))
+    taps = (BASE + UNIT * np.arange(model.TRIM_UNITS)) / (BASE + 64 * UNIT)
+
+    # R3 that puts the nominal part 0.2% above target at code 32
+    i_e = THERMAL_V * math.log(8) / R1
+    leg = i_e + THERMAL_V * math.log(i_e / SATURATION_A) / R2
+    r3 = 1.002 * trim.TARGET_V / (leg * taps[trim.MID_CODE]) * r3_scale
+
+    resistors = [{"r1": R1, "r2a": R2, "r2b": R2, "r3": r3, "taps": taps} for _ in TEMPS]
+    flat = {"r_b": 1.0, "r_top": 1.0, "top_v": 0.94, "kappa": 0.0}
+    legs = {(t, v): dict(flat) for t in TEMPS for v in SUPPLIES}
+    offsets = {(t, v): 0.0 for t in TEMPS for v in SUPPLIES}
+    return model.Parameters(corner, list(TEMPS), list(SUPPLIES), current,
+                            np.array([veb1] * len(TEMPS)), np.array([veb8] * len(TEMPS)),
+                            resistors, legs, offsets, dict(sigma or ZERO_SIGMA))
+
+
+def banba(parameters, offset):
+    """The Banba cell solved apart, with scipy, for R2a = R2b and equal legs."""
+    resistors = parameters.resistors[0]
+
+    def veb(current, area):
+        return THERMAL_V * math.log(current / (area * SATURATION_A))
+
+    def e8_current(v_b):
+        return brentq(lambda i: veb(i, 8) + i * R1 - v_b, 1e-12, 1e-3, xtol=1e-18)
+
+    def balance(i_e1):
+        v_a = veb(i_e1, 1)
+        v_b = v_a + offset
+        return (i_e1 + v_a / R2) - e8_current(v_b) - v_b / R2
+
+    i_e1 = brentq(balance, 1e-8, 1e-5, xtol=1e-18)
+    v_top = (i_e1 + veb(i_e1, 1) / R2) * resistors["r3"]
+    return v_top * resistors["taps"][trim.MID_CODE]
+
+
+def vref(parameters, sample, temp=27.0, supply=1.8, code=trim.MID_CODE):
+    return model.rotated_vref(parameters, temp, supply, code, sample)
+
+
+# ---------------------------------------------------------------------------
+# Equations
+# ---------------------------------------------------------------------------
+
+def test_zero_mismatch_gives_the_nominal_equation():
+    parameters = ideal_parameters()
+    resistors = parameters.resistors[0]
+    i_e = THERMAL_V * math.log(8) / R1
+    expected = (i_e + THERMAL_V * math.log(i_e / SATURATION_A) / R2) * resistors["r3"] \
+        * resistors["taps"][trim.MID_CODE]
+    assert vref(parameters, model.no_mismatch())[0] == pytest.approx(expected, abs=1e-7)
+    assert expected == pytest.approx(1.002 * trim.TARGET_V, rel=1e-9)
+
+
+@pytest.mark.parametrize("offset", [-2e-3, 1e-3])
+def test_offset_matches_a_separate_solution(offset):
+    parameters = ideal_parameters()
+    sample = model.no_mismatch()
+    sample["offset"][:] = offset
+    assert vref(parameters, sample)[0] == pytest.approx(banba(parameters, offset), abs=2e-7)
+
+
+def test_offset_raises_vref_when_b_sits_above_a():
+    parameters = ideal_parameters()
+    nominal = vref(parameters, model.no_mismatch())[0]
+    sample = model.no_mismatch()
+    sample["offset"][:] = 1e-3
+    assert vref(parameters, sample)[0] > nominal + 3e-3
+
+
+@pytest.mark.parametrize("leg, phase", [(2, 0), (1, 1), (0, 2)])
+def test_top_leg_of_each_phase(leg, phase):
+    # leg i sits at position (i + phase) mod 3, TOP being position 2
+    parameters = ideal_parameters()
+    sample = model.no_mismatch()
+    sample["leg"][0, leg] = 0.01
+    nominal = vref(parameters, model.no_mismatch())[0]
+    for other in range(3):
+        value = model.phase_vref(parameters, other, 27.0, 1.8, trim.MID_CODE, sample)[0]
+        if other == phase:
+            assert value == pytest.approx(1.01 * nominal, rel=1e-7)
+        else:
+            # at A or B the leg error acts as an offset of the PTAT branch
+            assert abs(value / nominal - 1) > 0.005
+
+
+def test_rotation_cancels_a_leg_error_to_first_order():
+    parameters = ideal_parameters()
+    sample = model.no_mismatch()
+    sample["leg"][0, 1] = 0.01
+    nominal = vref(parameters, model.no_mismatch())[0]
+    frozen = model.phase_vref(parameters, 0, 27.0, 1.8, trim.MID_CODE, sample)[0]
+    rotated = vref(parameters, sample)[0]
+    assert abs(rotated / nominal - 1) < 0.1 * abs(frozen / nominal - 1)
+
+
+def test_code_moves_vref_by_the_tap_arithmetic():
+    parameters = ideal_parameters()
+    sample = model.no_mismatch()
+    low, high = vref(parameters, sample, code=31)[0], vref(parameters, sample, code=33)[0]
+    middle = vref(parameters, sample)[0]
+    assert (high - middle) / middle == pytest.approx(UNIT / (BASE + 32 * UNIT), rel=1e-6)
+    assert (middle - low) / middle == pytest.approx(UNIT / (BASE + 32 * UNIT), rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Spread and yield
+# ---------------------------------------------------------------------------
+
+SIGMA = dict(ZERO_SIGMA, leg=2.5e-3, offset=0.4e-3, q1=2e-3, r1=1.8e-3, unit=0.02)
+
+
+@pytest.mark.parametrize("name", ["offset", "r1", "unit"])
+def test_doubling_one_sigma_doubles_its_term(name):
+    once = model.spread_terms(ideal_parameters(sigma=SIGMA))
+    doubled = dict(SIGMA)
+    doubled[name] *= 2
+    twice = model.spread_terms(ideal_parameters(sigma=doubled))
+    assert twice[name] == pytest.approx(2 * once[name], rel=0.01)
+    for other in once:
+        if other != name:
+            assert twice[other] == pytest.approx(once[other], rel=1e-9, abs=1e-15)
+
+
+def test_spread_terms_add_up_to_the_monte_carlo():
+    parameters = ideal_parameters(sigma=SIGMA)
+    terms = model.spread_terms(parameters)
+    predicted = math.sqrt(sum(value ** 2 for value in terms.values()))
+    sample = model.draw(parameters.sigma, 4000, seed=3)
+    assert np.std(vref(parameters, sample)) == pytest.approx(predicted, rel=0.05)
+
+
+def test_ideal_part_trims_to_full_yield():
+    parts = model.population(ideal_parameters(), count=50)
+    assert np.all(parts.codes == 31)
+    assert parts.yield_fraction() == 1.0
+
+
+def test_part_outside_trim_range_gives_no_yield():
+    parts = model.population(ideal_parameters(r3_scale=1.2), count=50)
+    assert np.all(parts.codes == -1)
+    assert parts.yield_fraction() == 0.0
+
+
+def test_yield_falls_with_the_limit():
+    parts = model.population(ideal_parameters(sigma=dict(SIGMA, r2b=0.02)), count=400)
+    loose, tight = parts.yield_fraction(0.0075), parts.yield_fraction(0.001)
+    assert 0.0 < tight < loose
+
+
+def test_draws_repeat_with_the_seed():
+    first = model.draw(SIGMA, 10, seed=5)
+    second = model.draw(SIGMA, 10, seed=5)
+    assert all(np.array_equal(first[name], second[name]) for name in first)
+
+
+# ---------------------------------------------------------------------------
+# Parameter file
+# ---------------------------------------------------------------------------
+
+def test_parameter_file_reads_back(tmp_path):
+    parameters = ideal_parameters(sigma=SIGMA)
+    path = tmp_path / "model_parameters.json"
+    model.write_parameters(path, parameters)
+    again = model.read_parameters(path, "tt")
+    sample = model.no_mismatch()
+    assert vref(again, sample)[0] == pytest.approx(vref(parameters, sample)[0], rel=1e-12)
+    assert again.sigma == SIGMA
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="not found"):
+        model.read_parameters(tmp_path / "none.json", "tt")
+
+
+def test_parameter_file_of_another_corner_fails(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    model.write_parameters(path, ideal_parameters(corner="ss_cold"))
+    with pytest.raises(model.ModelError, match="ss_cold"):
+        model.read_parameters(path, "tt")
+
+
+@pytest.mark.parametrize("case", ["model_truncated.json", "model_nan_veb.json", "model_no_sigma.json",
+                                  "model_short_taps.json", "model_wrong_format.json"])
+def test_garbled_parameter_file_fails(case):
+    with pytest.raises(model.ModelError):
+        model.read_parameters(CASES / case, "tt")
+
+
+def test_grid_outside_the_file_fails():
+    parameters = ideal_parameters()
+    with pytest.raises(model.ModelError, match="60"):
+        vref(parameters, model.no_mismatch(), temp=60.0)
+    with pytest.raises(model.ModelError, match="1.7"):
+        vref(parameters, model.no_mismatch(), supply=1.7)
