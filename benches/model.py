@@ -4,8 +4,6 @@
 # ---------------------------------------------------------------------------
 
 import math
-import os
-import re
 import sys
 from pathlib import Path
 
@@ -30,13 +28,6 @@ GUESS = {"a": 0.70, "b": 0.70, "e8": 0.64, "top": 0.94, "current": 2.6e-6}
 # 3/25 replica of a leg. gm/I of each is taken from a replica at that current.
 BRANCH_PER_LEG = 0.5 * 1.5 * 3 / 25
 
-KIT_MODELS = "sky130A/libs.tech/combined/continuous"
-
-# res_xhigh_po, from the kit's equations: body per square and each head
-SHEET_OHM   = 2000.0
-HEAD_OHM_UM = 188.2
-DELTA_L     = 0.0592
-DELTA_W     = 0.056
 
 
 # ---------------------------------------------------------------------------
@@ -220,92 +211,11 @@ def ideal_point(parameters, temp, supply):
 
 
 # ---------------------------------------------------------------------------
-# Mismatch from the kit's coefficients
-# ---------------------------------------------------------------------------
-
-def kit_coefficients():
-    root = Path(os.environ.get("PDK_ROOT", "")) / KIT_MODELS
-    text = (root / "models_global.spice").read_text()
-    found = dict(re.findall(r"^\+\s*sw_mm_(\S+)\s*=\s*([-+0-9.eE]+)", text, re.M))
-    names = {"nfet": "vth0_sky130_fd_pr__nfet_01v8", "pfet_lvt": "vth0_sky130_fd_pr__pfet_01v8_lvt",
-             "res": "sky130_fd_pr__res_xhigh_po", "head": "sky130_fd_pr__res_generic_po_head",
-             "pnp_is": "sky130_fd_pr__pnp_05v5_W0p68L0p68_is"}
-    missing = [key for key in names.values() if key not in found]
-    if missing:
-        raise spice.SimulationError(f"{root}: no mismatch coefficient for {', '.join(missing)}")
-    coefficients = {name: float(found[key]) for name, key in names.items()}
-
-    # The 3.4 um device scales the small PNP's coefficient.
-    bjt = (root / "models_bjt.spice").read_text()
-    match = re.search(r"subckt\s+sky130_fd_pr__pnp_05v5_W3p40L3p40\b.*?mm_is\s*=\s*\{([0-9.]+)\*", bjt, re.S)
-    if not match:
-        raise spice.SimulationError(f"{root}: no mismatch of sky130_fd_pr__pnp_05v5_W3p40L3p40")
-    coefficients["pnp_is"] *= float(match[1])
-    return coefficients
-
-
-def devices(cell):
-    """{instance: (w, l)} of a cell's schematic."""
-    text = spice.project_file(f"ip/{cell}.spice").read_text()
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^(x\S+)\s.*?\bw=([0-9.]+)\s+l=([0-9.]+)", line, re.I)
-        if match:
-            found[match[1].lower()] = (float(match[2]), float(match[3]))
-    if not found:
-        raise spice.SimulationError(f"ip/{cell}.spice: no sized devices")
-    return found
-
-
-def segment_sigma(coefficients, width, length):
-    """Relative sigma of one res_xhigh_po; both heads share one draw."""
-    weff = width - DELTA_W
-    body = SHEET_OHM * (length - DELTA_L) / weff
-    heads = 2 * HEAD_OHM_UM / (weff + 1.41)
-    spread = math.hypot(body * coefficients["res"] / math.sqrt(width * length),
-                        heads * coefficients["head"] / math.sqrt(width))
-    return spread / (body + heads), body + heads
-
-
-def series_sigma(coefficients, segments):
-    pieces = [segment_sigma(coefficients, *size) for size in segments]
-    total = sum(ohm for _, ohm in pieces)
-    return math.sqrt(sum((sigma * ohm) ** 2 for sigma, ohm in pieces)) / total
-
-
-def sigmas(coefficients, leg_gm, pair_gm, load_gm):
-    mirror, amp = devices("tanrota_mirror"), devices("tanrota_amp")
-    string, pnp = devices("tanrota_rstring"), spice.project_file("ip/tanrota_pnp.spice").read_text()
-
-    # a leg is two devices in series, one long device for matching
-    width = mirror["xm0u"][0]
-    length = mirror["xm0u"][1] + mirror["xm0l"][1]
-    leg = leg_gm * coefficients["pfet_lvt"] / math.sqrt(width * length)
-
-    pair = coefficients["nfet"] / math.sqrt(amp["xm1"][0] * amp["xm1"][1])
-    load = coefficients["pfet_lvt"] / math.sqrt(amp["xm3u"][0] * (amp["xm3u"][1] + amp["xm3l"][1]))
-    offset = math.sqrt(2) * math.hypot(pair, load * load_gm / pair_gm)
-
-    def group(prefix):
-        return [size for name, size in string.items() if re.fullmatch(prefix + r"\d+", name)]
-
-    # R1, two by two equal segments, spreads as four in series
-    r1 = series_sigma(coefficients, [size for name, size in string.items() if re.fullmatch(r"xr1[a-d]", name)])
-    arrays = len(re.findall(r"^xq2\w+", pnp, re.M))
-    return {"leg": leg, "offset": offset, "q1": coefficients["pnp_is"],
-            "q8": coefficients["pnp_is"] / math.sqrt(arrays),
-            "r1": r1, "r2a": series_sigma(coefficients, group("xrr2a")),
-            "r2b": series_sigma(coefficients, group("xrr2b")),
-            "base": series_sigma(coefficients, group("xrr3b")),
-            "unit": segment_sigma(coefficients, *string["xru0"])[0]}
-
-
-# ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
 
 def block_parameters(env, blocks, temps, supplies):
-    coefficients = kit_coefficients()
+    coefficients = model.kit_coefficients()
     veb1, veb8, resistors = [], [], []
     for temp in temps:
         blocks.temperature(temp)
@@ -338,7 +248,7 @@ def block_parameters(env, blocks, temps, supplies):
                 gm = {"leg": leg_gm, **dict(zip(("pair", "load"), blocks.replica_gm(supply, branch)))}
     if not gm:
         raise spice.SimulationError("no block figures at the trim point")
-    parameters.sigma = sigmas(coefficients, gm["leg"], gm["pair"], gm["load"])
+    parameters.sigma = model.sigmas(coefficients, gm["leg"], gm["pair"], gm["load"])
     return parameters
 
 

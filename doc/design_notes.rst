@@ -327,3 +327,95 @@ state on both seeds and moves VREF by under 0.002 mV against the default
 1e-12. A failed point is now retried after a reset at the default gmin, then
 at 1e-13, 1e-14 and 1e-15, and the sweep that follows uses the gmin that
 served. All ten seeds at ff_hot then trim (worst error 0.288%).
+
+28. Model block benches in one deck
+===================================
+
+The first model bench held the PNP pair, the resistor string, the mirror
+legs and the amplifier in one deck. Every DC sweep then solved all four
+blocks, 136 poly resistors among them, at each point, and one corner took
+3 minutes 46 seconds of CPU time. Each block now has its own ngspice process,
+so a sweep solves its own block alone, and the VEB and GP sweeps step 5 mV.
+The inner solve of the PNP array went from bisection to Newton steps in log
+current. A corner now takes about 40 seconds, and the agreement at tt moved
+from 0.064 to 0.066 mV.
+
+29. Silent resistor bodies in .noise
+====================================
+
+A lone 640 kOhm ladder unit gave 1.75 nV/rtHz in ``.noise``, which is the
+noise of its two heads alone, against 103 nV/rtHz for 4kTR. ngspice turns the
+body, whose value is an expression of its own voltage, into a behavioural
+source, and such a source makes no noise. ``make models`` now also writes a
+copy of the corrected resistor (``tanrota_res_xhigh_po_noise``) that adds a
+linear twin of the body, shorted by a zero-volt source, whose noise current a
+current-controlled source copies across the body. The twin carries no DC
+current, so DC and TC are those of the corrected copy to 11 digits. Only the
+noise bench names it, because the two extra unknowns a resistor cost about 5%
+more CPU time in the rotating transients. The bench fails unless a lone unit
+gives 4kTR within 10% (0.9995 at every corner).
+
+30. Output noise at 10 Hz
+=========================
+
+The noise estimate at 10 Hz is 12.8 uV/rtHz at tt, 13.8 at ss_cold and 11.9 at
+ff_hot, against the 1 uV/rtHz of the stretch row. Flicker noise makes 99.5% of
+it. The base current of the PNP array gives 70 to 83% (Q1 alone 52% at tt) and
+the amplifier's input pair 16 to 29%. Both sit in front of the gain of about
+9.5 that an offset between A and B sees, and neither is rotated. Chopping the
+amplifier would leave about 11.3 uV/rtHz, and the PNP part falls only slowly
+with branch current or more parallel devices. Three attempts were run at tt
+with ``signoff sim ... noise --corner tt`` on copies of the tree at commit
+28b74b2, against 12.79 uV/rtHz for the tree itself:
+
+- The amplifier's input pair at four times its area (W 40 / L 20): 11.75 uV/rtHz.
+- The PNP array doubled to 2 and 16 devices (schematic): 11.94 uV/rtHz, with
+  VREF 13.5 mV lower until R3 is set again.
+- Twice the core current, with every resistor of the string at half its
+  value: 10.49 uV/rtHz, with a supply current of 24.2 uA (rotate bench on
+  the same copy), beyond the 16 uA row.
+
+None comes within a factor of ten of the row, and the three together would
+not either, so none was taken. The row stays printed as unmet, with the best
+figure of the present design (11.9 uV/rtHz at ff_hot, 12.8 at tt), and is
+listed in signoff/pending.
+
+31. Gmin stepping at the bottom of the supply range
+===================================================
+
+At ff_hot a trim seed took about 80 seconds against 30 at tt. Every operating
+point and every temperature sweep at 1.62 V went into gmin stepping, with
+3,800 Newton iterations against 170 at 1.8 V. The nodesets of the mirror gate
+and the amplifier were written relative to the deck's supply, which is the
+corner's 1.98 V, so at 1.62 V they put GP only 0.54 V below VDD, on the side
+where the mirror is nearly off. The nodesets are now written for 1.62 V, which
+keeps GP on the conducting side at every supply. Points at 1.62 V now take
+0.5 seconds at ff_hot, and the trim figures of the nominal run and four seeds
+came out equal to the last clean-clone run within 0.0003%. A point solved
+with the old and the new nodesets differed by 0.07 mV at VREF, with GP 14 uV
+apart. That is inside the DC tolerance on GP (reltol 1e-4 of 0.83 V), so both
+are the same state to ngspice, and continuation in the supply from 1.8 V
+lands within it too.
+
+32. Settling run length
+=======================
+
+The settling measurement asked for as long again in the band after the
+settling time, so the settle run went to 615 us to judge any figure up to the
+300 us limit, which cost about 27 CPU-minutes over the three corners. It now
+asks for a dwell of four rotation cycles (120 us) in the band, which holds the
+three cycles that the final value is taken over, and the run stops at 435 us.
+Settling at ss_cold read 186.4 us against 187.4 us before, because the final
+value comes from a window that ends earlier.
+
+33. Sequencer testbench and the netlist that signoff supplies
+=============================================================
+
+signoff refused the first sequencer bench, because it never read
+``$SIGNOFF_NETLIST``, so its figures could not be tied to the circuit. The
+bench now converts its own synthesis to SPICE as ``make netlists`` does and
+fails unless the cell instances equal the ``tanrota_sequencer`` subcircuit
+that signoff supplies. The planted logic fault therefore rebuilds the
+netlists in its copy (``build = "make netlists"``). Icarus 12 in /usr/bin and
+13 on the PATH once made vvp exit with an empty log, so the bench runs the
+vvp that lies beside the iverilog it found.

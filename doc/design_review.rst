@@ -19,8 +19,9 @@ the temperature coefficient of the poly resistors, which were then checked by
 a short simulation. The plan was fixed before the circuits were drawn up. A
 reading of the first landing found four faults in the benches and the trim
 procedure (findings 15 to 18). Findings 19 to 25 were met in the corner,
-stability and layout work that followed. No change of architecture was made
-in that work, so no further reading of the plan was asked for.
+stability and layout work that followed, and findings 26 to 35 in the model,
+the logic, its flow and the noise estimate. No change of architecture was
+made in that work, so no further reading of the plan was asked for.
 
 2. Findings
 ===========
@@ -254,6 +255,97 @@ the run that covers it. Figures marked tt come from the run named in section
        plus system) on 8 cores. Three later runs of the same work took 145.5,
        159.2 and 172.8 CPU-minutes, under the 180 that a 2-core machine
        allows but with little margin.
+   * - 26
+     - The error model is built from block benches alone, so a wiring slip
+       in the core between blocks (the trim bus reversed at the selector
+       tree) leaves the blocks, and the model, unchanged.
+     - medium
+     - The model bench also solves the core's three frozen phases at code 32
+       from the same run, and the agreement row compares the two.
+     - model bench, model_agreement row at every corner; planted fault
+       core_trim_bus_reversed, 37.4 to 38.7 mV over the corners.
+   * - 27
+     - The sequencer written as a plain ring counter (Q0 fed from Q2)
+       rotates correctly from reset, so every rotating bench passes, but 000
+       and 111 hold and 011, 110 and 101 circle among themselves after an
+       upset or a start without RST_N.
+     - medium
+     - Q0 = NOR(Q0, Q1), with the encoding kept through synthesis
+       (fsm_encoding none, synth -nofsm).
+     - sequencer bench, recovery from all eight states on the RTL and the
+       kit-cell netlist; planted fault sequencer_ring_counter, 104 failed
+       checks.
+   * - 28
+     - A state forced and released on the output of a gate-level flip-flop
+       (a UDP) is lost, so the recovery from unused states would go untested
+       on the netlist.
+     - low
+     - States are loaded by forcing the D pins over one rising edge, and each
+       load is checked against the register.
+     - sequencer bench, 8 load checks on each view.
+   * - 29
+     - The flow's own synthesis could recode or re-reset the state register
+       and lose the recovery from unused states in the routed layout.
+     - high
+     - fsm_encoding none in the RTL. The flow bench checks the roles of the
+       three flip-flops in the flow's netlist on every run.
+     - flow bench; tests/test_flow.py (a register reset to zero and a broken
+       shift both fail).
+   * - 30
+     - Results left in the flow's work folders from an earlier run would be
+       taken as this run's, and a tie cell placed without padding breaks
+       npc.2, which neither the router nor the antenna check sees.
+     - medium
+     - scripts/flow.sh clears its work folders first. No tie cell is placed,
+       and the bench fails if one appears.
+     - flow bench; tests/test_flow.py.
+   * - 31
+     - The poly resistor bodies are silent in ``.noise`` (a 640 kOhm unit
+       gave 1.75 nV/rtHz against 103 nV/rtHz), so a noise estimate would
+       leave out every resistor.
+     - high
+     - A noisy copy of the corrected resistor for the noise bench (design
+       note 29).
+     - noise bench, which fails unless a lone ladder unit gives 4kTR within
+       10% (0.9995 at every corner).
+   * - 32
+     - The noise estimate at 10 Hz is 12.8 uV/rtHz at tt (13.8 at ss_cold,
+       11.9 at ff_hot) against the 1 uV/rtHz of the stretch row. Base-current
+       flicker of the PNP array gives 70 to 83% and the amplifier's input
+       pair 16 to 29%.
+     - low (stretch)
+     - None. Neither source is rotated, chopping the amplifier (later work)
+       would leave about 11.3 uV/rtHz, and the PNP part falls only slowly with
+       current (design note 30). Listed in signoff/pending.
+     - noise bench, noise_10hz row printed unmet at every corner.
+   * - 33
+     - The frozen runs at 1.62 V and ff, 105 C went into gmin stepping at every
+       point, and the settle run went twice the 300 us limit, which together
+       held CI near its 180 CPU-minute budget before the model, noise and
+       flow benches were added.
+     - medium
+     - Nodesets written for the bottom of the supply range (design note 31)
+       and a fixed settling dwell of four rotation cycles (design note 32).
+     - .ci/run records the CPU time: 154.1 CPU-minutes and 1298 s of wall
+       time on 8 cores at 28b74b2, with the model, noise, sequencer and flow
+       benches and two more faults added.
+   * - 34
+     - The 5 ns edges on CLK and RST_N exceed the 1.5 ns transition that the
+       first buffers of the routed sequencer are characterised for, so
+       OpenSTA extrapolates there.
+     - low
+     - None in the logic. Setup slack is about 7995 ns and hold slack 0.28 ns
+       or more with the extrapolated delays. The extrapolation is logged by
+       the flow bench and not judged.
+     - flow bench logs (sta_slow.log, sta_fast.log).
+   * - 35
+     - The routed sequencer of the flow is synthesised again by the flow and
+       gains clock-tree buffers, while the analog benches simulate the
+       project's own synthesis (ip/tanrota_sequencer.spice).
+     - low
+     - None. The logic is the same. The sequencer bench simulates the
+       project's synthesis, and the routed netlist is timed, not simulated.
+     - flow bench; sequencer bench.
 
 3. Runs
 =======
@@ -267,4 +359,7 @@ array from their extracted layouts. The tc1 figures of finding 13 come from
 ``make tc1`` and the crossing of finding 24 from ``make crossings``
 (doc/crossings.rst), both on the same day. The figures of findings 14 and 19
 to 22 that name no corner run come from single-bench runs of ``signoff sim``
-on the same day, as design notes 19 to 25 describe.
+on the same day, as design notes 19 to 25 describe. Findings 26 to 35 come
+from the clean-clone run at commit 28b74b2 on the same day, which ended
+SIGNOFF PASS and gave the earlier rows the same figures, except settling at
+ss_cold, now 186.4 us with the shorter run (design note 32).

@@ -212,12 +212,9 @@ def plot():
     # ripple
     columns, rows = read_table(RECORDS / "ripple.txt")
     fig, axis = figure()
-    time = column(rows, columns, "time_us")
-    axis.plot(time, [1e3 * v for v in column(rows, columns, "vref_v")], "b", label="VREF")
-    axis.plot(time, [1e3 * v for v in column(rows, columns, "tap_v")], "k", lw=0.6, label="trim tap")
+    axis.plot(column(rows, columns, "time_us"), [1e3 * v for v in column(rows, columns, "vref_v")], "b")
     axis.set_xlabel("time (us)")
-    axis.set_ylabel("voltage (mV)")
-    axis.legend(fontsize=7)
+    axis.set_ylabel("VREF (mV)")
     save(fig, "datasheet_ripple.png")
 
     # start-up
@@ -238,7 +235,8 @@ def plot():
         chosen = [row for row in rows if row[0] == corner]
         frequency = column(chosen, columns, "frequency_hz")
         gain.semilogx(frequency, column(chosen, columns, "gain_db"), colour, label=corner)
-        phase.semilogx(frequency, column(chosen, columns, "phase_deg"), colour)
+        unwrapped = np.degrees(np.unwrap(np.radians(column(chosen, columns, "phase_deg"))))
+        phase.semilogx(frequency, unwrapped, colour)
     gain.axhline(0.0, color="gray", lw=0.8)
     gain.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")

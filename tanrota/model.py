@@ -4,12 +4,15 @@
 
 import json
 import math
+import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import record, trim
+from .spice import project_file
 
 FORMAT        = "tanrota-model 1"
 TRIM_TEMP_C   = record.TRIM_TEMP_C
@@ -19,6 +22,14 @@ PARTS         = 2000
 SEED          = 1
 TRIM_UNITS    = 64
 PHASES        = 3
+
+KIT_MODELS = "sky130A/libs.tech/combined/continuous"
+
+# res_xhigh_po, from the kit's equations: body per square and each head
+SHEET_OHM   = 2000.0
+HEAD_OHM_UM = 188.2
+DELTA_L     = 0.0592
+DELTA_W     = 0.056
 
 # Emitter currents between which the Banba loop is searched, A
 CURRENT_RANGE = (1e-9, 1e-4)
@@ -163,6 +174,91 @@ def _from_json(data):
 
 
 # ---------------------------------------------------------------------------
+# Mismatch from the kit's coefficients
+# ---------------------------------------------------------------------------
+
+def kit_coefficients(root=None):
+    """Mismatch coefficients of the devices in the core, from the kit's models."""
+    root = Path(root or Path(os.environ.get("PDK_ROOT", "")) / KIT_MODELS)
+    try:
+        text = (root / "models_global.spice").read_text()
+        bjt = (root / "models_bjt.spice").read_text()
+    except OSError as err:
+        raise ModelError(f"cannot read the kit's models: {err}") from None
+    found = dict(re.findall(r"^\+\s*sw_mm_(\S+)\s*=\s*([-+0-9.eE]+)", text, re.M))
+    names = {"nfet": "vth0_sky130_fd_pr__nfet_01v8", "pfet_lvt": "vth0_sky130_fd_pr__pfet_01v8_lvt",
+             "res": "sky130_fd_pr__res_xhigh_po", "head": "sky130_fd_pr__res_generic_po_head",
+             "pnp_is": "sky130_fd_pr__pnp_05v5_W0p68L0p68_is"}
+    missing = [key for key in names.values() if key not in found]
+    if missing:
+        raise ModelError(f"{root}: no mismatch coefficient for {', '.join(missing)}")
+    coefficients = {name: float(found[key]) for name, key in names.items()}
+
+    # The 3.4 um device scales the small PNP's coefficient.
+    match = re.search(r"subckt\s+sky130_fd_pr__pnp_05v5_W3p40L3p40\b.*?mm_is\s*=\s*\{([0-9.]+)\*", bjt, re.S)
+    if not match:
+        raise ModelError(f"{root}: no mismatch of sky130_fd_pr__pnp_05v5_W3p40L3p40")
+    coefficients["pnp_is"] *= float(match[1])
+    return coefficients
+
+
+def devices(cell):
+    """{instance: (w, l)} of a cell's schematic."""
+    text = project_file(f"ip/{cell}.spice").read_text()
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^(x\S+)\s.*?\bw=([0-9.]+)\s+l=([0-9.]+)", line, re.I)
+        if match:
+            found[match[1].lower()] = (float(match[2]), float(match[3]))
+    if not found:
+        raise ModelError(f"ip/{cell}.spice: no sized devices")
+    return found
+
+
+def segment_sigma(coefficients, width, length):
+    """Relative sigma of one res_xhigh_po; both heads share one draw."""
+    weff = width - DELTA_W
+    body = SHEET_OHM * (length - DELTA_L) / weff
+    heads = 2 * HEAD_OHM_UM / (weff + 1.41)
+    spread = math.hypot(body * coefficients["res"] / math.sqrt(width * length),
+                        heads * coefficients["head"] / math.sqrt(width))
+    return spread / (body + heads), body + heads
+
+
+def series_sigma(coefficients, segments):
+    pieces = [segment_sigma(coefficients, *size) for size in segments]
+    total = sum(ohm for _, ohm in pieces)
+    return math.sqrt(sum((sigma * ohm) ** 2 for sigma, ohm in pieces)) / total
+
+
+def sigmas(coefficients, leg_gm, pair_gm, load_gm):
+    mirror, amp = devices("tanrota_mirror"), devices("tanrota_amp")
+    string, pnp = devices("tanrota_rstring"), project_file("ip/tanrota_pnp.spice").read_text()
+
+    # a leg is two devices in series, one long device for matching
+    width = mirror["xm0u"][0]
+    length = mirror["xm0u"][1] + mirror["xm0l"][1]
+    leg = leg_gm * coefficients["pfet_lvt"] / math.sqrt(width * length)
+
+    pair = coefficients["nfet"] / math.sqrt(amp["xm1"][0] * amp["xm1"][1])
+    load = coefficients["pfet_lvt"] / math.sqrt(amp["xm3u"][0] * (amp["xm3u"][1] + amp["xm3l"][1]))
+    offset = math.sqrt(2) * math.hypot(pair, load * load_gm / pair_gm)
+
+    def group(prefix):
+        return [size for name, size in string.items() if re.fullmatch(prefix + r"\d+", name)]
+
+    # R1, two by two equal segments, spreads as four in series
+    r1 = series_sigma(coefficients, [size for name, size in string.items() if re.fullmatch(r"xr1[a-d]", name)])
+    arrays = len(re.findall(r"^xq2\w+", pnp, re.M))
+    return {"leg": leg, "offset": offset, "q1": coefficients["pnp_is"],
+            "q8": coefficients["pnp_is"] / math.sqrt(arrays),
+            "r1": r1, "r2a": series_sigma(coefficients, group("xrr2a")),
+            "r2b": series_sigma(coefficients, group("xrr2b")),
+            "base": series_sigma(coefficients, group("xrr3b")),
+            "unit": segment_sigma(coefficients, *string["xru0"])[0]}
+
+
+# ---------------------------------------------------------------------------
 # Mismatch draws
 # ---------------------------------------------------------------------------
 
@@ -180,10 +276,6 @@ def draw(sigma, count, seed=SEED):
     for name, zero in no_mismatch(count).items():
         sample[name] = sigma[name] * generator.standard_normal(zero.shape)
     return sample
-
-
-def _part(sample, index):
-    return {name: values[index:index + 1] for name, values in sample.items()}
 
 
 # ---------------------------------------------------------------------------

@@ -224,3 +224,46 @@ def test_grid_outside_the_file_fails():
         vref(parameters, model.no_mismatch(), temp=60.0)
     with pytest.raises(model.ModelError, match="1.7"):
         vref(parameters, model.no_mismatch(), supply=1.7)
+
+
+# ---------------------------------------------------------------------------
+# Mismatch from the kit
+# ---------------------------------------------------------------------------
+
+def test_kit_coefficients():
+    coefficients = model.kit_coefficients()
+    assert coefficients["pfet_lvt"] == pytest.approx(1.089e-2)
+    assert coefficients["nfet"] == pytest.approx(3.356e-3)
+    assert coefficients["res"] == pytest.approx(4.640e-2)
+    assert coefficients["pnp_is"] == pytest.approx(0.13 * 1.662e-2)
+
+
+def test_kit_coefficients_without_the_kit_fail(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.kit_coefficients(tmp_path)
+    (tmp_path / "models_global.spice").write_text("+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3e-3\n")
+    (tmp_path / "models_bjt.spice").write_text("")
+    with pytest.raises(model.ModelError, match="no mismatch coefficient"):
+        model.kit_coefficients(tmp_path)
+
+
+def test_segment_sigma_of_the_body():
+    coefficients = {"res": 0.05, "head": 0.0}
+    sigma, ohm = model.segment_sigma(coefficients, 4.0, 100.0)
+    body = model.SHEET_OHM * (100.0 - model.DELTA_L) / (4.0 - model.DELTA_W)
+    assert sigma == pytest.approx(0.05 / 20.0 * body / ohm)
+
+
+def test_equal_segments_in_series_average_out():
+    coefficients = {"res": 0.05, "head": 0.06}
+    one = model.segment_sigma(coefficients, 2.85, 61.0)[0]
+    assert model.series_sigma(coefficients, [(2.85, 61.0)] * 4) == pytest.approx(one / 2)
+
+
+def test_sigmas_of_the_core():
+    sigma = model.sigmas(model.kit_coefficients(), leg_gm=10.0, pair_gm=25.0, load_gm=25.0)
+    # two W 25 / L 12 devices in series, 10 /V
+    assert sigma["leg"] == pytest.approx(10.0 * 1.089e-2 / math.sqrt(25 * 24))
+    assert sigma["q8"] == pytest.approx(sigma["q1"] / math.sqrt(8))
+    doubled = model.sigmas(model.kit_coefficients(), leg_gm=10.0, pair_gm=25.0, load_gm=50.0)
+    assert doubled["offset"] > sigma["offset"]

@@ -1,0 +1,516 @@
+..
+   ---------------------------------------------------------------------------
+   datasheet.rst  Tanrota reference datasheet
+   ---------------------------------------------------------------------------
+
+==========================================================
+Tanrota: trimmed 0.900 V DEM bandgap reference for SKY130
+==========================================================
+
+1. Description
+==============
+
+Tanrota is a current-mode bandgap reference that gives 0.900 V after a single
+trim at 27 C. It biases the laser-driver and receiver DACs of an optical-link
+transceiver and drives a 2 pF gate load with no DC current. A Banba cell sums a
+PTAT and a CTAT current in three equal PMOS mirror legs. Two legs feed the PNP
+branches A and B (pnp_05v5, 1 to 8, common centroid) and the third feeds the
+tapped output resistor R3. A one-hot sequencer in sky130_fd_sc_hd cells moves
+the three legs through the three positions on every rising edge of a 100 kHz
+clock, so the mirror mismatch averages out over each rotation cycle and one trim
+point holds the output over supply and temperature. A 6-bit code selects one of
+64 taps of R3, and a two-section RC ladder of res_xhigh_po and cap_mim_m3_1
+removes the rotation ripple.
+
+Unless a figure says otherwise, it comes from ``.ci/run`` on a clean clone of
+main at commit 28b74b2 on 2026-12-25, which ran ``signoff run
+signoff/tanrota.toml`` over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, high passives) and ff_hot (ff, 1.98 V, 105 C, low passives), with 20
+mismatch seeds a corner for the trim rows and 10 for the ripple and start-up
+rows. That run ended SIGNOFF PASS. Every transistor figure simulates the mirror,
+the switch matrix and the PNP array from their extracted layouts (capacitance
+only) and the other blocks from their schematics with estimated wire loads, all
+with the poly resistor's body temperature coefficient restored (section 11).
+Figures marked *model* come from the error model of section 9, and those marked
+*estimate* from ``.noise`` of the frozen phases (section 8).
+
+2. Pins
+=======
+
+The top cell ``tanrota`` (ip/tanrota.spice) has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - ground and substrate
+   * - CLK
+     - input
+     - rotation clock, 100 kHz, rising edge active
+   * - RST_N
+     - input
+     - asynchronous reset, active low, holds phase 0 (rotation stopped)
+   * - TRIM[5:0]
+     - input
+     - static trim code, 32 is mid scale
+   * - VREF
+     - output
+     - 0.900 V after trim, 2 pF gate load, no DC load
+
+3. Operating conditions
+=======================
+
+The reference is specified and simulated over the following conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage VDD
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Clock frequency on CLK
+     -
+     - 100
+     -
+     - kHz
+   * - Clock and RST_N edges
+     -
+     - 5
+     -
+     - ns
+   * - Load on VREF (gate, no DC current)
+     -
+     - 2
+     -
+     - pF
+   * - Trim temperature and supply
+     -
+     - 27, 1.8
+     -
+     - C, V
+
+4. Electrical characteristics
+=============================
+
+The table gives each figure at typical (the nominal run at tt) and the least and
+greatest values over the three corners and, where the row has them, the
+mismatch seeds. All come from the run named in section 1. Source *extracted*
+means transistor-level with the three drawn cells extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 9 9 9 8 13
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Output voltage, code 32, untrimmed
+     - rotating, corner's supply and temperature, no mismatch
+     - 0.8994
+     - 0.9010
+     - 0.9010
+     - V
+     - extracted
+   * - Untrimmed error
+     - 27 C, 1.8 V, code 32, 60 seeds
+     - -0.755
+     - 0.131
+     - 1.051
+     - %
+     - extracted
+   * - Trimmed error
+     - 1.62 to 1.98 V, -40 to 105 C, one trim at 27 C, 60 seeds
+     - 0.102
+     - 0.181
+     - 0.324
+     - % (worst)
+     - extracted
+   * - Box temperature coefficient after trim
+     - worst supply, -40 to 105 C
+     - 9.7
+     - 9.7
+     - 12.3
+     - ppm/C
+     - extracted
+   * - Trim step
+     - measured from codes 0 and 63
+     - 0.1366
+     - 0.1370
+     - 0.1375
+     - %
+     - extracted
+   * - Trim span about code 32
+     - codes 0 and 63, tt
+     - -4.38
+     -
+     - +4.25
+     - %
+     - extracted
+   * - Rotation ripple at VREF
+     - peak to peak, 10 seeds a corner
+     - 0.02
+     - 0.03
+     - 1.07
+     - mV
+     - extracted
+   * - Supply rejection
+     - 10 kHz, 10 mV tone on VDD, rotating
+     - 49.0
+     - 51.7
+     -
+     - dB
+     - extracted
+   * - Settling to 1%
+     - 10 us supply ramp from 0 V, clock running
+     - 119.7
+     - 165.6
+     - 186.4
+     - us
+     - extracted
+   * - Supply current
+     - rotating, tt
+     -
+     - 12.20
+     -
+     - uA
+     - extracted
+   * - Supply current
+     - rotating, ss_cold and ff_hot (no limit there)
+     - 8.92
+     -
+     - 17.02
+     - uA
+     - extracted
+   * - Core loop phase margin
+     - worst frozen phase
+     - 67.9
+     - 73.7
+     - 83.3
+     - deg
+     - extracted
+   * - Core loop phase margin
+     - ss, -40 C, 1.98 V
+     - 68.6
+     -
+     -
+     - deg
+     - extracted
+   * - Output after start-up
+     - worst frozen phase, 10 seeds a corner
+     - 0.884
+     -
+     - 0.915
+     - V
+     - extracted
+   * - Output noise at 10 Hz
+     - worst frozen phase
+     - 11.9
+     - 12.8
+     - 13.8
+     - uV/rtHz
+     - estimate
+   * - Output noise, 1 Hz to 1 MHz
+     - rms, worst frozen phase
+     - 141
+     - 146
+     - 165
+     - uV
+     - estimate
+
+The rotation removes the mirror's share of the untrimmed spread. With mismatch
+on the mirror devices alone (30 seeds at tt), the sigma of VREF is 4.27 mV in a
+frozen phase and 0.0035 mV rotated, a ratio of 0.0008 against the 0.3 that the
+specification sets. The rotating mean at the trim tap stays within 0.30 mV of the
+mean of the three frozen phases (ff_hot, seed 6), so the frozen-phase DC
+solutions stand for the rotating part in the trim bench.
+
+5. Offsets and errors before and after trim
+===========================================
+
+The untrimmed spread comes from the amplifier's offset and the resistor ratios,
+which rotation does not touch. The table sets the transistor seeds of the trim
+bench beside the error model's prediction for 2000 parts at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Source
+   * - Untrimmed mean, 20 seeds
+     - 0.188
+     - 0.213
+     - 0.165
+     - %
+     - extracted
+   * - Untrimmed sigma, 20 seeds
+     - 0.418
+     - 0.439
+     - 0.400
+     - %
+     - extracted
+   * - Untrimmed mean, 2000 parts
+     - 0.129
+     - 0.162
+     - 0.099
+     - %
+     - model
+   * - Untrimmed sigma, 2000 parts
+     - 0.460
+     - 0.473
+     - 0.446
+     - %
+     - model
+   * - Trimmed error, worst of 20 seeds
+     - 0.324
+     - 0.308
+     - 0.314
+     - %
+     - extracted
+   * - Parts within 0.75% after trim
+     - 100
+     - 100
+     - 100
+     - %
+     - model
+   * - Parts within 0.30% after trim
+     - 99.65
+     - 99.60
+     - 99.40
+     - %
+     - model
+
+The model splits the untrimmed sigma at tt into its terms: the amplifier's offset
+gives 3.83 mV, the R3 base 1.15 mV, R2b 0.90 mV, R1 0.71 mV, Q1 0.46 mV, R2a
+0.32 mV, the array of eight 0.15 mV and the trim units 0.11 mV. The mirror legs
+give 0.0006 mV once rotated. The model's systematic offset of the amplifier is
+0.15 mV at tt, 0.16 mV at ss_cold and 0.27 mV at ff_hot (B above A). No part of
+the model's 2000 falls outside the trim range. The worst transistor seed after
+trim (0.324%) sits just beyond the model's 99.65% point at 0.30%, so the model
+reads the trimmed tail a little short.
+
+6. Trim
+=======
+
+Code k selects the tap at R_base + k R_unit of the output string, so VREF(k) =
+VREF(32) (1 + s (k - 32)) with a step s of 0.137%. The trim procedure
+(``python3 -m tanrota.trim RECORD``) reads a tester record of a 27 C, 1.8 V
+measurement at code 32, returns the nearest code, and after a verify measurement
+moves one code if the error still exceeds half a step. The measurement must be
+taken rotating, averaged over whole rotation cycles. The record is plain text
+with one key a line, as in the following example.
+
+::
+
+   format tanrota-record 2
+   part W07-X12-Y03
+   temp_c 27.0
+   vdd_v 1.8
+   code 32
+   vref_v 0.912345
+   clock_hz 100000
+   rst_n high
+   cycles 8
+
+The procedure refuses a record that is garbled, that was not taken at code 32,
+27 C and 1.8 V, or whose condition keys show a frozen part (RST_N low, the clock
+stopped or no whole cycle averaged). A part measured frozen would carry the
+mirror error of phase 0, 4.3 mV sigma, which rotation removes later. From the
+error model, the transfer of all 64 codes has an end-point INL under 0.0003 step
+for the nominal part and under 0.28 step over 2000 parts, with DNL under 0.07
+step (doc/records/model_linearity.txt, ``make model-records``).
+doc/records/model_yield.txt gives the yield against the trim limit.
+
+7. Start-up, reset and clock
+============================
+
+A start-up circuit pulls the mirror gate low until a replica of branch A shows a
+conducting PNP, and holds the amplifier's output stage off while it acts. From a
+10 us supply ramp the output settles within 1% in 165.6 us at tt and 186.4 us at
+ss_cold. At ss_cold the start-up fires about three times before it holds, which
+the settling time includes. With a 1 ms ramp every corner starts
+(doc/startup_slow.rst).
+
+RST_N is an asynchronous active-low reset. Asserted between clock edges it sets
+phase 0 at once (PH = 001, PHB = 110) and holds it through clock edges for as
+long as it stays low. The first rising CLK edge after release selects phase 1,
+then phase 2, then phase 0 again. The sequencer's register is undefined at
+power-up, so a reset is needed for defined outputs. Without one, every unused
+register state reaches the one-hot cycle within three rising edges. The
+sequencer testbench checks all of this on the RTL and on the netlist of kit
+cells (1020 checks, none failed), and after a reset from an unknown start no
+output bit is unknown. These are functional results with unit-delay cell
+models.
+
+The rotation clock must run at 100 kHz for the output to average the mirror
+legs. A stopped clock leaves the output at the frozen value of its phase, whose
+mirror error is 4.3 mV sigma.
+
+8. Noise
+========
+
+ngspice has no periodic noise analysis, and its devices are silent in
+transient. The output noise is therefore an estimate from ``.noise`` of the core
+held in each of its three frozen phases at code 32, with the ladder and the
+2 pF load, and the worst phase is given. At 10 Hz it is 12.8 uV/rtHz at tt, 13.8
+at ss_cold and 11.9 at ff_hot, and the phases agree within 0.01%. Flicker noise
+makes almost all of it: the base current of the PNP array gives 70 to 83% and the
+amplifier's input pair 16 to 29%, the mirror under 1% and the resistors about
+0.1%. The rotation averages part of the mirror's share, which the estimate does
+not credit. Above the ladder's poles, from about 30 kHz, the ladder's own thermal
+noise dominates, and VREF falls to 3.3 nV/rtHz at 1 MHz at tt. The estimate
+misses the 1 uV/rtHz at 10 Hz of the specification's stretch row by about 13
+times. The spectrum is doc/noise_spectrum.txt (``make noise-spectrum``).
+
+The kit's poly resistor bodies are silent in ``.noise``, so the noise bench
+simulates a copy of the resistor whose body makes its thermal noise, and checks
+on every run that a lone ladder unit gives 4kTR (0.9995 of it at every corner).
+
+9. Error model
+==============
+
+The model (tanrota/model.py) writes VREF of each frozen phase from the Banba
+cell's equations. Q1 sets V_A = VEB1(I_E1), branch A takes I = I_E1 + V_A / R2a
+from its leg, the amplifier holds B at V_A plus its offset, branch B balances
+VEB8(I_E8) + I_E8 R1 = V_B against its leg's current, and the TOP leg feeds R3
+with its own drain conductance. VREF is the TOP current times the resistance
+below the selected tap, and the rotated output is the mean of the three phases.
+The model bench takes the VEB tables of the PNP pair over current and
+temperature, the resistor values and tap fractions, the leg currents of the
+mirror and switches against drain voltage, and the amplifier's systematic offset
+from block simulations at the same corner, and the sigmas from the kit's
+mismatch coefficients with the devices' gm/I from the same runs. The same bench
+solves the core's three frozen phases at code 32.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Untrimmed VREF, transistors (extracted)
+     - 901.18
+     - 900.89
+     - 899.70
+     - mV
+   * - Untrimmed VREF, model
+     - 901.25
+     - 900.91
+     - 899.82
+     - mV
+   * - Agreement (limit 2 mV)
+     - 0.066
+     - 0.022
+     - 0.119
+     - mV
+
+The Monte Carlo of the model draws 2000 parts with seed 1, trims each with
+tanrota.trim, the procedure that the tester uses, and judges it at the seven
+temperatures of the trim bench from -40 to 105 C and at 1.62, 1.8 and 1.98 V.
+Yield within 0.75% is 100% at every corner (stretch row, at least 99%).
+
+10. Sequencer and layout
+========================
+
+The sequencer is a 3-bit shift register whose next state feeds Q0 = NOR(Q0, Q1),
+with a decode that drives exactly one phase in every state. The stock OpenROAD
+flow (``make flow``) routes it on sky130hd with 35 cells (231.5 um2 of cell area)
+on a 44.16 by 43.52 um die. The routed layout has no routing DRC error and no
+antenna violation. With routed parasitics and a 5% derate, the worst setup slack
+is 7995.1 ns at ss_n40C_1v60 and the worst hold slack 0.285 ns at ff_n40C_1v95.
+
+The mirror, the switch matrix and the PNP array are drawn by scripts/layout.tcl
+from the kit's device generators and pass DRC and LVS (signoff/tanrota_drawn.toml,
+SIGNOFF PASS in the same run). The mirror legs are interdigitated with a dummy at
+each end, the nine switch paths are alike, and Q1 sits in the centre of the 3 by
+3 PNP array.
+
+11. Limitations
+===============
+
+- ngspice drops the body temperature coefficient of res_xhigh_po, because the
+  kit writes the body as a voltage-dependent expression resistor. Every run
+  restores the kit's own tc1 and tc2 (``make models``). With the kit's device as
+  ngspice runs it, the untrimmed box TC at tt reads 72.8 ppm/C instead of
+  9.2 ppm/C (``make tc1``).
+- The noise at 10 Hz misses the stretch row (section 8), and the estimate gives
+  no credit for the rotation.
+- The resistor string, trim tree, amplifier, start-up, filter and sequencer are
+  not drawn. The routed sequencer of the flow carries clock-tree buffers that
+  the simulated netlist lacks.
+- LVS does not check the placement order of the mirror legs.
+- The supply current at ff_hot is 17.0 uA, above the 16 uA that the
+  specification sets at typical only.
+- The 5 ns edges on CLK and RST_N exceed the transition for which the first
+  buffers of the routed sequencer are characterised, so their delays are
+  extrapolated.
+
+12. Curves
+==========
+
+The curves are plotted by ``make datasheet`` (scripts/datasheet.py) from the
+tables in doc/records, which ``make datasheet-records`` took from the run named
+in section 1, and from doc/noise_spectrum.txt.
+
+VREF after trim against temperature at the three supplies, each corner:
+
+.. image:: datasheet_vref_temp.png
+
+Untrimmed and worst trimmed error of every mismatch seed:
+
+.. image:: datasheet_errors.png
+
+VREF over the rotating run of the worst ripple seed (ff_hot, seed 7):
+
+.. image:: datasheet_ripple.png
+
+VREF from power-up at each corner:
+
+.. image:: datasheet_startup.png
+
+Loop gain of the core in frozen phase 0:
+
+.. image:: datasheet_loopgain.png
+
+Output noise estimate, worst frozen phase:
+
+.. image:: datasheet_noise.png
+
+Drawn cells (mirror, switch matrix, PNP array) and the routed sequencer:
+
+.. image:: layout_mirror.png
+.. image:: layout_switch.png
+.. image:: layout_pnp.png
+.. image:: flow_sequencer.png

@@ -44,17 +44,15 @@ The top cell `tanrota` (ip/tanrota.spice) has the following pins.
 
 The table lists every row of the locked limits and the rows of the project's own configuration.
 Typical is the nominal run at tt (1.8 V, 27 C, no mismatch). Worst is the worst value over the
-row's corners and mismatch seeds. Every figure comes from transistor-level simulation with the
-poly resistor's body TC restored (section 6). The mirror, the switch matrix and the PNP array are
+row's corners and mismatch seeds. Every circuit figure comes from transistor-level simulation with
+the poly resistor's body TC restored (section 6). The mirror, the switch matrix and the PNP array are
 simulated from their extracted layouts (capacitance only). The resistor string, trim tree,
 amplifier, start-up, filter and sequencer are simulated from their schematics with estimated wire
 loads, since they are not drawn. All figures are from `.ci/run` on a clean clone of main at commit
-31a6704 on 2026-12-25 (`signoff run signoff/tanrota.toml`, report in build/signoff/tanrota/report.json).
-That run ended SIGNOFF OPEN, with every open item in `signoff/pending`, and took 1024 s of wall time
-and 128.4 CPU-minutes (user plus system) on 8 cores. Three later clean-clone runs at 09c5a26, 946bfa4 and
-119ccae gave the same figures in 1162 s, 1263 s and 1370 s, with 145.5, 159.2 and 172.8
-CPU-minutes. The CPU time of the same work rose by a third from run to run on this machine, so the
-180 CPU-minute budget has little margin left.
+28b74b2 on 2026-12-25 (`signoff run signoff/tanrota.toml`, report in build/signoff/tanrota/report.json).
+That run ended SIGNOFF PASS for both configurations and took 1298 s of wall time and 154.1
+CPU-minutes (user plus system) on 8 cores. The datasheet (doc/datasheet.rst) gives the
+characteristics as minimum, typical and maximum, with its curves.
 
 | Row                   | Figure                  | Limit              | Typical  | Worst                      | Status  |
 |-----------------------|-------------------------|--------------------|----------|----------------------------|---------|
@@ -62,7 +60,7 @@ CPU-minutes. The CPU time of the same work rose by a third from run to run on th
 | tc_box                | trim.tc_ppm             | at most 50 ppm/C   | 9.69     | 12.34 (ff_hot)             | met     |
 | ripple                | rotate.ripple_mv        | at most 2.0 mV     | 0.029    | 1.07 (ff_hot, seed 7)      | met     |
 | psrr_10k              | psrr.psrr_db            | at least 40 dB     | 51.7     | 49.0 (ff_hot)              | met     |
-| settling              | settle.settle_us        | at most 300 us     | 165.6    | 187.4 (ss_cold)            | met     |
+| settling              | settle.settle_us        | at most 300 us     | 165.6    | 186.4 (ss_cold)            | met     |
 | supply_current        | rotate.idd_ua           | at most 16 uA      | 12.20    | tt only                    | met     |
 | function_typical      | rotate.vref_v           | 0.864 to 0.936 V   | 0.9010   | tt only                    | met     |
 | function              | rotate.vref_v           | 0.864 to 0.936 V   | 0.9010   | 0.8994 (ff_hot)            | met     |
@@ -71,26 +69,33 @@ CPU-minutes. The CPU time of the same work rose by a third from run to run on th
 | dem_sigma_frozen      | dem.frozen_mv           | stretch, sigma     | 4.27     | 30 seeds at tt             | printed |
 | dem_sigma_rotating    | dem.rotating_mv         | stretch, sigma     | 0.0035   | 30 seeds at tt             | printed |
 | dem_sigma_ratio       | goal, rotating / frozen | at most 0.3        | 0.0008   | 30 seeds at tt             | met     |
-| model_agreement       | model.agreement_mv      | at most 2.0 mV     | none     | not yet measured           | pending |
-| sequencer_bench       | sequencer.errors        | at most 0          | none     | not yet measured           | pending |
-| sequencer_reset       | sequencer.unknown_bits  | at most 0          | none     | not yet measured           | pending |
-| flow_violations       | flow.violations         | at most 0          | none     | not yet measured           | pending |
-| setup_slack           | flow.setup_slack_ns     | at least 0 ns      | none     | not yet measured           | pending |
-| hold_slack            | flow.hold_slack_ns      | at least 0 ns      | none     | not yet measured           | pending |
-| untrimmed_error       | trim.untrimmed_pct      | stretch            | 0.131    | -0.75 to +1.05 (60 runs)   | printed |
-| noise_10hz            | noise.vn_10hz_uv        | stretch, 1 uV/rtHz | none     | not yet measured           | pending |
-| model_yield           | model.yield_pct         | stretch, 99 %      | none     | not yet measured           | pending |
+| model_agreement       | model.agreement_mv      | at most 2.0 mV     | 0.066    | 0.119 (ff_hot)             | met     |
+| sequencer_bench       | sequencer.errors        | at most 0          | 0        | RTL and netlist            | met     |
+| sequencer_reset       | sequencer.unknown_bits  | at most 0          | 0        | RTL and netlist            | met     |
+| flow_violations       | flow.violations         | at most 0          | 0        | routed sequencer           | met     |
+| setup_slack           | flow.setup_slack_ns     | at least 0 ns      | 7995.1   | slow and fast, 5% derate   | met     |
+| hold_slack            | flow.hold_slack_ns      | at least 0 ns      | 0.285    | slow and fast, 5% derate   | met     |
+| untrimmed_error       | trim.untrimmed_pct      | stretch            | 0.131    | -0.755 to +1.051 (60 runs) | printed |
+| noise_10hz            | noise.vn_10hz_uv        | stretch, 1 uV/rtHz | 12.8     | 13.8 (ss_cold), estimate   | missed  |
+| model_yield           | model.yield_pct         | stretch, 99 %      | 100      | 100 at every corner, model | met     |
 | phase_margin_high_vdd | stab.pm_deg (own)       | at least 50 deg    | ss_cold at 1.98 V | 68.6              | met     |
 | settle_final          | settle.final_v (own)    | 0.864 to 0.936 V   | 0.9009   | 0.8994 (ff_hot)            | met     |
 | frozen_gap            | rotate.frozen_gap_mv (own) | at most 1 mV    | 0.174    | 0.300 (ff_hot, seed 6)     | met     |
 
 The trim bench also prints the span that codes 0 and 63 reach about code 32 (-4.38% and +4.25% at
-tt) and the measured step (0.1370% at tt). The planted faults (an off-by-one code and a swapped sign
-in the trim procedure, the Miller capacitor bypassing its zero resistor) were each caught in that
-run. The drawn configuration `signoff/tanrota_drawn.toml` ended SIGNOFF PASS in the same run: DRC
-(the kit's KLayout deck and Magic's full rules) and LVS are clean on all three cells, its own rows
-hold at every corner, and its planted layout fault (a mirror device placed on the wrong leg) was
-caught by LVS. The crossing runs are in doc/crossings.rst.
+tt) and the measured step (0.1370% at tt). The model bench prints the model's untrimmed sigma beside
+its agreement: 0.460%, 0.473% and 0.446% at tt, ss_cold and ff_hot, against 0.418%, 0.439% and
+0.400% over the 20 transistor seeds of the trim bench. The stretch row noise_10hz is missed by about
+13 times (doc/design_review.rst finding 32), and it stays listed in `signoff/pending`.
+
+Five planted faults were each caught in that run: an off-by-one code and a swapped sign in the trim
+procedure (the trim tests), the Miller capacitor bypassing its zero resistor (phase_margin), the trim
+bus reversed at the selector tree in the core (model_agreement, 37.4 to 38.7 mV) and the sequencer
+written as a plain ring counter (sequencer_bench, 104 failed checks). The drawn configuration
+`signoff/tanrota_drawn.toml` ended SIGNOFF PASS in the same run: DRC (the kit's KLayout deck and
+Magic's full rules) and LVS are clean on all three cells, its own rows hold at every corner, and its
+planted layout fault (a mirror device placed on the wrong leg) was caught by LVS. The crossing runs
+are in doc/crossings.rst.
 
 ## 4. Operation
 
@@ -122,22 +127,29 @@ shows a conducting PNP.
 
 The project needs the sign-off command `signoff` (installed on the design machines as
 /usr/local/bin/signoff). Only a last line of SIGNOFF PASS from `signoff run` means signed off. It also
-needs ngspice 45, Yosys, Magic, KLayout, the SKY130 kit under `$PDK_ROOT` and Python 3.11 with numpy,
-scipy and pytest (`python3 -m pip install numpy scipy pytest`).
+needs ngspice 45, Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`,
+Magic, KLayout, the SKY130 kit under `$PDK_ROOT` and Python 3.11 with numpy, scipy and pytest
+(`python3 -m pip install numpy scipy pytest`). The datasheet plots also need matplotlib.
 
 Two commands serve for set-up:
 
 ```
 make vref     # the rotating reference at typical, prints VREF (about 2 minutes)
-make test     # tests of the trim procedure, the measurements and the deck plumbing
+make test     # tests of the trim procedure, the model, the measurements and the readers
 ```
 
 `make netlists` rebuilds the generated netlists (sequencer, trim tree, resistor string and the trim
 step), `make models` writes the simulated cells with the corrected resistor (section 6), `make
-layout` draws the mirror, the switch matrix and the PNP array into build/layout, and `make signoff`
-runs the whole sign-off of both configurations. `make tc1`, `make crossings` and `make
-startup-slow` run the longer records outside CI (doc/crossings.rst, doc/startup_slow.rst). `.ci/run`
-runs the build, the tests and the sign-off on a clean clone.
+layout` draws the mirror, the switch matrix and the PNP array into build/layout, `make flow` takes
+the sequencer through the OpenROAD flow into build/flow, and `make signoff` runs the whole sign-off
+of both configurations. `.ci/run` runs the build, the tests and the sign-off on a clean clone.
+
+The longer records run outside CI, and their results are committed: `make tc1`, `make crossings`
+(doc/crossings.rst), `make startup-slow` (doc/startup_slow.rst), `make noise-spectrum`
+(doc/noise_spectrum.txt) and `make model-records` (the trim transfer of all 64 codes and the yield
+against the trim limit from the error model, doc/records/model_*.txt). `make datasheet-records`
+takes the datasheet's curves from a whole sign-off run into doc/records, and `make datasheet` plots
+them (doc/datasheet.rst).
 
 ## 6. Limitations
 
@@ -159,6 +171,16 @@ alone settles in 175.4 us at -40 C with it (153.6 us without) and attenuates 33 
 The drawn cells are checked by DRC and LVS, which do not check the placement order of the mirror
 legs. A mirror row placed out of common-centroid order would pass both and every row. The order
 D 0u 1u 2u 2l 1l 0l D is set in scripts/layout.tcl and was read there, not checked by a tool.
+
+The noise figures are estimates from `.noise` of the core held in each frozen phase, because
+ngspice has no periodic noise analysis and its devices are silent in transient. The kit's poly
+resistor bodies are also silent in `.noise`, so the noise bench simulates a copy whose body makes
+its thermal noise (design note 29). The estimate at 10 Hz misses the stretch row by about 13 times,
+mostly from flicker of the PNP array's base current and of the amplifier's input pair.
+
+The OpenROAD flow synthesises the sequencer again and adds clock-tree buffers, so the routed
+netlist is timed but not simulated. The analog benches simulate the project's own synthesis
+(ip/tanrota_sequencer.spice), which the sequencer testbench checks.
 
 Rows that are not yet met, and benches and parts that are not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints. The design review of the plan and the notes on design
