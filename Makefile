@@ -110,7 +110,7 @@ model-records: models layout
 	    mkdir -p build/model_records/$$corner; \
 	    cp build/model_records/sim_$$corner/spec/model/$$corner/model_parameters.json build/model_records/$$corner/; \
 	done
-	$(PYTHON) scripts/model_records.py build/model_records "make model-records on $$(git rev-parse --short HEAD)"
+	$(PYTHON) scripts/model_records.py build/model_records "make model-records at $$(git rev-parse --short HEAD) on $$(date +%F)"
 
 # curves of the datasheet from a whole sign-off run, RUN its folder and LABEL its name
 RUN   ?= build/signoff/tanrota

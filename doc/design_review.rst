@@ -328,7 +328,8 @@ the run that covers it. Figures marked tt come from the run named in section
        and a fixed settling dwell of four rotation cycles (design note 32).
      - .ci/run records the CPU time: 154.1 CPU-minutes and 1298 s of wall
        time on 8 cores at 28b74b2, with the model, noise, sequencer and flow
-       benches and two more faults added.
+       benches and two more faults added, and 163.6 CPU-minutes and 1358 s
+       for the same work at 1c81ca0.
    * - 34
      - The 5 ns edges on CLK and RST_N exceed the 1.5 ns transition that the
        first buffers of the routed sequencer are characterised for, so

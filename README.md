@@ -51,7 +51,9 @@ amplifier, start-up, filter and sequencer are simulated from their schematics wi
 loads, since they are not drawn. All figures are from `.ci/run` on a clean clone of main at commit
 28b74b2 on 2026-12-25 (`signoff run signoff/tanrota.toml`, report in build/signoff/tanrota/report.json).
 That run ended SIGNOFF PASS for both configurations and took 1298 s of wall time and 154.1
-CPU-minutes (user plus system) on 8 cores. The datasheet (doc/datasheet.rst) gives the
+CPU-minutes (user plus system) on 8 cores. A second clean-clone run at 1c81ca0 gave the same figures
+in 1358 s and 163.6 CPU-minutes, so the CPU time of the same work still varies by about 6% from run
+to run on this machine. The datasheet (doc/datasheet.rst) gives the
 characteristics as minimum, typical and maximum, with its curves.
 
 | Row                   | Figure                  | Limit              | Typical  | Worst                      | Status  |
