@@ -408,6 +408,13 @@ three cycles that the final value is taken over, and the run stops at 435 us.
 Settling at ss_cold read 186.4 us against 187.4 us before, because the final
 value comes from a window that ends earlier.
 
+Two later clean-clone runs of the same work took 163.6 and 170.0
+CPU-minutes, so the start-up run was shortened too. Its three phases ran
+400 us each. Over every seed and phase of the run at b2ef9fb, 300 us from
+the start of the ramp left at most 0.78 mV between VREF and TAP (the bench
+fails above 5 mV) and 0.82 mV of drift to 400 us, so the run now stops at
+300 us. At ss_cold the worst seed reads 0.8841 V against 0.8843 V before.
+
 33. Sequencer testbench and the netlist that signoff supplies
 =============================================================
 
