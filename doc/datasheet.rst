@@ -23,7 +23,7 @@ point holds the output over supply and temperature. A 6-bit code selects one of
 removes the rotation ripple.
 
 Unless a figure says otherwise, it comes from ``.ci/run`` on a clean clone of
-main at commit 28b74b2 on 2026-12-25, which ran ``signoff run
+main at commit 5374ee2 on 2026-12-25, which ran ``signoff run
 signoff/tanrota.toml`` over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, high passives) and ff_hot (ff, 1.98 V, 105 C, low passives), with 20
 mismatch seeds a corner for the trim rows and 10 for the ripple and start-up
@@ -224,7 +224,7 @@ means transistor-level with the three drawn cells extracted.
      - worst frozen phase, 10 seeds a corner
      - 0.884
      -
-     - 0.915
+     - 0.914
      - V
      - extracted
    * - Output noise at 10 Hz

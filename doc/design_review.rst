@@ -328,8 +328,9 @@ the run that covers it. Figures marked tt come from the run named in section
        and a fixed settling dwell of four rotation cycles (design note 32).
      - .ci/run records the CPU time: 154.1 CPU-minutes and 1298 s of wall
        time on 8 cores at 28b74b2, with the model, noise, sequencer and flow
-       benches and two more faults added, and 163.6 CPU-minutes and 1358 s
-       for the same work at 1c81ca0.
+       benches and two more faults added, and 163.6 and 170.0 CPU-minutes
+       for the same work at 1c81ca0 and b2ef9fb. With the start-up run cut
+       to 300 us (design note 32), 151.8 CPU-minutes and 1274 s at 5374ee2.
    * - 34
      - The 5 ns edges on CLK and RST_N exceed the 1.5 ns transition that the
        first buffers of the routed sequencer are characterised for, so
@@ -363,4 +364,6 @@ to 22 that name no corner run come from single-bench runs of ``signoff sim``
 on the same day, as design notes 19 to 25 describe. Findings 26 to 35 come
 from the clean-clone run at commit 28b74b2 on the same day, which ended
 SIGNOFF PASS and gave the earlier rows the same figures, except settling at
-ss_cold, now 186.4 us with the shorter run (design note 32).
+ss_cold, now 186.4 us with the shorter run (design note 32). The run at
+5374ee2 gave the same figures again but for the start-up row, whose run is
+now 300 us long (worst 0.8841 V at ss_cold, seed 7).

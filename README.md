@@ -49,11 +49,12 @@ the poly resistor's body TC restored (section 6). The mirror, the switch matrix 
 simulated from their extracted layouts (capacitance only). The resistor string, trim tree,
 amplifier, start-up, filter and sequencer are simulated from their schematics with estimated wire
 loads, since they are not drawn. All figures are from `.ci/run` on a clean clone of main at commit
-28b74b2 on 2026-12-25 (`signoff run signoff/tanrota.toml`, report in build/signoff/tanrota/report.json).
-That run ended SIGNOFF PASS for both configurations and took 1298 s of wall time and 154.1
-CPU-minutes (user plus system) on 8 cores. A second clean-clone run at 1c81ca0 gave the same figures
-in 1358 s and 163.6 CPU-minutes, so the CPU time of the same work still varies by about 6% from run
-to run on this machine. The datasheet (doc/datasheet.rst) gives the
+5374ee2 on 2026-12-25 (`signoff run signoff/tanrota.toml`, report in build/signoff/tanrota/report.json).
+That run ended SIGNOFF PASS for both configurations and took 1274 s of wall time and 151.8
+CPU-minutes (user plus system) on 8 cores. Earlier clean-clone runs at 28b74b2, 1c81ca0 and
+b2ef9fb, whose start-up runs went 100 us longer, gave the same figures but for the start-up row, in
+1298, 1358 and 1413 s with 154.1, 163.6 and 170.0 CPU-minutes, so the CPU time of the same work
+varies by about 10% from run to run on this machine. The datasheet (doc/datasheet.rst) gives the
 characteristics as minimum, typical and maximum, with its curves.
 
 | Row                   | Figure                  | Limit              | Typical  | Worst                      | Status  |
@@ -67,7 +68,7 @@ characteristics as minimum, typical and maximum, with its curves.
 | function_typical      | rotate.vref_v           | 0.864 to 0.936 V   | 0.9010   | tt only                    | met     |
 | function              | rotate.vref_v           | 0.864 to 0.936 V   | 0.9010   | 0.8994 (ff_hot)            | met     |
 | phase_margin          | stab.pm_deg             | at least 50 deg    | 73.7     | 67.9 (ff_hot)              | met     |
-| startup               | startup.vref_v          | 0.85 to 0.95 V     | seeds only | 0.8843 (ss_cold, seed 7) | met     |
+| startup               | startup.vref_v          | 0.85 to 0.95 V     | seeds only | 0.8841 (ss_cold, seed 7) | met     |
 | dem_sigma_frozen      | dem.frozen_mv           | stretch, sigma     | 4.27     | 30 seeds at tt             | printed |
 | dem_sigma_rotating    | dem.rotating_mv         | stretch, sigma     | 0.0035   | 30 seeds at tt             | printed |
 | dem_sigma_ratio       | goal, rotating / frozen | at most 0.3        | 0.0008   | 30 seeds at tt             | met     |
