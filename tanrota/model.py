@@ -282,12 +282,12 @@ def draw(sigma, count, seed=SEED):
 # Banba cell
 # ---------------------------------------------------------------------------
 
-def _veb(parameters, table, current, area_error):
+def _veb(x, table, current, area_error):
     """VEB of a device whose saturation current is off by area_error.
 
-    Interpolated in log current, and carried on straight beyond the table.
+    x is the log of the table's currents. Interpolated in log current, and
+    carried on straight beyond the table.
     """
-    x = np.log(parameters.pnp_current)
     wanted = np.log(current / (1.0 + area_error))
     inside = np.interp(wanted, x, table)
     low = table[0] + (wanted - x[0]) * (table[1] - table[0]) / (x[1] - x[0])
@@ -307,18 +307,16 @@ def _bisect(function, count):
     return np.exp(0.5 * (low + high))
 
 
-def _emitter_current(parameters, table, area_error, resistance, voltage):
+def _emitter_current(x, table, slope_table, area_error, resistance, voltage):
     """I such that VEB(I) + I R = voltage, by Newton steps in log current.
 
     The left side rises with I and bends one way only, so the steps, held to
     one decade, close in from the start at 1 uA.
     """
-    x = np.log(parameters.pnp_current)
-    slope_table = np.gradient(table, x)
     log_i = np.full(np.shape(voltage), math.log(1e-6))
     for _ in range(NEWTON_STEPS):
         current = np.exp(log_i)
-        error = _veb(parameters, table, current, area_error) + current * resistance - voltage
+        error = _veb(x, table, current, area_error) + current * resistance - voltage
         slope = np.interp(log_i - np.log1p(area_error), x, slope_table) + current * resistance
         log_i = log_i - np.clip(error / slope, -math.log(10), math.log(10))
     return np.exp(log_i)
@@ -341,6 +339,8 @@ def phase_top(parameters, phase, temp, supply, sample):
     legs, offset = parameters.point(temp, supply)
     resistors = parameters.resistors[index]
     veb1, veb8 = parameters.veb1[index], parameters.veb8[index]
+    x = np.log(parameters.pnp_current)
+    slope8 = np.gradient(veb8, x)
     count = len(sample["offset"])
 
     leg = sample["leg"]
@@ -351,10 +351,10 @@ def phase_top(parameters, phase, temp, supply, sample):
     v_os = offset + sample["offset"]
 
     def branch_b(i_e1):
-        v_a = _veb(parameters, veb1, i_e1, sample["q1"])
+        v_a = _veb(x, veb1, i_e1, sample["q1"])
         current = (i_e1 + v_a / r2a) / (1 + d_a)
         v_b = v_a + v_os
-        i_e8 = _emitter_current(parameters, veb8, sample["q8"], r1, v_b)
+        i_e8 = _emitter_current(x, veb8, slope8, sample["q8"], r1, v_b)
         return current, v_b, i_e8
 
     def balance(i_e1):
