@@ -77,7 +77,7 @@ clean:
 # routed sequencer, its checks at slow and fast, and its picture
 flow:
 	$(PYTHON) benches/flow.py
-	PDK_ROOT=$(PDK_ROOT) klayout -zz -r scripts/flow/layout_png.py
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd only=sequencer -r scripts/layout_png.py
 
 # ---------------------------------------------------------------------------
 # Noise spectrum

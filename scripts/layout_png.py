@@ -1,47 +1,59 @@
 # ---------------------------------------------------------------------------
-# layout_png.py  pictures of the drawn cells for the documents
+# layout_png.py  pictures of the layouts for the documents
 # ---------------------------------------------------------------------------
 # Run inside KLayout, from the project root:
-#   klayout -zz -r scripts/layout_png.py
+#   klayout -zz -r scripts/layout_png.py                    the drawn cells
+#   klayout -zz -rd only=sequencer -r scripts/layout_png.py the routed sequencer
 
 import os
 import sys
 
 import pya
 
-CELLS      = ["tanrota_mirror", "tanrota_switch", "tanrota_pnp"]
-LAYOUT     = "build/layout/{cell}.gds"
-PICTURE    = "doc/layout_{name}.png"
-WIDTH      = 640
+# name: layout, picture, width, labels shown
+PICTURES = {
+    "mirror":    ("build/layout/tanrota_mirror.gds", "doc/layout_mirror.png", 640, True),
+    "switch":    ("build/layout/tanrota_switch.gds", "doc/layout_switch.png", 640, True),
+    "pnp":       ("build/layout/tanrota_pnp.gds", "doc/layout_pnp.png", 640, True),
+    "sequencer": ("build/flow/results/sky130hd/tanrota_sequencer/base/6_final.gds",
+                  "doc/flow_sequencer.png", 480, False),
+}
+DRAWN      = ["mirror", "switch", "pnp"]
 MAX_HEIGHT = 640
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                           "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 
-def picture(cell):
-    layout = LAYOUT.format(cell=cell)
+def picture(layout, out, width, labels):
     if not os.path.isfile(layout):
-        raise SystemExit(f"{layout} is missing; run make layout first")
+        raise SystemExit(f"{layout} is missing; run make layout or make flow first")
+    if not os.path.isfile(PROPERTIES):
+        raise SystemExit(f"{PROPERTIES} is missing")
 
     view = pya.LayoutView()
     view.load_layout(layout, True)
     view.load_layer_props(PROPERTIES)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
+    view.set_config("text-visible", "true" if labels else "false")
     view.max_hier()
     view.zoom_fit()
 
     box = view.active_cellview().cell.dbbox()
-    height = min(MAX_HEIGHT, max(200, int(WIDTH * box.height() / box.width())))
-    width = int(height * box.width() / box.height()) if height == MAX_HEIGHT else WIDTH
-    view.save_image(PICTURE.format(name=cell.removeprefix("tanrota_")), width, height)
+    height = min(MAX_HEIGHT, max(200, int(width * box.height() / box.width())))
+    if height == MAX_HEIGHT:
+        width = int(height * box.width() / box.height())
+    view.save_image(out, width, height)
+    print(f"wrote {out}")
 
 
 def main():
-    for cell in CELLS:
-        picture(cell)
-        print(f"wrote {PICTURE.format(name=cell.removeprefix('tanrota_'))}")
+    chosen = globals().get("only")
+    names = [chosen] if chosen else DRAWN
+    for name in names:
+        if name not in PICTURES:
+            raise SystemExit(f"no picture named {name!r}, choose one of {', '.join(PICTURES)}")
+        picture(*PICTURES[name])
 
 
 main()
