@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tanrota import runs, spice
+from benchlib import runs, spice
 
 
 def mirror_only_netlist(env):

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tanrota import flow
+from benchlib import flow
 
 FLOW_SCRIPT = ROOT / "scripts/flow.sh"
 STA_SCRIPT  = ROOT / "scripts/flow/sta.tcl"

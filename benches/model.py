@@ -11,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tanrota import measure, model, runs, spice, trim
+from tanrota import model, trim
+from benchlib import measure, runs, spice
 
 TEMPERATURES = runs._grid(-40, 105, 29)      # as the trim bench sweeps
 SUPPLIES     = (1.62, 1.8, 1.98)

@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tanrota import measure, noise, runs, spice
+from benchlib import measure, noise, runs, spice
 
 SWEEP        = "dec 10 1 1e6"
 SWEEP_HZ     = (1.0, 1e6)

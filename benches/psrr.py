@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tanrota import measure, runs, spice
+from benchlib import measure, runs, spice
 
 TONE_HZ    = 10e3
 TONE_V     = 0.010

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tanrota import measure, runs, spice
+from benchlib import measure, runs, spice
 
 # One rotation cycle holds the whole periodic ripple, so a single cycle after
 # the run-in gives the mean, the ripple and the gap. The run stops one clock

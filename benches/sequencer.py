@@ -15,7 +15,7 @@ sys.dont_write_bytecode = True
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tanrota import logic
+from benchlib import logic
 
 TESTBENCH    = ROOT / "benches/sequencer/sequencer_tb.sv"
 RTL          = ROOT / "rtl/tanrota_sequencer.sv"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tanrota import measure, runs, spice
+from benchlib import measure, runs, spice
 
 RAMP_S     = 10e-6
 # Any figure up to the specification's 300 us can be judged, with a dwell in

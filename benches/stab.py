@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tanrota import loopgain, runs, spice
+from benchlib import loopgain, runs, spice
 
 SWEEP   = "dec 20 1 1e9"
 DRIVER  = "xdut.xcore.xamp.gpo"

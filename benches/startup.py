@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tanrota import measure, runs, spice
+from benchlib import measure, runs, spice
 
 RAMP_S        = float(os.environ.get("STARTUP_RAMP_S", "10e-6"))
 STEP_S        = 1e-6

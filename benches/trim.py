@@ -8,7 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tanrota import measure, record, runs, spice, trim
+from tanrota import record, trim
+from benchlib import measure, runs, spice
 
 TEST_TEMP    = 27.0
 TEST_SUPPLY  = 1.8

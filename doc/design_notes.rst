@@ -100,7 +100,7 @@ Under signoff, ngspice reads a start-up file that sets HSPICE compatibility
 mode. With it the DC temperature sweeps of the core ran about ten times slower
 and several landed on false solutions of the poly resistors, while the same
 decks without it gave the right answer. The command benches now write their
-own start-up file (``tanrota/spice.py``) with one thread and without that mode.
+own start-up file (``benches/benchlib/spice.py``) with one thread and without that mode.
 
 10. False DC solutions with mismatch
 ====================================
@@ -232,7 +232,7 @@ about 100 Hz. The probe now sits between the whole amplifier output (drains
 of xm5 and xm6 and the capacitor's output plate) and GP, with the bias
 filter, the mirror gates and the start-up on the GP side. tt reads 70.9
 degrees at 87.6 kHz, in line with a current step into GP that settled with
-no ringing. tanrota/loopgain.py refuses a loop whose phase leads by more
+no ringing. benches/benchlib/loopgain.py refuses a loop whose phase leads by more
 than 45 degrees below the crossover.
 
 21. Node guesses in a power-up run

@@ -16,9 +16,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from tanrota import loopgain, measure
+from benchlib import loopgain, measure
 
 RECORDS  = ROOT / "doc/records"
 CORNERS  = ("tt", "ss_cold", "ff_hot")

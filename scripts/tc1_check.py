@@ -15,12 +15,12 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import make_models
-from tanrota import measure, runs, spice
+from benchlib import measure, runs, spice
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 LEAVES = ("mirror", "switch", "pnp", "rstring", "trim", "amp", "startup", "filter", "sequencer")

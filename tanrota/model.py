@@ -12,7 +12,11 @@ from pathlib import Path
 import numpy as np
 
 from . import record, trim
-from .spice import project_file
+
+
+def project_file(relative):
+    return Path(__file__).resolve().parent.parent / relative
+
 
 FORMAT        = "tanrota-model 1"
 TRIM_TEMP_C   = record.TRIM_TEMP_C

@@ -7,11 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from tanrota.measure import MeasureError
-from tanrota.noise import (NoiseError, density_at, read_spectrum, rms_over, sparse_solver,
+from benchlib.measure import MeasureError
+from benchlib.noise import (NoiseError, density_at, read_spectrum, rms_over, sparse_solver,
                            thermal_ratio, worst_phase)
 
-CASES = Path(__file__).resolve().parent / "cases"
+CASES = Path(__file__).resolve().parent.parent / "cases"
 
 
 # ---------------------------------------------------------------------------

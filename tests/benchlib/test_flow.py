@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from tanrota import flow
-from tanrota.flow import FlowError
+from benchlib import flow
+from benchlib.flow import FlowError
 
-CASES = Path(__file__).resolve().parent / "cases"
+CASES = Path(__file__).resolve().parent.parent / "cases"
 
 
 # ---------------------------------------------------------------------------

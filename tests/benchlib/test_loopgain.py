@@ -8,10 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tanrota.loopgain import (LoopGainError, Margins, double_injection, margins, probe_loop,
+from benchlib.loopgain import (LoopGainError, Margins, double_injection, margins, probe_loop,
                               read_ac, worst)
 
-CASES = Path(__file__).resolve().parent / "cases"
+CASES = Path(__file__).resolve().parent.parent / "cases"
 NAMES = ("driver", "load", "probe")
 
 

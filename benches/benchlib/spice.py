@@ -7,7 +7,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from .rstring import BASE_OHM, UNIT_OHM
+from tanrota.rstring import BASE_OHM, UNIT_OHM
 
 TRIM_BITS  = 6
 MID_CODE   = 32
@@ -66,7 +66,7 @@ def environment():
 
 
 def project_file(relative):
-    return Path(__file__).resolve().parent.parent / relative
+    return Path(__file__).resolve().parents[2] / relative
 
 
 # ---------------------------------------------------------------------------

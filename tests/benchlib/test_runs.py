@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from tanrota import runs, spice
+from benchlib import runs, spice
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 

@@ -10,9 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from tanrota import logic
+from benchlib import logic
 
-ROOT  = Path(__file__).resolve().parent.parent
+ROOT  = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests/cases"
 
 

@@ -8,11 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tanrota.measure import (MeasureError, box_tc_ppm, cycle_window, frozen_gap, largest_over,
+from benchlib.measure import (MeasureError, box_tc_ppm, cycle_window, frozen_gap, largest_over,
                              mean_over, peak_to_peak, phase_shares, read_columns, rejection_db,
                              rising_edges, settling_time, tone_amplitude, worst_error_pct)
 
-CASES = Path(__file__).resolve().parent / "cases"
+CASES = Path(__file__).resolve().parent.parent / "cases"
 
 
 def uneven_grid(stop, points, seed=7):
