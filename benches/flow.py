@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benchlib import flow
+from benchlib.spice import record_cpu
 
 FLOW_SCRIPT = ROOT / "scripts/flow.sh"
 STA_SCRIPT  = ROOT / "scripts/flow/sta.tcl"
@@ -38,6 +39,7 @@ def openroad(script, log, **variables):
 
 def main():
     if "SIGNOFF_DIR" in os.environ:
+        record_cpu(os.environ["SIGNOFF_DIR"])
         work = Path(os.environ["SIGNOFF_DIR"]).resolve() / "orfs"
     else:
         work = ROOT / "build/flow"

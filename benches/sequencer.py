@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benchlib import logic
+from benchlib.spice import record_cpu
 
 TESTBENCH    = ROOT / "benches/sequencer/sequencer_tb.sv"
 RTL          = ROOT / "rtl/tanrota_sequencer.sv"
@@ -110,6 +111,7 @@ def main():
         if name not in os.environ:
             sys.exit(f"sequencer: {name} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    record_cpu(folder)
     spice = Path(os.environ["SIGNOFF_NETLIST"])
     folder.mkdir(parents=True, exist_ok=True)
 

@@ -2,8 +2,10 @@
 # spice.py  ngspice decks and runs for the command benches
 # ---------------------------------------------------------------------------
 
+import atexit
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -48,12 +50,26 @@ class SimulationError(RuntimeError):
 # Environment
 # ---------------------------------------------------------------------------
 
+CPU_FILE = "cpu_seconds.txt"
+
+
+def record_cpu(folder):
+    """Write the run's CPU time, its own and its simulators', when it exits."""
+    def write():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+        (Path(folder) / CPU_FILE).write_text(f"{seconds:.2f}\n")
+    atexit.register(write)
+
+
 def environment():
     """Corner settings that signoff passes to a command bench."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+    record_cpu(os.environ["SIGNOFF_DIR"])
     return {
         "header": Path(os.environ["SIGNOFF_HEADER"]),
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
