@@ -443,7 +443,8 @@ def spread_terms(parameters, temp=TRIM_TEMP_C, supply=TRIM_VDD_V, code=trim.MID_
 def trimmed_code(vref_mid, vref_of_code):
     """The tester's trim of one part: the record, the code and the verify step."""
     tester = record.Record(part="model", temp_c=TRIM_TEMP_C, vdd_v=TRIM_VDD_V, code=trim.MID_CODE,
-                           vref_v=float(vref_mid), clock_hz=record.CLOCK_HZ, rst_n="high", cycles=1)
+                           vref_v=float(vref_mid), clock_hz=record.CLOCK_HZ, rst_n="high", cycles=1,
+                           pin=record.TRIM_PIN, buf_en="high", load_ohm=record.LOAD_MIN_OHM)
     code = trim.trim(tester)
     return trim.verify_step(code, float(vref_of_code(code)))
 

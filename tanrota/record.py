@@ -7,8 +7,9 @@ import numbers
 from dataclasses import dataclass, field
 from pathlib import Path
 
-FORMAT = "tanrota-record 2"
-KEYS   = ("format", "part", "temp_c", "vdd_v", "code", "vref_v", "clock_hz", "rst_n", "cycles")
+FORMAT = "tanrota-record 3"
+KEYS   = ("format", "part", "temp_c", "vdd_v", "code", "vref_v", "clock_hz", "rst_n", "cycles",
+          "pin", "buf_en", "load_ohm")
 
 CODE_MIN = 0
 CODE_MAX = 63
@@ -24,6 +25,14 @@ VDD_TOL_V   = 0.01
 CLOCK_HZ     = 100e3
 CLOCK_TOL    = 0.05
 RST_N_LEVELS = ("high", "low")
+
+# measured pin and the tester's load on it
+# VREF sits behind about 6.2 MOhm of ripple filter, so any meter pulls it
+# down. Only the buffered pin, with the buffer on, is read for trim.
+PINS          = ("VREFB", "VREF")
+TRIM_PIN      = "VREFB"
+BUF_EN_LEVELS = ("high", "low")
+LOAD_MIN_OHM  = 1e6
 
 # Limits are compared with this slack so that 1.81 V still counts as 1.8 V
 # plus 10 mV after binary rounding.
@@ -44,6 +53,9 @@ class Record:
     clock_hz: float = 0.0
     rst_n:  str = ""
     cycles: int = 0
+    pin:    str = ""
+    buf_en: str = ""
+    load_ohm: float = 0.0
     source: str = field(default="", compare=False)
 
 
@@ -89,6 +101,24 @@ def _check_rst_n(text, where):
     if text not in RST_N_LEVELS:
         raise RecordError(f"{where}: rst_n must be one of {', '.join(RST_N_LEVELS)}, got {text!r}")
     return text
+
+
+def _check_pin(text, where):
+    if text not in PINS:
+        raise RecordError(f"{where}: pin must be one of {', '.join(PINS)}, got {text!r}")
+    return text
+
+
+def _check_buf_en(text, where):
+    if text not in BUF_EN_LEVELS:
+        raise RecordError(f"{where}: buf_en must be one of {', '.join(BUF_EN_LEVELS)}, got {text!r}")
+    return text
+
+
+def _check_load(value, where):
+    if not value > 0.0:
+        raise RecordError(f"{where}: load_ohm {value} is not positive")
+    return value
 
 
 def _check_vref(value, where):
@@ -138,18 +168,18 @@ def read_record(path):
     if not entries:
         raise RecordError(f"{path}: file is empty")
 
-    missing = [key for key in KEYS if key not in entries]
-    if missing:
-        raise RecordError(f"{path}: missing key(s) {', '.join(missing)}")
-
-    # format line
+    # format line, ahead of the keys that an older format lacks
     value, number = entries["format"]
     if " ".join(value.split()) != FORMAT:
         raise RecordError(f"{_where(path, number)}: format is {value!r}, expected {FORMAT!r}")
 
+    missing = [key for key in KEYS if key not in entries]
+    if missing:
+        raise RecordError(f"{path}: missing key(s) {', '.join(missing)}")
+
     # values
     values = {}
-    for key in ("temp_c", "vdd_v", "vref_v", "clock_hz"):
+    for key in ("temp_c", "vdd_v", "vref_v", "clock_hz", "load_ohm"):
         value, number = entries[key]
         values[key] = _to_float(key, value, _where(path, number))
     value, number = entries["vref_v"]
@@ -162,6 +192,11 @@ def read_record(path):
     values["rst_n"] = _check_rst_n(value, _where(path, number))
     value, number = entries["cycles"]
     values["cycles"] = _to_cycles(value, _where(path, number))
+    value, number = entries["pin"]
+    values["pin"] = _check_pin(value, _where(path, number))
+    value, number = entries["buf_en"]
+    values["buf_en"] = _check_buf_en(value, _where(path, number))
+    _check_load(values["load_ohm"], _where(path, entries["load_ohm"][1]))
 
     return Record(source=str(path), **values)
 
@@ -175,7 +210,7 @@ def write_record(path, record):
 
     # Refuse anything the reader would reject, so every written file reads back.
     _check_part(str(record.part), path)
-    for key in ("temp_c", "vdd_v", "vref_v", "clock_hz"):
+    for key in ("temp_c", "vdd_v", "vref_v", "clock_hz", "load_ohm"):
         value = getattr(record, key)
         if isinstance(value, bool) or not isinstance(value, numbers.Real):
             raise RecordError(f"{path}: {key} is not a number: {value!r}")
@@ -188,6 +223,9 @@ def write_record(path, record):
     if isinstance(record.cycles, bool) or not isinstance(record.cycles, numbers.Integral):
         raise RecordError(f"{path}: cycles is not an integer: {record.cycles!r}")
     _to_cycles(str(int(record.cycles)), path)
+    _check_pin(record.pin, path)
+    _check_buf_en(record.buf_en, path)
+    _check_load(float(record.load_ohm), path)
 
     # repr() gives the shortest text that reads back to the same float
     rows = [
@@ -200,6 +238,9 @@ def write_record(path, record):
         ("clock_hz", repr(float(record.clock_hz))),
         ("rst_n",  record.rst_n),
         ("cycles", str(int(record.cycles))),
+        ("pin",    record.pin),
+        ("buf_en", record.buf_en),
+        ("load_ohm", repr(float(record.load_ohm))),
     ]
     lines = ["# Tanrota tester record"]
     lines += [f"{key:<11} {value}" for key, value in rows]
@@ -231,3 +272,13 @@ def check_trim_point(record):
     if record.cycles < 1:
         raise RecordError(f"{where}: trim needs VREF averaged over whole rotation cycles, "
                           f"got {record.cycles}")
+
+    # VREF behind its filter moves by 0.6% under a 1 GOhm meter, and the
+    # verify step would read through the same load.
+    if record.pin != TRIM_PIN:
+        raise RecordError(f"{where}: trim needs the measurement at {TRIM_PIN}, got {record.pin!r}")
+    if record.buf_en != "high":
+        raise RecordError(f"{where}: trim needs BUF_EN high (buffer on), got {record.buf_en!r}")
+    if record.load_ohm < LOAD_MIN_OHM * (1 - SLACK):
+        raise RecordError(f"{where}: trim needs a tester load of at least {LOAD_MIN_OHM:g} Ohm, "
+                          f"got {record.load_ohm:g} Ohm")

@@ -28,7 +28,7 @@ def mid_vref(code, step, target=0.900):
 
 def good_record(**changes):
     values = dict(part="W07-X12-Y03", temp_c=27.0, vdd_v=1.8, code=32, vref_v=0.912345,
-                  clock_hz=100e3, rst_n="high", cycles=8)
+                  clock_hz=100e3, rst_n="high", cycles=8, pin="VREFB", buf_en="high", load_ohm=1e6)
     values.update(changes)
     return Record(**values)
 
@@ -151,7 +151,10 @@ GARBLED = [
     ("code31.rec",          "code 32"),
     ("frozen.rec",          "RST_N high"),
     ("clock_stopped.rec",   "clock running"),
-    ("no_condition.rec",    "missing key.*clock_hz, rst_n, cycles"),
+    ("no_condition.rec",    "missing key.*clock_hz, rst_n, cycles, pin, buf_en, load_ohm"),
+    ("at_vref.rec",         "measurement at VREFB"),
+    ("buffer_off.rec",      "BUF_EN high"),
+    ("low_load.rec",        "tester load of at least"),
     ("no_average.rec",      "whole rotation cycles"),
     ("wrong_temp.rec",      "27.0 C"),
     ("empty.rec",           "empty"),
@@ -167,9 +170,9 @@ def test_garbled_record(name, problem):
 
 
 def record_text(**changes):
-    rows = dict(format="tanrota-record 2", part="W07-X12-Y03", temp_c="27.0",
+    rows = dict(format="tanrota-record 3", part="W07-X12-Y03", temp_c="27.0",
                 vdd_v="1.800", code="32", vref_v="0.912345", clock_hz="100000.0",
-                rst_n="high", cycles="8")
+                rst_n="high", cycles="8", pin="VREFB", buf_en="high", load_ohm="1e6")
     rows.update(changes)
     return "".join(f"{key} {value}\n" for key, value in rows.items())
 
@@ -187,6 +190,13 @@ def record_text(**changes):
     ("cycles", "2.5",  "not an integer"),
     ("cycles", "-1",   "negative"),
     ("clock_hz", "fast", "not a number"),
+    ("pin",    "vrefb", "pin must be"),
+    ("pin",    "TAP",  "pin must be"),
+    ("buf_en", "1",    "buf_en must be"),
+    ("load_ohm", "1M", "not a number"),
+    ("load_ohm", "0",  "not positive"),
+    ("load_ohm", "-1e6", "not positive"),
+    ("format", "tanrota-record 2", "format"),
 ])
 def test_bad_values(tmp_path, key, value, problem):
     path = tmp_path / "part.rec"
@@ -212,6 +222,31 @@ def test_trim_point(changes):
     assert trim(good_record(temp_c=27.5, vdd_v=1.81), step=RECORD_STEP) == 22
 
 
+def test_read_record_high_impedance_meter():
+    # a 10 GOhm meter on VREFB is as good as the 1 MOhm channel
+    record = read_record(CASES / "good_w11.rec")
+    assert (record.pin, record.buf_en, record.load_ohm) == ("VREFB", "high", 1e10)
+    assert trim(record, step=RECORD_STEP) == 41
+
+
+@pytest.mark.parametrize("changes, problem", [
+    (dict(pin="VREF"), "measurement at VREFB"),
+    (dict(pin="VREF", load_ohm=1e12), "measurement at VREFB"),
+    (dict(buf_en="low"), "BUF_EN high"),
+    (dict(load_ohm=999e3), "tester load"),
+    (dict(load_ohm=10e3), "tester load"),
+])
+def test_unbuffered_measurement_refused(changes, problem):
+    with pytest.raises(RecordError, match=problem):
+        trim(good_record(**changes), step=RECORD_STEP)
+
+
+@pytest.mark.parametrize("load", [1e6, 1e7, 1e9])
+def test_buffered_measurement_accepted(load):
+    # the same part read at VREFB, buffer on, through any load of 1 MOhm or more
+    assert trim(good_record(load_ohm=load), step=RECORD_STEP) == 22
+
+
 def test_rotating_condition_accepted():
     # the same part, taken rotating, trims; taken frozen it is refused
     assert trim(good_record(clock_hz=104e3, cycles=1), step=RECORD_STEP) == 22
@@ -226,6 +261,12 @@ def test_write_refuses_bad_record(tmp_path):
         write_record(tmp_path / "part.rec", good_record(part="W07 X12"))
     with pytest.raises(RecordError):
         write_record(tmp_path / "part.rec", good_record(rst_n="open"))
+    with pytest.raises(RecordError):
+        write_record(tmp_path / "part.rec", good_record(pin="TAP"))
+    with pytest.raises(RecordError):
+        write_record(tmp_path / "part.rec", good_record(buf_en=""))
+    with pytest.raises(RecordError):
+        write_record(tmp_path / "part.rec", good_record(load_ohm=0.0))
 
 
 # ---------------------------------------------------------------------------
