@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# psrr.py  rejection of a 10 kHz supply tone, rotating
+# psrr.py  rejection of a 10 kHz supply tone, rotating, at VREF and VREFB
 # ---------------------------------------------------------------------------
 
 import sys
@@ -21,8 +21,8 @@ CYCLES     = 10
 # one from 205 us.
 STOP_S     = runs.RUN_IN_S + WINDOW_S + 1 / spice.CLOCK_HZ
 MAX_STEP_S = 0.5e-6
-NAMES      = ["vref", "vdd", "ph0", "ph1", "ph2"]
-VECTORS    = "v(vref) v(vdd) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2)"
+NAMES      = ["vref", "vdd", "ph0", "ph1", "ph2", "vrefb"]
+VECTORS    = "v(vref) v(vdd) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(vrefb)"
 
 
 def main():
@@ -44,6 +44,8 @@ def main():
 
     print(f"tone_vref_uv = {1e6 * measure.tone_amplitude(time, data['vref'], TONE_HZ, start, stop):.3f}")
     print(f"psrr_db = {measure.rejection_db(time, data['vdd'], data['vref'], TONE_HZ, start, stop):.2f}")
+    print(f"tone_vrefb_uv = {1e6 * measure.tone_amplitude(time, data['vrefb'], TONE_HZ, start, stop):.3f}")
+    print(f"psrr_vrefb_db = {measure.rejection_db(time, data['vdd'], data['vrefb'], TONE_HZ, start, stop):.2f}")
 
 
 if __name__ == "__main__":

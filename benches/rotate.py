@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# rotate.py  rotating reference, mean, ripple and supply current
+# rotate.py  rotating reference, mean, ripple and supply current, at VREF and VREFB
 # ---------------------------------------------------------------------------
 
 import sys
@@ -18,15 +18,15 @@ STOP_S     = runs.RUN_IN_S + CYCLES * runs.CYCLE_S + 1 / spice.CLOCK_HZ
 # The step may grow to 0.5 us between clock edges, ten points a half period.
 # Nine points in ten fall within 10 ns of an edge, so the edges set the CPU time.
 MAX_STEP_S = 0.5e-6
-NAMES      = ["vref", "tap", "ph0", "ph1", "ph2", "idd"]
-VECTORS    = "v(vref) v(xdut.xcore.tap) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) i(vdd)"
+NAMES      = ["vref", "tap", "ph0", "ph1", "ph2", "idd", "vrefb"]
+VECTORS    = "v(vref) v(xdut.xcore.tap) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) i(vdd) v(vrefb)"
 
 
 def main():
     env = spice.environment()
 
-    # start from the rotated mean
-    states = runs.frozen_states(env, spice.MID_CODE)
+    # start from the rotated mean, with the devices of the rotating run
+    states = runs.frozen_states(env, spice.MID_CODE, sequencer=True)
     deck = runs.rotating_deck(env, spice.MID_CODE, runs.mean_state(states))
     spice.run(env, "rotate", deck,
               f"save {VECTORS}\ntran 20n {STOP_S:.6g} 0 {MAX_STEP_S:.6g}\nwrdata rotate.txt {VECTORS}")
@@ -44,6 +44,8 @@ def main():
 
     print(f"vref_v = {measure.mean_over(time, data['vref'], start, stop):.6f}")
     print(f"ripple_mv = {1e3 * measure.peak_to_peak(time, data['vref'], start, stop):.4f}")
+    print(f"vrefb_v = {measure.mean_over(time, data['vrefb'], start, stop):.6f}")
+    print(f"ripple_vrefb_mv = {1e3 * measure.peak_to_peak(time, data['vrefb'], start, stop):.4f}")
     print(f"idd_ua = {-1e6 * measure.mean_over(time, data['idd'], start, stop):.4f}")
     print(f"frozen_gap_mv = {1e3 * gap:.4f}")
 

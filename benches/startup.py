@@ -30,8 +30,21 @@ FINER         = 4           # step reduction of a repeated phase
 # ramp left at most 0.78 mV between VREF and TAP and 0.82 mV of drift to
 # 400 us. The run fails if VREF is still more than LADDER_V from TAP.
 SETTLE_S      = 290e-6
+# A run stops as soon as its figure is decided: the pull-down released, the
+# loop settled (A and B within STARTED_V, A above 0.2 V) and VREF within
+# DECIDED_V of TAP, so the ladder has settled too and VREF is within
+# DECIDED_V of the level that it is approaching. A run in which that never
+# happens goes on to the whole window and is judged there.
+DECIDED_V     = 0.001
+RUNNING_V     = 0.2
 NODES = {"vref": "v(vref)", "tap": "v(xdut.xcore.tap)", "a": "v(xdut.xcore.a)",
          "b": "v(xdut.xcore.b)", "zn": "v(xdut.xcore.xstart.zn)", "idd": "i(vdd)"}
+# Bench instruments for the stop condition: the two distances as nodes of
+# their own, which ngspice's stop can compare. They load nothing.
+MONITORS = ["bstartab startab 0 v=abs(v(xdut.xcore.a)-v(xdut.xcore.b))",
+            "bstartlad startlad 0 v=abs(v(vref)-v(xdut.xcore.tap))"]
+DECIDED = (f"stop when v(startab) < {STARTED_V:g} when v(startlad) < {DECIDED_V:g} "
+           f"when {NODES['zn']} < {RELEASED_V:g} when {NODES['a']} > {RUNNING_V:g}")
 
 # The supply, the phase lines and the code lines ramp together from 0, as the
 # outputs of logic on the same supply would.
@@ -49,15 +62,18 @@ def deck(env, phase=0):
     text, count = DRIVEN.subn(lambda match: f"{match[1]} pwl(0 0 {RAMP_S:g} {{{match[2]}}})", text)
     if count != DRIVEN_COUNT:
         raise spice.SimulationError(f"{count} driven sources in the frozen deck, {DRIVEN_COUNT} expected")
-    return text
+    return "\n".join([text, *MONITORS])
 
 
 def control(stop, phases=(0, 1, 2), max_step=MAX_STEP_S):
     lines = []
     for phase in phases:
-        lines += spice.phase_change(phase) + ["reset", "save " + " ".join(NODES.values()),
+        lines += spice.phase_change(phase) + ["reset",
+                                             "save " + " ".join(NODES.values()) + " v(startab) v(startlad)",
+                                             DECIDED,
                                              f"tran {STEP_S:g} {stop:g} 0 {max_step:g} uic",
-                                             f"wrdata startup_p{phase}.txt " + " ".join(NODES.values())]
+                                             f"wrdata startup_p{phase}.txt " + " ".join(NODES.values()),
+                                             "delete all"]
     return "\n".join(lines)
 
 
@@ -87,8 +103,12 @@ def final_state(path):
 
 
 def check(phase, state, stop):
-    if state["end_s"] < stop * (1 - 1e-6):
-        raise spice.SimulationError(f"phase {phase}: the run ends at {1e6 * state['end_s']:.1f} us")
+    # A run that ends early must end where the figure is decided.
+    if state["end_s"] < stop * (1 - 1e-6) and not (abs(state["a"] - state["b"]) < STARTED_V
+                                                   and abs(state["vref"] - state["tap"]) < DECIDED_V
+                                                   and state["zn"] < RELEASED_V and state["a"] > RUNNING_V):
+        raise spice.SimulationError(f"phase {phase}: the run ends at {1e6 * state['end_s']:.1f} us, "
+                                    f"before its figure is decided")
     if state["zn"] > RELEASED_V:
         raise spice.SimulationError(f"phase {phase}: the start-up pull-down is still on at the end "
                                     f"(ZN {state['zn']:.3f} V), so the core did not start")
@@ -129,6 +149,7 @@ def main():
         print(f"release_p{phase}_us = {1e6 * state['release_s']:.2f}")
         print(f"started_p{phase}_us = {1e6 * state['started_s']:.2f}")
         print(f"ladder_p{phase}_mv = {round(1e3 * (state['vref'] - state['tap']), 3) + 0.0:.3f}")
+        print(f"end_p{phase}_us = {1e6 * state['end_s']:.2f}")
     print(f"retried_phases = {len(retried)}")
     print(f"ramp_us = {1e6 * RAMP_S:g}")
     print(f"window_us = {1e6 * stop:g}")

@@ -426,3 +426,95 @@ that signoff supplies. The planted logic fault therefore rebuilds the
 netlists in its copy (``build = "make netlists"``). Icarus 12 in /usr/bin and
 13 on the PATH once made vvp exit with an empty log, so the bench runs the
 vvp that lies beside the iverilog it found.
+
+34. Output buffer: the first three input stages
+===============================================
+
+The buffer's follower is a native nfet_03v3_nvt (review finding 40), whose
+gate sits below its source: from the buffer_dc bench on the buffer alone,
+0.64 V at tt, 0.81 V at ss_cold and 0.42 V at ff_hot for 0.9 V out at no
+load, and about 0.15 V more at 100 uA. Three input stages failed on that
+range before the one drawn.
+
+- An NMOS pair with a PMOS mirror (five transistors). At ff_hot the gate
+  (0.47 V) fell to the pair's common source (0.44 V), the output device of
+  the pair went into triode and the offset reached 49 mV; at tt the two sides
+  of the mirror stood 0.29 V apart, for 1.6 mV of systematic offset.
+- A PMOS pair with an NMOS mirror. Its range fits, but the offset was still
+  1.1 mV at ff_hot, and at ss_cold and 1.62 V the pair's common source sat
+  at 1.59 V: the tail current source had 0.11 V, went into triode and passed
+  the supply to the pair's sources, whose gate capacitance put 29 mV/V of a
+  10 kHz supply tone on VREF behind the 6 MOhm ladder (28.6 dB at VREFB,
+  and VREF's own rejection row would have failed with it).
+- The fix: a folded cascode with an NMOS pair. The pair's source is fed from
+  VSS, its drains are held by NMOS cascodes whose gate is a diode stacked on
+  the tail (so the pair keeps about 0.2 V at every corner), and the output is
+  a cascoded NMOS mirror that reaches down to the follower's 0.42 V. The
+  systematic offset fell to 0.04 mV or less and the load change to 0.16 mV.
+  A first bias that stacked the cascode gate on the NB diode starved the NB
+  mirror at ss_cold (0.08 V left to its source), so NB carried 0.12 V/V of
+  the supply and the rejection stayed at 33 dB; the stacked diode now stands
+  on the tail node, fed by a current of its own.
+
+The supply switch of the follower's drain was first one W 10 device. At
+100 uA its drop followed VDD (1.39 V/V at the drain), and the rejection at
+full load was 40 dB; four in parallel give 44 dB.
+
+35. Output buffer: seeds and convergence
+========================================
+
+Adding the buffer to the core changed the mismatch draws of the other
+devices for a given seed: at tt, seed 1, VREF moved by 3.1 mV with the
+buffer's instance present and by 0.06 mV without mismatch. The seeded
+figures since then are a different sample from those before; the frozen and
+rotating top levels still expand the core alike, so a sample holds the same
+devices in both.
+
+Without starting guesses for its nodes, the buffer sent many operating
+points of the trim bench into gmin stepping (48 in one seeded run at tt,
+none before). The core's nodesets now hold the buffer's levels at tt, and
+the same point solves directly.
+
+36. CI time
+===========
+
+A clean-clone ``.ci/run`` of the last commit before the buffer took 1143 s
+and 138.5 CPU-minutes on the developers' 8-core machine, nearly all of it in
+the benches: rotate 41.8, trim 28.2, startup 26.4, settle 19.2 and psrr 17.0
+CPU-minutes (wall time of each run, eight runs at a time). The buffer made
+every simulation of the core slower: the trim bench at tt took 31.4
+CPU-seconds with it, against 25.1 s of wall time in that run without it.
+These changes took the cost down:
+
+- The frozen benches (trim, startup, dem, stab, model, noise) leave out the
+  sequencer, which is held in reset there and drives nothing, and whose cells
+  took about half the time of an operating point. The mismatch draws depend
+  on every instance of the netlist (without the sequencer, VREF of tt, seed 1
+  moved by 0.31 mV), so the rotate bench keeps it in the frozen runs that it
+  compares with its own rotating run. Seed N of a frozen bench is therefore
+  a different sample from seed N of the rotating benches. The trim bench at
+  tt went from 31.4 to 12.9 CPU-seconds with the same figures.
+- The rotating window opens at the first PH0 edge after 20 us (25 us) in
+  place of 50 us (55 us), in the rotate and psrr benches. Over the ten ff_hot
+  seeds, the ripple read in the first window lay within 0.10 mV of the one
+  read at 85 us (within 0.02 mV from 55 us), and the rotating mean within
+  0.12 mV.
+- The settle run stops once VREF and VREFB have stayed for four cycles within
+  0.9% of the mean of the frozen phases, and settling is judged against that
+  mean. The dwell after the settling time is now three cycles (90 us), and the
+  final value of the settle_final row is taken over the last two cycles. At
+  tt, settling read 172.3 us in a run that stopped at about 290 us, where
+  VREF was still 1.5 mV below its level at 435 us.
+- The startup runs stop once the figure is decided (start-up released, A and
+  B within 5 mV, VREF within 1 mV of TAP). That happens near 240 us at tt; at
+  ss_cold the ladder is still 1.2 to 2.5 mV behind TAP at 300 us, so those runs
+  go the whole window.
+- The trim bench takes the trim range and the tester channel's drop at the
+  nominal run of each corner alone, since they do not depend on the seed.
+
+A settle run at tt once jumped to a false solution of the poly resistors at
+5 us into the ramp (B at 1.74 V with VDD at 0.9 V) and failed; the same deck
+without the stop condition's monitors ran clean, so the jump depends on the
+step sequence. The settle bench now stops a run whose B node passes the
+supply and runs it again with a four times finer step, as the startup bench
+does.

@@ -427,6 +427,16 @@ def box_tc_ppm(temperatures, curves):
     return worst
 
 
+def signed_worst(values):
+    """The value farthest from zero, with its sign."""
+    try:
+        values = np.asarray(values, dtype=float).ravel()
+    except (TypeError, ValueError):
+        raise MeasureError("values are not numeric") from None
+    values = _as_array("values", values)
+    return float(values[np.argmax(np.abs(values))])
+
+
 def worst_error_pct(values, target=0.900):
     try:
         values = np.asarray(values, dtype=float).ravel()

@@ -13,9 +13,10 @@ RETRIES    = ((False, GMIN), (True, GMIN), (True, 1e-13), (True, 1e-14), (True, 
 # TAP come within 0.015 mV of their final figures one rotation cycle after
 # the first (ss_cold, ff_hot), so the window opens at the first PH0 edge
 # after this, at 55 us.
-RUN_IN_S   = 50e-6
+RUN_IN_S   = 20e-6
 CYCLE_S    = 3 / spice.CLOCK_HZ
 RESET_S    = 1e-6          # RST_N low at the start, phase 0 held
+BUFFER_V   = 0.05          # VREFB from VREF, a buffer that follows
 
 
 # ---------------------------------------------------------------------------
@@ -25,15 +26,18 @@ RESET_S    = 1e-6          # RST_N low at the start, phase 0 held
 class FrozenRun:
     """Frozen-phase operating points of one sample, in one ngspice process."""
 
-    PROBES = ("v(vref)", "v(xdut.xcore.a)", "v(xdut.xcore.b)")
+    PROBES = ("v(vref)", "v(xdut.xcore.a)", "v(xdut.xcore.b)", "v(vrefb)")
 
-    def __init__(self, env, name, netlist=None, extra=(), deck=None):
+    def __init__(self, env, name, netlist=None, extra=(), deck=None, sequencer=False):
         self.env = env
         self.name = name
         if deck is None:
-            deck = spice.frozen_core_deck(env, 0, spice.MID_CODE, netlist, extra)
+            deck = spice.frozen_core_deck(env, 0, spice.MID_CODE, netlist, extra, sequencer)
         self.session = spice.Session(env, name, deck)
         self.gmin = GMIN
+        self.buffered = None
+        self.last = {}
+        self.tester_ohm = None
 
     def __enter__(self):
         return self
@@ -47,10 +51,19 @@ class FrozenRun:
     def setting(self, phase, code, supply, temp):
         # The temperature is set last and on every point, so that no earlier
         # command can leave the point at the header's temperature.
-        return spice.frozen_levels(phase, code, supply) + [f"option temp={temp}"]
+        channel = [] if self.tester_ohm is None else [f"alter rtester resistance={self.tester_ohm:g}"]
+        return spice.frozen_levels(phase, code, supply) + channel + [f"option temp={temp}"]
+
+    def tester(self, ohm):
+        """Connect the tester channel to VREFB, or open it with OPEN_OHM.
+
+        The value is applied again with every point, because a reset reloads
+        the deck's own value.
+        """
+        self.tester_ohm = ohm
 
     def point(self, phase, code, supply, temp):
-        """VREF, A and B of one operating point, checked.
+        """VREF of one operating point, checked; VREFB is left in self.last.
 
         Where the solution lands on a false state of the poly resistors, it is
         solved again after a reset, then with a smaller gmin, which leads
@@ -66,11 +79,12 @@ class FrozenRun:
                 found = self.session.values(commands, self.PROBES)
             except spice.SimulationError:
                 continue
-            if valid(*found):
+            if valid(*found[:3]) and buffered(found[0], found[3]):
                 self.gmin = gmin
+                self.last = {"vref": found[0], "vrefb": found[3]}
                 return found[0]
         detail = "no solution" if found is None else (f"A {found[1]:.4f} V, B {found[2]:.4f} V, "
-                                                      f"VREF {found[0]:.4f} V")
+                                                      f"VREF {found[0]:.4f} V, VREFB {found[3]:.4f} V")
         raise spice.SimulationError(f"{self.name}: no valid operating point at phase {phase}, "
                                     f"code {code}, {supply} V, {temp} C ({detail})")
 
@@ -91,14 +105,15 @@ class FrozenRun:
         temperatures is (first, last, step): points from 27 C up to last and
         down to first, evenly spaced on each side and at most step apart.
         Returns the list of temperatures and {(supply, temp): [VREF of phase
-        0, 1, 2]}. Every point is checked for a settled loop, because a DC
+        0, 1, 2]}, and leaves the same for VREFB in self.buffered. Every point
+        is checked for a settled loop and buffer, because a DC
         solution can land on a false state of the poly resistors. A phase with
         such a point is swept again in steps five times finer, and fails if a
         point is still false.
         """
         first, last, step = temperatures
         wanted = _grid(first, last, step)
-        points = {}
+        points, self.buffered = {}, {}
         for phase in range(3):
             for attempt, fine in enumerate((step, step / 5)):
                 found, bad = self._sweep_phase(phase, code, supplies, (first, last, fine),
@@ -112,7 +127,8 @@ class FrozenRun:
                     match = [key for key in found if key[0] == supply and abs(key[1] - temp) < 1e-3]
                     if not match:
                         raise spice.SimulationError(f"{self.name}: no point at {supply} V, {temp} C")
-                    points.setdefault((supply, temp), []).append(found[match[0]])
+                    points.setdefault((supply, temp), []).append(found[match[0]][0])
+                    self.buffered.setdefault((supply, temp), []).append(found[match[0]][1])
         return wanted, points
 
     def _sweep_phase(self, phase, code, supplies, temperatures, tag):
@@ -140,21 +156,26 @@ class FrozenRun:
                 parts.append(part)
             self.session.send(commands + [f"option gmin={GMIN}"])
             for part in parts:
-                data = measure.read_columns(self.env["folder"] / f"{stem}_{part}.txt", ["vref", "a", "b"])
-                for temp, vref, node_a, node_b in zip(data["time"], data["vref"], data["a"], data["b"]):
+                data = measure.read_columns(self.env["folder"] / f"{stem}_{part}.txt",
+                                            ["vref", "a", "b", "vrefb"])
+                for temp, vref, node_a, node_b, vrefb in zip(data["time"], data["vref"], data["a"],
+                                                             data["b"], data["vrefb"]):
                     temp = round(float(temp), 6)
                     if not first - 1e-3 <= temp <= last + 1e-3:
                         continue
-                    if not valid(vref, node_a, node_b):
+                    if not (valid(vref, node_a, node_b) and buffered(vref, vrefb)):
                         bad.append(f"phase {phase}, {supply} V, {temp} C (A {node_a:.4f} V, "
-                                   f"B {node_b:.4f} V, VREF {vref:.4f} V)")
-                    found[(supply, temp)] = float(vref)
+                                   f"B {node_b:.4f} V, VREF {vref:.4f} V, VREFB {vrefb:.4f} V)")
+                    found[(supply, temp)] = (float(vref), float(vrefb))
         return found, bad
 
 
-def frozen_states(env, code, netlist=None, extra=(), tag=""):
-    """Operating point of tanrota_core in each of the three phases."""
-    with FrozenRun(env, f"frozen{tag}", netlist, extra) as run:
+def frozen_states(env, code, netlist=None, extra=(), tag="", sequencer=False):
+    """Operating point of tanrota_core in each of the three phases.
+
+    With sequencer, the devices are those of a rotating run of the same sample.
+    """
+    with FrozenRun(env, f"frozen{tag}", netlist, extra, sequencer=sequencer) as run:
         return [run.state(phase, code, env["vdd"], env["temp"]) for phase in range(3)]
 
 
@@ -206,6 +227,7 @@ def rotating_deck(env, code, state=None, supply="dc {vsupply}", reset=True, tied
         *controls,
         f"xdut {spice.TOP_PORTS} tanrota".replace(" VSS ", " 0 ", 1),
         spice.load_line(),
+        *spice.buffer_lines(),
         *(initial_conditions(state) if state is not None else []),
     ])
 
@@ -213,6 +235,11 @@ def rotating_deck(env, code, state=None, supply="dc {vsupply}", reset=True, tied
 def valid(vref, node_a, node_b):
     """A settled loop: A and B together, in range, and VREF near its target."""
     return abs(node_a - node_b) < 0.005 and 0.2 < node_a < 1.0 and 0.6 < vref < 1.2
+
+
+def buffered(vref, vrefb):
+    """A working buffer: VREFB within 50 mV of VREF, far beyond its offset."""
+    return abs(vrefb - vref) < BUFFER_V
 
 
 def sweep(env, code, supplies, temperatures, netlist=None, extra=(), tag=""):

@@ -32,8 +32,10 @@ OPTIONS = ".options method=gear reltol=1e-4 chgtol=1e-16"
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10")
 
 CORE_PORTS = ("VDD VSS PH[0] PH[1] PH[2] PHB[0] PHB[1] PHB[2] "
-              "TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VREF")
-TOP_PORTS = "VDD VSS CLK RST_N TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VREF"
+              "TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VREF BUF_EN VREFB")
+TOP_PORTS = "VDD VSS CLK RST_N TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VREF BUF_EN VREFB"
+TESTER_OHM = 1e6           # tester channel on VREFB during trim
+OPEN_OHM   = 1e15          # the same resistor with the channel disconnected
 
 
 # The kit's res_xhigh_po evaluates a power of its own voltage. A Newton iterate
@@ -130,6 +132,17 @@ def load_line(node="VREF"):
     return f"xload {node} 0 sky130_fd_pr__cap_mim_m3_1 w={LOAD_SIDE} l={LOAD_SIDE}"
 
 
+def buffer_lines():
+    """The buffer on, as the part is trimmed and used, and VREFB at its lightest load.
+
+    BUF_EN is tied to VDD through the source impedance, so that it follows a
+    supply ramp. The tester channel stays open unless a bench alters rtester.
+    """
+    return [f"rbufen VDD BUF_EN {SOURCE_OHM}",
+            f"xloadb VREFB 0 sky130_fd_pr__cap_mim_m3_1 w={LOAD_SIDE} l={LOAD_SIDE}",
+            f"rtester VREFB 0 {OPEN_OHM:g}"]
+
+
 def nodesets():
     """Starting guesses near the operating point of tanrota_core.
 
@@ -148,7 +161,13 @@ def nodesets():
                "xamp.gb": round(low - 0.9, 4), "xamp.nb": 0.61, "a": 0.75, "b": 0.75,
                "e8": 0.7, "top": round(top, 4), "tap": 0.9, "d0": 0.75, "d1": 0.75, "d2": round(top, 4),
                "xstart.sns": 0.7, "xstart.zn": 0}
-    lines = [".nodeset v(vref)=0.9 " + " ".join(f"v(xdut.xcore.{node})={value}" for node, value in guesses.items())]
+    # the buffer at its typical levels, with its folding nodes below the supply
+    guesses.update({"xbuffer.g": 0.64, "xbuffer.d1": 0.65, "xbuffer.tail": 0.45, "xbuffer.c1": 0.65,
+                    "xbuffer.c2": 0.65, "xbuffer.f1": round(low - 0.3, 4), "xbuffer.f2": round(low - 0.3, 4),
+                    "xbuffer.nb": 0.6, "xbuffer.nbh": 1.17, "xbuffer.nbc": 0.79, "xbuffer.n3": 0.23,
+                    "xbuffer.n4": 0.23, "xbuffer.enb": 0})
+    lines = [".nodeset v(vref)=0.9 v(vrefb)=0.9 "
+             + " ".join(f"v(xdut.xcore.{node})={value}" for node, value in guesses.items())]
     taps = (f"v(xdut.xcore.t{k})={top * (BASE_OHM + k * UNIT_OHM) / (BASE_OHM + 64 * UNIT_OHM):.4f}"
             for k in range(64))
     lines.append(".nodeset " + " ".join(taps))
@@ -156,31 +175,38 @@ def nodesets():
 
 
 # The frozen top level has the instances of tanrota in the same order, with the
-# sequencer held in reset and its outputs left open. Mismatch draws follow the
-# order in which instances are expanded, so a frozen run and a rotating run of
-# one sample then hold the same devices, and the core's nets have the same
-# names (xdut.xcore.*) in both.
+# sequencer held in reset and its outputs left open, so a frozen run and a
+# rotating run of one sample hold the same devices, and the core's nets have
+# the same names (xdut.xcore.*) in both. The mismatch draws depend on every
+# instance of the netlist (without the held sequencer, VREF of tt, seed 1 moved
+# by 0.31 mV), so the sequencer stays wherever a frozen run is compared with a
+# rotating one. Elsewhere it is left out, since it does nothing there and its
+# cells cost about half the time of an operating point.
 FROZEN_TOP = f""".subckt tanrota_frozen {CORE_PORTS}
 xcore {CORE_PORTS} tanrota_core
 xsequencer VSS VSS open0 open1 open2 openb0 openb1 openb2 VDD VSS tanrota_sequencer
 .ends tanrota_frozen"""
+FROZEN_CORE = f""".subckt tanrota_frozen {CORE_PORTS}
+xcore {CORE_PORTS} tanrota_core
+.ends tanrota_frozen"""
 
 
-def frozen_core_deck(env, phase, code, netlist=None, extra=()):
-    """The core with its phase lines held by the bench."""
+def frozen_core_deck(env, phase, code, netlist=None, extra=(), sequencer=False):
+    """The core with its phase lines held by the bench, and the held sequencer if asked for."""
     return "\n".join([
         f"* frozen phase {phase}, code {code}",
         f".include {env['header']}",
         *extra,
         f".include {netlist or env['netlist']}",
         f".include {project_file('ip/tanrota_core.spice')}",
-        FROZEN_TOP,
+        FROZEN_TOP if sequencer else FROZEN_CORE,
         ".param vsupply={vdd}",
         "vdd VDD 0 {vsupply}",
         *phase_sources(phase),
         *trim_sources(code),
         f"xdut {CORE_PORTS} tanrota_frozen".replace(" VSS ", " 0 ", 1),
         load_line(),
+        *buffer_lines(),
         *nodesets(),
     ])
 

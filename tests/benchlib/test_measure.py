@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benchlib.measure import (MeasureError, box_tc_ppm, cycle_window, frozen_gap, largest_over,
+from benchlib.measure import (MeasureError, signed_worst, box_tc_ppm, cycle_window, frozen_gap, largest_over,
                              mean_over, peak_to_peak, phase_shares, read_columns, rejection_db,
                              rising_edges, settling_time, tone_amplitude, worst_error_pct)
 
@@ -465,3 +465,16 @@ def test_box_tc_ppm_bad(temperatures, curves):
 def test_worst_error_pct_bad(values, target):
     with pytest.raises(MeasureError):
         worst_error_pct(values, target)
+
+
+@pytest.mark.parametrize("values, worst", [([0.3, -1.2, 0.9], -1.2), ([-0.3, 1.2, -0.9], 1.2),
+                                           ([1.5, -0.2], 1.5), ([-0.2, 1.5], 1.5),
+                                           ([-1.5, 0.2], -1.5), ([0.2, -1.5], -1.5)])
+def test_signed_worst(values, worst):
+    assert signed_worst(values) == worst
+
+
+@pytest.mark.parametrize("values", [[], [0.1, float("nan")], ["a", 1.0], None])
+def test_signed_worst_refuses_bad_input(values):
+    with pytest.raises(MeasureError):
+        signed_worst(values)

@@ -15,6 +15,7 @@ R0_OHM      = 500e3
 TC1         = 0.005
 CURRENT_A   = 1e-6
 OFFSET_V    = 0.4
+BUFFER_OHM  = 1e3
 
 
 def expected_a(temp):
@@ -38,6 +39,8 @@ rload OUT 0 1meg
 .ends stand_in
 xdut VDD out stand_in
 voff vref out {OFFSET_V}
+rbuffer vrefb vref {BUFFER_OHM}
+rtester vrefb 0 1e15
 """
 
 
@@ -55,15 +58,6 @@ def deck():
 def run(tmp_path):
     env = {"folder": tmp_path, "vdd": 1.8, "temp": HEADER_TEMP}
     with runs.FrozenRun(env, "plumbing", deck=deck()) as frozen:
-        yield frozen
-
-
-@pytest.fixture
-def run(tmp_path):
-    env = {"folder": tmp_path, "vdd": 1.8, "temp": HEADER_TEMP}
-    text = deck().replace("evref vref 0 xdut.vref_inner 0 1\nvoff vref_top vref",
-                          "evref vraw 0 xdut.vref_inner 0 1\nvoff vref vraw")
-    with runs.FrozenRun(env, "plumbing", deck=text) as frozen:
         yield frozen
 
 
@@ -89,6 +83,34 @@ def test_sweep_then_point(run):
 
     # a point after a sweep is again at the asked temperature
     assert run.point(0, 32, 1.8, 27.0) == pytest.approx(expected_a(27.0) + OFFSET_V, abs=1e-5)
+
+
+def test_sweep_leaves_the_buffered_pin(run):
+    temps, points = run.sweep(32, (1.8,), (-40, 105, 29))
+    assert sorted(run.buffered) == sorted(points)
+    for key, phases in points.items():
+        assert run.buffered[key] == pytest.approx(phases, abs=1e-9)
+
+
+def test_tester_channel_loads_the_buffered_pin(run):
+    # 1 kOhm of buffer output resistance into the 1 MOhm channel
+    vref = run.point(1, 32, 1.8, 27.0)
+    assert run.last["vrefb"] == pytest.approx(vref, abs=1e-9)
+    run.tester(spice.TESTER_OHM)
+    vref = run.point(1, 32, 1.8, 27.0)
+    divided = vref * spice.TESTER_OHM / (spice.TESTER_OHM + BUFFER_OHM)
+    assert run.last["vrefb"] == pytest.approx(divided, abs=1e-7)
+    assert vref - run.last["vrefb"] == pytest.approx(vref * 1e-3, rel=0.01)
+    run.tester(spice.OPEN_OHM)
+    run.point(1, 32, 1.8, 27.0)
+    assert run.last["vrefb"] == pytest.approx(vref, abs=1e-9)
+
+
+def test_buffer_that_does_not_follow_fails(run):
+    # 1 kOhm into 1 kOhm halves VREFB, far outside the buffer window
+    run.tester(1e3)
+    with pytest.raises(spice.SimulationError, match="VREFB"):
+        run.point(0, 32, 1.8, 27.0)
 
 
 def test_sweep_to_one_temperature(run):

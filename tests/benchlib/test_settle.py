@@ -58,3 +58,17 @@ def test_garbled_trace_fails():
     trace[1] = trace[1][:-5]
     with pytest.raises(ValueError):
         settle_bench().final_state_faults(*trace)
+
+
+def test_stop_timer_band_about_both_outputs():
+    lines = settle_bench().timer_lines(0.9, 0.95)
+    assert "abs(v(vref) - 0.900000) < 0.008100" in lines[0]
+    assert "abs(v(vrefb) - 0.950000) < 0.008550" in lines[0]
+    assert " && " in lines[0] and lines[1].startswith("bsettletmr 0 settletmr i=")
+
+
+@pytest.mark.parametrize("node, level, false", [("b", 2.6, True), ("vref", -0.3, True), ("a", 1.85, False)])
+def test_false_solution_beyond_a_rail(node, level, false):
+    data = {name: np.full_like(TIME, 0.9) for name in ("vref", "a", "b", "vrefb")}
+    data[node][500] = level
+    assert settle_bench().false_solution(data, 1.8) is false

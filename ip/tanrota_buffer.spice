@@ -1,0 +1,90 @@
+* ---------------------------------------------------------------------------
+* tanrota_buffer.spice  unity-gain output buffer, VREF to VREFB
+* ---------------------------------------------------------------------------
+* A folded-cascode transconductor with an NMOS pair drives the gate of a
+* native NMOS follower whose drain faces VDD, so that a supply tone meets the
+* follower's output resistance and not a PMOS output device. The follower's
+* gate ranges from 0.42 V (ff, 105 C, no load) to 1.04 V (ss, -40 C, 100 uA),
+* which the folded output covers at every corner. The pair's sources and
+* drains are held to VSS-referred levels, so that a supply tone does not
+* reach VREF through the pair's gate capacitance (a PMOS pair's tail, with
+* 0.11 V of headroom at ss, -40 C and 1.62 V, put 29 mV/V on VREF).
+* FB is the sense input, tied to VREFB at the core; it is a pin of its own so
+* that a bench can break the loop at a gate and keep the operating point.
+
+.subckt tanrota_buffer VREF VREFB FB BUF_EN GP VDD VSS
+
+* enable
+xmei ENB  BUF_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; inverter, a gate load only
+xmep ENB  BUF_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmen VDDB ENB    VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; feeds every current source, a few mV at 2.5 uA
+
+* bias from the mirror gate
+* Scaled copies of a mirror leg, so that the currents follow the core and
+* reject a supply tone as the legs do.
+xmbu nbu  GP  VDDB VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3/25 of a leg, about 0.31 uA
+xmbl NB   GP  nbu  VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series half
+xmnb NB   NB  VSS  VSS sky130_fd_pr__nfet_01v8     w=2 l=4   ad=0.58 as=0.58 pd=4.58 ps=4.58 ; bias diode
+xmbo NB   ENB VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds the bias off
+xmcu ncu  GP  VDDB VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 0.31 uA for the load cascodes' gate
+xmcl NBC  GP  ncu  VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series half
+xmnc NBC  NBC VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; narrow long diode, a cascode's VGS plus about 0.2 V
+xmco NBC  ENB VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* input pair, cascoded
+xmt  TAIL NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=4  l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail, 2 x bias, about 0.62 uA
+xm1  C1   VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; lvt, conducts while VREF is low; 180 um2
+xm2  C2   FB   TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; matched to xm1
+xmhu nhu  GP  VDDB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/25 of a leg, about 0.1 uA
+xmhl NBH  GP  nhu  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series half
+xmnh NBH  NBH TAIL VSS sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; standard-VT diode on the tail: the cascodes leave the pair about 0.2 V at every corner
+xmho NBH  ENB VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds it off
+xm1c F1   NBH  C1   VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, holds the pair's drain still
+xm2c F2   NBH  C2   VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode
+
+* folding
+xms1u s1  GP  VDDB VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5/25 of a leg, about 0.52 uA
+xms1l F1  GP  s1   VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; series half
+xms2u s2  GP  VDDB VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matched to xms1u
+xms2l F2  GP  s2   VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; series half
+xmp1 D1   GP  F1   VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; folding cascode, gate at GP leaves 0.2 V to the source
+xmp2 G    GP  F2   VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; folding cascode
+
+* load, a cascoded mirror
+xm3c D1   NBC N3   VSS sky130_fd_pr__nfet_01v8 w=4 l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode
+xm4c G    NBC N4   VSS sky130_fd_pr__nfet_01v8 w=4 l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode
+xm3  N3   D1  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, low gm for low offset
+xm4  N4   D1  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to xm3
+
+* compensation
+* The dominant pole sits at the follower's gate, against VSS, so that the
+* gate stays still when VDD moves.
+xcc1 G VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 ; 4 x 2.45 pF
+xcc2 G VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcc3 G VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcc4 G VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xmgo G ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds the gate low when off
+
+* output
+* A native follower: its body sits at VSS, 0.9 V below its source, which an
+* lvt device could not carry at 100 uA and ss, -40 C.
+xmf  DF G VREFB VSS sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; one device, which simulates faster than four of W 10
+xmfe DF ENB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; supply switch, wide: at 100 uA a W 10 switch's drop followed VDD
+xmsk VREFB NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 x bias, standing 0.93 uA
+
+* estimated wire loads
+cwg   G    VSS 10f
+cwd1  D1   VSS 5f
+cwt   TAIL VSS 5f
+cwc1  C1   VSS 5f
+cwc2  C2   VSS 5f
+cwf1  F1   VSS 5f
+cwf2  F2   VSS 5f
+cwn3  N3   VSS 5f
+cwn4  N4   VSS 5f
+cwnb  NB   VSS 5f
+cwnh  NBH  VSS 5f
+cwnc  NBC  VSS 5f
+cwdf  DF   VSS 10f
+
+.ends tanrota_buffer

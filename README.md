@@ -7,7 +7,8 @@ legs. Two legs feed the PNP branches A and B and the third feeds the tapped outp
 one-hot sequencer rotates the three legs through the three positions on every rising clock edge
 (dynamic element matching), so the mirror mismatch averages out and a single trim at 27 C holds
 the output. A 6-bit code selects one of 64 taps of the output resistor, and a two-section RC ladder
-removes the rotation ripple.
+removes the rotation ripple. A unity-gain buffer copies VREF to a low-impedance pin, VREFB, which
+the trim reads and which can drive a DAC's resistor.
 
 The design follows the current-mode cell with a rotated mirror described in *Design of the Precise
 Voltage Reference Using the Dynamic Element Matching Method* (master's thesis, Brno University of
@@ -23,7 +24,8 @@ Technology, 2024; title translated from Czech), sections 2.2 and 3.6.2.
       A ├────┼────┼──────────────────────────────────┼───┘           │
  Q1 ∥ R2a   B├────┼──────────────────────────────────┼───────────────┘
   (R1 + 8 Q2) ∥ R2b│ TOP
-            tanrota_rstring (R3 base + 64 units) ── tanrota_trim (TRIM) ── tanrota_filter ── VREF
+            tanrota_rstring (R3 base + 64 units) ── tanrota_trim (TRIM) ── tanrota_filter ──┬── VREF
+                                                                   tanrota_buffer (BUF_EN, GP) ┴── VREFB
  CLK, RST_N ── tanrota_sequencer (sky130_fd_sc_hd) ── PH[2:0], PHB[2:0]
 ```
 
@@ -39,6 +41,8 @@ The top cell `tanrota` (ip/tanrota.spice) has the following pins.
 | RST_N     | input     | active low, holds phase 0 (rotation stopped)            |
 | TRIM[5:0] | input     | static trim code, 32 is mid scale                       |
 | VREF      | output    | 0.900 V after trim, 2 pF gate load, no DC load          |
+| BUF_EN    | input     | high: output buffer on; low: buffer off, VREFB floats   |
+| VREFB     | output    | buffered VREF, 0 to 100 uA sourced, 2 to 20 pF          |
 
 ## 3. Results
 
