@@ -27,12 +27,14 @@ set num_threads=1
 op
 let offset_mv = 1000 * (v(vrefb) - v(vref))
 let iq_ua     = 1e6 * i(vddb)
-print offset_mv iq_ua
+let gate_v    = v(xdut.g)
+print offset_mv iq_ua gate_v
 alter rl 9k
 op
 let load_mv  = 1000 * (op1.v(vrefb) - v(vrefb))
 let iload_ua = 1e6 * v(vrefb) / 9k
-print load_mv iload_ua
+let gate_load_v = v(xdut.g)
+print load_mv iload_ua gate_load_v
 alter vben dc=0
 op
 let off_na      = 1e9 * i(vddb)

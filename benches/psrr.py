@@ -3,6 +3,7 @@
 # psrr.py  rejection of a 10 kHz supply tone, rotating, at VREF and VREFB
 # ---------------------------------------------------------------------------
 
+import math
 import sys
 from pathlib import Path
 
@@ -12,15 +13,17 @@ from benchlib import measure, runs, spice
 
 TONE_HZ    = 10e3
 TONE_V     = 0.010
-# Three tone periods are ten rotation cycles, so neither the rotation's
-# harmonics nor their products with the tone fall into the tone's bin.
-WINDOW_S   = 300e-6
-CYCLES     = 10
-# The tone is switched on at zero and its start still decays through the
-# ladder after the run-in: at tt the window from 55 us reads 0.14 dB below
-# one from 205 us.
-STOP_S     = runs.RUN_IN_S + WINDOW_S + 1 / spice.CLOCK_HZ
-MAX_STEP_S = 0.5e-6
+# Each trace is first taken less itself one rotation cycle earlier, which
+# removes the rotation's ripple exactly and scales the tone alike at VDD and at
+# the output. The tone is then read over two of its periods. At ss_cold the
+# first such window (from 55 us) read 0.5 dB at VREF and 0.1 dB at VREFB below
+# a plain 300 us window from 205 us, against 0.45 dB below and 0.4 dB above
+# for a plain window from 25 us.
+WINDOW_S   = 200e-6
+LAG_S      = runs.CYCLE_S
+CYCLES     = 7
+STOP_S     = runs.RUN_IN_S + LAG_S + WINDOW_S + runs.TAIL_S
+MAX_STEP_S = runs.STEP_S
 NAMES      = ["vref", "vdd", "ph0", "ph1", "ph2", "vrefb"]
 VECTORS    = "v(vref) v(vdd) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(vrefb)"
 
@@ -34,18 +37,23 @@ def main():
     spice.run(env, "psrr", deck,
               f"save {VECTORS}\ntran 20n {STOP_S:.6g} 0 {MAX_STEP_S:.6g}\nwrdata psrr.txt {VECTORS}")
 
-    # window of whole tone periods and rotation cycles, every phase visited
+    # every phase visited, then two tone periods of the lagged difference
     data = measure.read_columns(env["folder"] / "psrr.txt", NAMES)
     time = data["time"]
     threshold = env["vdd"] / 2
     start, stop = measure.cycle_window(time, data["ph0"], threshold, runs.RUN_IN_S, CYCLES)
     measure.phase_shares(time, [data["ph0"], data["ph1"], data["ph2"]], threshold, start, stop)
+    start = start + LAG_S
     stop = start + WINDOW_S
+    lagged, supply_d = measure.lag_difference(time, data["vdd"], LAG_S)
+    pins = {name: measure.lag_difference(time, data[name], LAG_S)[1] for name in ("vref", "vrefb")}
 
-    print(f"tone_vref_uv = {1e6 * measure.tone_amplitude(time, data['vref'], TONE_HZ, start, stop):.3f}")
-    print(f"psrr_db = {measure.rejection_db(time, data['vdd'], data['vref'], TONE_HZ, start, stop):.2f}")
-    print(f"tone_vrefb_uv = {1e6 * measure.tone_amplitude(time, data['vrefb'], TONE_HZ, start, stop):.3f}")
-    print(f"psrr_vrefb_db = {measure.rejection_db(time, data['vdd'], data['vrefb'], TONE_HZ, start, stop):.2f}")
+    # the difference scales the tone by 2 sin(pi f lag)
+    scale = 2 * abs(math.sin(math.pi * TONE_HZ * LAG_S))
+    for name, figure in (("vref", "psrr_db"), ("vrefb", "psrr_vrefb_db")):
+        tone = measure.tone_amplitude(lagged, pins[name], TONE_HZ, start, stop) / scale
+        print(f"tone_{name}_uv = {1e6 * tone:.3f}")
+        print(f"{figure} = {measure.rejection_db(lagged, supply_d, pins[name], TONE_HZ, start, stop):.2f}")
 
 
 if __name__ == "__main__":

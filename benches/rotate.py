@@ -11,13 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benchlib import measure, runs, spice
 
 # One rotation cycle holds the whole periodic ripple, so a single cycle after
-# the run-in gives the mean, the ripple and the gap. The run stops one clock
-# after the closing PH0 edge.
+# the run-in gives the mean, the ripple and the gap.
 CYCLES     = 1
-STOP_S     = runs.RUN_IN_S + CYCLES * runs.CYCLE_S + 1 / spice.CLOCK_HZ
-# The step may grow to 0.5 us between clock edges, ten points a half period.
-# Nine points in ten fall within 10 ns of an edge, so the edges set the CPU time.
-MAX_STEP_S = 0.5e-6
+STOP_S     = runs.RUN_IN_S + CYCLES * runs.CYCLE_S + runs.TAIL_S
+MAX_STEP_S = runs.STEP_S
 NAMES      = ["vref", "tap", "ph0", "ph1", "ph2", "idd", "vrefb"]
 VECTORS    = "v(vref) v(xdut.xcore.tap) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) i(vdd) v(vrefb)"
 

@@ -17,7 +17,7 @@ RAMP_S     = 10e-6
 LIMIT_S    = 300e-6
 DWELL_S    = 3 * runs.CYCLE_S
 STOP_S     = LIMIT_S + DWELL_S + 15e-6
-MAX_STEP_S = 0.5e-6
+MAX_STEP_S = runs.STEP_S
 TOLERANCE  = 0.01
 CYCLES     = 2
 FUNCTION_V = (0.864, 0.936)
@@ -27,11 +27,11 @@ RELEASED_V = 0.05
 FALSE_V    = 0.1          # beyond a rail, a false solution
 FINER      = 4            # step reduction of a repeated run
 # The run stops once both outputs have stayed in a band a tenth narrower than
-# the tolerance, about the mean of the frozen phases, for the dwell and one
-# cycle more. A run that never gets there goes on to STOP_S. The frozen mean
+# the tolerance, about the mean of the frozen phases, for the dwell and 2 us.
+# A run that never gets there goes on to STOP_S. The frozen mean
 # lies within the frozen gap (at most 0.30 mV) of the rotating mean.
 STOP_BAND  = 0.9 * TOLERANCE
-STOP_DWELL = DWELL_S + runs.CYCLE_S
+STOP_DWELL = DWELL_S + 2e-6
 NAMES      = ["vref", "ph0", "a", "b", "zn", "vrefb"]
 VECTORS    = "v(vref) v(xdut.ph0) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.xcore.xstart.zn) v(vrefb)"
 

@@ -15,6 +15,7 @@ TEST_TEMP    = 27.0
 TEST_SUPPLY  = 1.8
 SUPPLIES     = (1.62, 1.8, 1.98)
 TEMPERATURES = (-40, 105, 29)       # first, last and step of the DC sweep, C
+PROBE_A      = 1e-9                 # drawn out of VREF for its output resistance
 
 
 def tester_means(run, codes):
@@ -31,7 +32,7 @@ def tester_means(run, codes):
 
 def main():
     env = spice.environment()
-    with runs.FrozenRun(env, "trim") as run:
+    with runs.FrozenRun(env, "trim", extra=[runs.PROBE_LINE]) as run:
 
         # tester measurement at mid code through the tester channel
         run.tester(spice.TESTER_OHM)
@@ -60,7 +61,10 @@ def main():
             span = tester_means(run, (trim.MIN_CODE, trim.MAX_CODE))
         run.tester(spice.OPEN_OHM)
         if nominal:
-            open_mid = tester_means(run, (trim.MID_CODE,))[trim.MID_CODE]["vrefb"]
+            open_mid = tester_means(run, (trim.MID_CODE,))[trim.MID_CODE]
+            run.probe(PROBE_A)
+            probed = tester_means(run, (trim.MID_CODE,))[trim.MID_CODE]
+            run.probe(0.0)
 
         # supply and temperature, VREF with its gate load and VREFB unloaded
         temps, points = run.sweep(final, SUPPLIES, TEMPERATURES)
@@ -85,7 +89,8 @@ def main():
         print(f"span_high_pct = {100 * (high / untrimmed - 1):.3f}")
         print(f"step_pct = {100 * step:.5f}")
         print(f"step_constant_pct = {100 * trim.STEP_FRACTION:.5f}")
-        print(f"tester_drop_mv = {1e3 * (open_mid - untrimmed):.4f}")
+        print(f"tester_drop_mv = {1e3 * (open_mid['vrefb'] - untrimmed):.4f}")
+        print(f"vref_rout_mohm = {(open_mid['vref'] - probed['vref']) / PROBE_A / 1e6:.3f}")
     print(f"untrimmed_pct = {100 * (untrimmed / trim.TARGET_V - 1):.4f}")
     print(f"untrimmed_vref_pct = {100 * (untrimmed_vref / trim.TARGET_V - 1):.4f}")
     print(f"error_vref_pct = {pins['vref']['error']:.4f}")

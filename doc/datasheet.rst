@@ -20,7 +20,9 @@ the three legs through the three positions on every rising edge of a 100 kHz
 clock, so the mirror mismatch averages out over each rotation cycle and one trim
 point holds the output over supply and temperature. A 6-bit code selects one of
 64 taps of R3, and a two-section RC ladder of res_xhigh_po and cap_mim_m3_1
-removes the rotation ripple.
+removes the rotation ripple. A unity-gain buffer copies VREF to a second pin,
+VREFB, which sources up to 100 uA into a DAC's resistor and which the trim
+reads.
 
 Unless a figure says otherwise, it comes from ``.ci/run`` on a clean clone of
 main at commit 5374ee2 on 2026-12-25, which ran ``signoff run
@@ -30,9 +32,9 @@ mismatch seeds a corner for the trim rows and 10 for the ripple and start-up
 rows. That run ended SIGNOFF PASS. Every transistor figure simulates the mirror,
 the switch matrix and the PNP array from their extracted layouts (capacitance
 only) and the other blocks from their schematics with estimated wire loads, all
-with the poly resistor's body temperature coefficient restored (section 11).
-Figures marked *model* come from the error model of section 9, and those marked
-*estimate* from ``.noise`` of the frozen phases (section 8).
+with the poly resistor's body temperature coefficient restored (section 12).
+Figures marked *model* come from the error model of section 10, and those marked
+*estimate* from ``.noise`` of the frozen phases (section 9).
 
 2. Pins
 =======
@@ -63,7 +65,15 @@ The top cell ``tanrota`` (ip/tanrota.spice) has the following pins.
      - static trim code, 32 is mid scale
    * - VREF
      - output
-     - 0.900 V after trim, 2 pF gate load, no DC load
+     - 0.900 V after trim, 2 pF gate load, no DC load, never measured or
+       loaded directly
+   * - BUF_EN
+     - input
+     - static, high: output buffer on; low: buffer off, VREFB floats
+   * - VREFB
+     - output
+     - buffered VREF, 0 to 100 uA sourced into a resistor to VSS, 2 to
+       20 pF
 
 3. Operating conditions
 =======================
@@ -103,6 +113,16 @@ The reference is specified and simulated over the following conditions.
      -
      - 2
      -
+     - pF
+   * - Load current out of VREFB
+     - 0
+     -
+     - 100
+     - uA
+   * - Load capacitance on VREFB
+     - 2
+     -
+     - 20
      - pF
    * - Trim temperature and supply
      -
@@ -243,11 +263,17 @@ means transistor-level with the three drawn cells extracted.
      - estimate
 
 The rotation removes the mirror's share of the untrimmed spread. With mismatch
-on the mirror devices alone (30 seeds at tt), the sigma of VREF is 4.27 mV in a
-frozen phase and 0.0035 mV rotated, a ratio of 0.0008 against the 0.3 that the
-specification sets. The rotating mean at the trim tap stays within 0.30 mV of the
-mean of the three frozen phases (ff_hot, seed 6), so the frozen-phase DC
-solutions stand for the rotating part in the trim bench.
+on the mirror devices alone (30 seeds at tt), the sigma of VREF is «FROZEN» mV in
+a frozen phase. The rotated figure of the dem_sigma rows, «ROTDEM» mV (ratio
+«RATIODEM»), is the sigma of the mean of the three frozen DC solutions, which the
+specification allows for the rotated mean. In that mean a first-order mirror
+error cancels by construction, so the figure is residue of second order and does
+not measure the rotation itself. The transient evidence is the frozen_gap row:
+over 30 rotating transients with full mismatch, the rotating mean at the trim
+tap stays within «GAP» mV of the mean of the three frozen phases («GAPWHERE»).
+The rotating error is therefore at most about «GAP» mV against the frozen
+«FROZEN» mV, and the frozen-phase DC solutions stand for the rotating part in
+the trim bench.
 
 5. Offsets and errors before and after trim
 ===========================================
@@ -325,24 +351,36 @@ Code k selects the tap at R_base + k R_unit of the output string, so VREF(k) =
 VREF(32) (1 + s (k - 32)) with a step s of 0.137%. The trim procedure
 (``python3 -m tanrota.trim RECORD``) reads a tester record of a 27 C, 1.8 V
 measurement at code 32, returns the nearest code, and after a verify measurement
-moves one code if the error still exceeds half a step. The measurement must be
-taken rotating, averaged over whole rotation cycles. The record is plain text
-with one key a line, as in the following example.
+moves one code if the error still exceeds half a step. The measurement is
+taken at VREFB with the buffer on, through a tester channel of 1 MOhm or more,
+with the part rotating and VREFB averaged over whole rotation cycles. The
+record is plain text with one key a line, as in the following example
+(tests/cases/good_w11.rec).
 
 ::
 
-   format tanrota-record 2
-   part W07-X12-Y03
-   temp_c 27.0
-   vdd_v 1.8
-   code 32
-   vref_v 0.912345
-   clock_hz 100000
-   rst_n high
-   cycles 8
+   format      tanrota-record 3
+   part        W11-X03-Y06
+   temp_c      27.0
+   vdd_v       1.800
+   code        32
+   vref_v      0.888800
+   clock_hz    100000.0
+   rst_n       high
+   cycles      8
+   pin         VREFB
+   buf_en      high
+   load_ohm    10000000000.0
+
+VREF is never measured or loaded directly: its output resistance is that of
+the ripple ladder and the trim tap (section 8), so a 1 GOhm meter would pull it
+down by about 0.6%. The trim corrects VREFB, and VREF carries the buffer's
+offset. The value key keeps its name, vref_v, and holds the voltage of the
+named pin.
 
 The procedure refuses a record that is garbled, that was not taken at code 32,
-27 C and 1.8 V, or whose condition keys show a frozen part (RST_N low, the clock
+27 C and 1.8 V, that was taken at VREF, with the buffer off or through less than
+1 MOhm, or whose condition keys show a frozen part (RST_N low, the clock
 stopped or no whole cycle averaged). A part measured frozen would carry the
 mirror error of phase 0, 4.3 mV sigma, which rotation removes later. From the
 error model, the transfer of all 64 codes has an end-point INL under 0.0003 step
@@ -375,7 +413,90 @@ The rotation clock must run at 100 kHz for the output to average the mirror
 legs. A stopped clock leaves the output at the frozen value of its phase, whose
 mirror error is 4.3 mV sigma.
 
-8. Noise
+8. Output buffer
+================
+
+The buffer copies VREF to VREFB with unity gain. Its input is the gate of an
+NMOS pair, VREF's only added load (0.22 pF). The pair drives a folded cascode,
+whose output sets the gate of a native NMOS follower with its drain at VDD.
+The follower's gate sits below VREFB, from 0.42 V at ff_hot and no load to
+about 1.0 V at ss_cold and 100 uA, and the folded output reaches both ends. A
+9.8 pF capacitor from that gate to VSS sets the dominant pole, so the gate stays
+still when VDD moves, and a standing sink of about 0.9 uA keeps the follower
+conducting at no load. The currents are scaled copies of a mirror leg, taken
+from its gate GP. The sense input of the pair is tied to VREFB inside the core.
+
+BUF_EN low turns off every current source, opens the follower's drain and
+pulls its gate low, so VREFB floats and the buffer draws only leakage. BUF_EN
+is a static pin. Turning the buffer on moves the pair's channel charge into
+VREF behind the 5 MOhm ladder: VREF rises by about 144 mV and is back within
+0.1% about 85 us later (buffer and ladder alone, tt). With BUF_EN tied high at
+power-up, the settling figures include it.
+
+The table gives the buffer's own figures. Those from the buffer_dc and
+buffer_ac benches simulate the buffer alone, fed through the ripple ladder,
+with GP from a replica of one mirror leg; the others come from the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 24 9 9 9 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Offset, VREFB less VREF
+     - no load, over the trim sweep, 20 seeds a corner
+     - «OFF_MIN»
+     - «OFF_TYP»
+     - «OFF_MAX»
+     - mV
+   * - Load regulation
+     - 0 to 100 uA into 9 kOhm
+     - «LOAD_MIN»
+     - «LOAD_TYP»
+     - «LOAD_MAX»
+     - mV
+   * - VREFB drop under a 1 MOhm tester channel
+     - 27 C, 1.8 V, code 32
+     - «DROP_MIN»
+     - «DROP_TYP»
+     - «DROP_MAX»
+     - mV
+   * - Phase margin
+     - 2 and 20 pF, 0 and 100 uA
+     - «PM_MIN»
+     - «PM_TYP»
+     - «PM_MAX»
+     - deg
+   * - Quiescent current
+     - VREFB unloaded
+     - «IQ_MIN»
+     - «IQ_TYP»
+     - «IQ_MAX»
+     - uA
+   * - Current with BUF_EN low
+     - VREFB into 9 kOhm
+     - «OFFI_MIN»
+     - «OFFI_TYP»
+     - «OFFI_MAX»
+     - nA
+   * - VREFB above its final level at power-up
+     - 10 us supply ramp
+     - «PWR_MIN»
+     - «PWR_TYP»
+     - «PWR_MAX»
+     - mV
+   * - Output resistance of VREF
+     - 27 C, 1.8 V, code 32
+     - «ROUT_MIN»
+     - «ROUT_TYP»
+     - «ROUT_MAX»
+     - MOhm
+
+9. Noise
 ========
 
 ngspice has no periodic noise analysis, and its devices are silent in
@@ -395,8 +516,8 @@ The kit's poly resistor bodies are silent in ``.noise``, so the noise bench
 simulates a copy of the resistor whose body makes its thermal noise, and checks
 on every run that a lone ladder unit gives 4kTR (0.9995 of it at every corner).
 
-9. Error model
-==============
+10. Error model
+===============
 
 The model (tanrota/model.py) writes VREF of each frozen phase from the Banba
 cell's equations. Q1 sets V_A = VEB1(I_E1), branch A takes I = I_E1 + V_A / R2a
@@ -441,7 +562,7 @@ tanrota.trim, the procedure that the tester uses, and judges it at the seven
 temperatures of the trim bench from -40 to 105 C and at 1.62, 1.8 and 1.98 V.
 Yield within 0.75% is 100% at every corner (stretch row, at least 99%).
 
-10. Sequencer and layout
+11. Sequencer and layout
 ========================
 
 The sequencer is a 3-bit shift register whose next state feeds Q0 = NOR(Q0, Q1),
@@ -457,7 +578,7 @@ SIGNOFF PASS in the same run). The mirror legs are interdigitated with a dummy a
 each end, the nine switch paths are alike, and Q1 sits in the centre of the 3 by
 3 PNP array.
 
-11. Limitations
+12. Limitations
 ===============
 
 - ngspice drops the body temperature coefficient of res_xhigh_po, because the
@@ -465,19 +586,27 @@ each end, the nine switch paths are alike, and Q1 sits in the centre of the 3 by
   restores the kit's own tc1 and tc2 (``make models``). With the kit's device as
   ngspice runs it, the untrimmed box TC at tt reads 72.8 ppm/C instead of
   9.2 ppm/C (``make tc1``).
-- The noise at 10 Hz misses the stretch row (section 8), and the estimate gives
+- The noise at 10 Hz misses the stretch row (section 9), and the estimate gives
   no credit for the rotation.
-- The resistor string, trim tree, amplifier, start-up, filter and sequencer are
-  not drawn. The routed sequencer of the flow carries clock-tree buffers that
+- The resistor string, trim tree, amplifier, start-up, filter, output buffer
+  and sequencer are not drawn. The routed sequencer of the flow carries clock-tree buffers that
   the simulated netlist lacks.
 - LVS does not check the placement order of the mirror legs.
+- A stopped clock, or RST_N held low (for example tied to a chip reset that
+  stays asserted), leaves the output at the frozen value of phase 0, whose
+  mirror error is 4.3 mV sigma, and nothing flags it. The integrator must run
+  the clock and release RST_N.
+- BUF_EN is a static pin. Turning the buffer on disturbs VREF for about
+  100 us (section 8).
+- The trim is read at VREFB. VREF must not be measured or loaded, since its
+  output resistance is several MOhm.
 - The supply current at ff_hot is 17.0 uA, above the 16 uA that the
   specification sets at typical only.
 - The 5 ns edges on CLK and RST_N exceed the transition for which the first
   buffers of the routed sequencer are characterised, so their delays are
   extrapolated.
 
-12. Curves
+13. Curves
 ==========
 
 The curves are plotted by ``make datasheet`` (scripts/datasheet.py) from the

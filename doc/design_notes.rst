@@ -472,8 +472,10 @@ devices in both.
 
 Without starting guesses for its nodes, the buffer sent many operating
 points of the trim bench into gmin stepping (48 in one seeded run at tt,
-none before). The core's nodesets now hold the buffer's levels at tt, and
-the same point solves directly.
+none before). Guesses at the buffer's typical levels cured tt, but every
+frozen point of ss_cold still went through gmin stepping (4 a run in the
+rotate bench). The core's nodesets now hold the buffer's levels at ss and
+-40 C, with which the same points at tt, ss_cold and ff_hot solve directly.
 
 36. CI time
 ===========
@@ -495,12 +497,19 @@ These changes took the cost down:
   a different sample from seed N of the rotating benches. The trim bench at
   tt went from 31.4 to 12.9 CPU-seconds with the same figures.
 - The rotating window opens at the first PH0 edge after 20 us (25 us) in
-  place of 50 us (55 us), in the rotate and psrr benches. Over the ten ff_hot
-  seeds, the ripple read in the first window lay within 0.10 mV of the one
-  read at 85 us (within 0.02 mV from 55 us), and the rotating mean within
-  0.12 mV.
-- The settle run stops once VREF and VREFB have stayed for four cycles within
-  0.9% of the mean of the frozen phases, and settling is judged against that
+  place of 50 us (55 us), and the run stops 1 us after the window in place of
+  10 us, in the rotate and psrr benches. Over the ten ff_hot seeds, the ripple
+  read in the first window lay within 0.10 mV of the one read at 85 us (within
+  0.02 mV from 55 us), and the rotating mean within 0.12 mV.
+- The psrr bench takes each trace less itself one rotation cycle earlier,
+  which removes the rotation's ripple exactly and scales the tone alike at
+  VDD and at the output, and reads the tone over two of its periods in place
+  of three (the least common window of tone and rotation). At ss_cold the
+  first such window read 0.5 dB (VREF) and 0.1 dB (VREFB) below a plain 300 us
+  window from 205 us; a plain window from 25 us read 0.45 dB below and 0.4 dB
+  above it. The run is 256 us in place of 360 us.
+- The settle run stops once VREF and VREFB have stayed within 0.9% of the
+  mean of the frozen phases for the dwell, and settling is judged against that
   mean. The dwell after the settling time is now three cycles (90 us), and the
   final value of the settle_final row is taken over the last two cycles. At
   tt, settling read 172.3 us in a run that stopped at about 290 us, where
@@ -511,6 +520,16 @@ These changes took the cost down:
   go the whole window.
 - The trim bench takes the trim range and the tester channel's drop at the
   nominal run of each corner alone, since they do not depend on the seed.
+
+The rotating runs once let the time step grow to 0.5 us between clock
+edges. In the first CI run with the buffer, ff_hot seed 2 then turned its set
+flip-flop (state_0) over on the falling clock edge of every cycle, so the
+rotation ran with a 20 us period and the rotate bench failed its phase check.
+The same deck with 0.2 us, 0.1 us or 20 ns steps kept the flip-flop still,
+and 400 seeds of a lone dfstp_1 at ff_hot never did it, so it was a wrong
+integration of the cell and not a fault of the logic. The rotating runs now
+take at most 0.1 us, which cost the same CPU time on that deck (57.1 against
+57.4 s for 56 us).
 
 A settle run at tt once jumped to a false solution of the poly resistors at
 5 us into the ramp (B at 1.74 V with VDD at 0.9 V) and failed; the same deck

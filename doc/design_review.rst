@@ -23,6 +23,14 @@ stability and layout work that followed, and findings 26 to 35 in the model,
 the logic, its flow and the noise estimate. No change of architecture was
 made in that work, so no further reading of the plan was asked for.
 
+The later work (the buffered output and the chopped amplifier) changes the
+architecture, so the second landing and the plan for that work were read in
+the same way. One reader read the landed netlists, benches and records and ran
+one operating point (findings 36 and 37); a second read the plan by hand
+calculation and four short runs of the kit's models (38 to 42). Their lesser
+points are findings 43 to 48. The buffer was then designed and landed; the
+chopper is not started, so the findings that concern it stay open.
+
 2. Findings
 ===========
 
@@ -348,6 +356,116 @@ the run that covers it. Figures marked tt come from the run named in section
      - None. The logic is the same. The sequencer bench simulates the
        project's synthesis, and the routed netlist is timed, not simulated.
      - flow bench; sequencer bench.
+   * - 36
+     - The trim reads a 6.2 MOhm node. VREF's only way out is the ripple
+       ladder and the trim tap; at tt, 27 C, frozen phase 0 and code 32 a
+       1 GOhm meter pulls it down by 0.62% (4.5 codes), 1 nA of meter bias by
+       6.2 mV, and a 1 MOhm tester channel to 0.12 V. The verify step reads
+       through the same load, so it confirms the error.
+     - high
+     - The output buffer tanrota_buffer and its pin VREFB. The trim is read at
+       VREFB through a 1 MOhm channel, the tester record names the pin, the
+       buffer state and the channel's resistance, and the procedure refuses
+       VREF, the buffer off and a channel under 1 MOhm. VREF's output
+       resistance is «ROUT_TT» MOhm at tt and 27 C.
+     - trim bench (trimmed error is the worse of VREF and VREFB, «ERR_WORST»%
+       worst); tests of the procedure (tests/test_trim.py).
+   * - 37
+     - ``dem.rotating_mv`` is the sigma of the mean of the three frozen DC
+       solutions, in which a first-order mirror error cancels by construction,
+       so its 0.0035 mV (ratio 0.0008) is residue of second order and does not
+       measure the rotation.
+     - medium
+     - The row stays, since the specification allows the rotated mean to be
+       taken from the frozen solutions, and README and datasheet now say what
+       the figure is. The transient evidence is the frozen_gap row: over 30
+       rotating transients with full mismatch the rotating mean at TAP stays
+       within «GAP» mV of the frozen mean, so the rotating error is at most
+       about that much against a frozen sigma of «FROZEN» mV (ratio about
+       «RATIO»).
+     - dem bench; rotate bench, frozen_gap row.
+   * - 38
+     - The planned output chopper swaps only the pair's drains, so the PMOS
+       load keeps its roles in both chop states and about 2.5 mV sigma of
+       offset stays at VREF.
+     - high
+     - The plan puts the load inside the chop. The chopper is not built yet
+       (signoff/pending, chopped_amplifier).
+     - none yet.
+   * - 39
+     - The chopped ripple was budgeted at nominal passives. At ff_hot with low
+       passives the ladder gives 18.5 dB at 33 kHz and 24.6 dB at 50 kHz, so a
+       seed at twice the sigma reaches about 2.26 mV against 2.0 mV.
+     - high
+     - A lever chosen in advance for the chopped design (ladder poles down by
+       about 1.35, or a smaller raw offset). Not built yet.
+     - none yet.
+   * - 40
+     - An lvt NMOS follower cannot source 100 uA at ss_cold: with its body at
+       VSS and its source at 0.9 V it needs 1.58 to 1.63 V of gate.
+     - high
+     - The follower is a native nfet_03v3_nvt. Its gate spans 0.42 V (ff_hot,
+       no load) to about 1.0 V (ss_cold, 100 uA), so the input stage is a
+       folded cascode whose output reaches both ends (design note 34).
+     - buffer_dc bench, buffer_load row («LOAD_WORST» mV worst, at most 0.9).
+   * - 41
+     - A one-cycle window holds an odd number of chop states, and six frozen
+       states would double the trim, start-up and stability benches.
+     - medium
+     - 60 us windows and six states when the chopper is built, which waits
+       until CI has room. Not built yet.
+     - none yet.
+   * - 42
+     - A mode judged where it has most margin lets a failing mode through, and
+       a part trimmed in one mode and run in another carries the difference.
+     - medium
+     - Chopping will run whenever the part rotates, a single product mode. The
+       buffer's state is a key of the tester record (buf_en), which the
+       procedure checks.
+     - tests of the procedure (tests/test_trim.py).
+   * - 43
+     - Ten seeds sample only the top decile of the ripple; a Rayleigh fit to
+       the worst of ten at ff_hot suggests about 1e-4 of parts above 2 mV.
+     - low
+     - Open. The error model is to predict the ripple tail from each part's
+       frozen phases through the drawn ladder.
+     - none yet.
+   * - 44
+     - The mirror's common centroid assumes that the upper and lower devices
+       of each series leg weigh equally.
+     - low
+     - Open, to be taken up when the remaining cells are drawn.
+     - none yet.
+   * - 45
+     - A stopped clock, or RST_N tied to a chip reset that stays low, leaves
+       the part at its frozen value (4.3 mV sigma) with nothing to flag it.
+     - low
+     - Stated in the datasheet's limitations; the integrator must run the
+       clock and release RST_N.
+     - datasheet, section 12.
+   * - 46
+     - The buffer's loop is open while VREF rises (about 130 us at ss_cold),
+       and a follower whose gate is pulled up would drive VREFB towards VDD.
+     - low
+     - The folded output is pulled down by the pair's second device while
+       VREFB stands above VREF, so VREFB follows VREF up from below.
+     - settle bench, buffer_powerup row («PWR_WORST» mV worst, at most 45).
+   * - 47
+     - Enable switches kick charge into VREF behind the ladder (10 mV per
+       30 fC).
+     - low
+     - Not removed. Turning the buffer on moves the pair's channel charge, so
+       VREF rises by about 144 mV and is back within 0.1% about 85 us later
+       (buffer and ladder alone, tt). BUF_EN is specified as a static pin;
+       at power-up with BUF_EN tied high the settling rows include it.
+     - settle bench; datasheet, section 12.
+   * - 48
+     - 12.2 uA of core plus 3.5 uA of buffer leaves 0.3 uA under the 16 uA
+       row, less than a 1 MOhm channel draws.
+     - low
+     - The supply current is taken with VREFB unloaded, as the part is used
+       and trimmed. The buffer draws «IQ» uA at tt.
+     - rotate bench, supply_current row («IDD» uA at tt).
 
 3. Runs
 =======

@@ -72,7 +72,7 @@ def record_vref_temp(run, label):
             if not match or match[5]:
                 continue
             supply = SUPPLIES[int(match[3])]
-            data = measure.read_columns(path, ["vref", "a", "b"])
+            data = measure.read_columns(path, ["vref", "a", "b", "vrefb"])
             for temp, vref in zip(data["time"], data["vref"]):
                 points.setdefault((supply, round(float(temp), 3)), {})[int(match[1])] = float(vref)
         for (supply, temp), phases in sorted(points.items()):
@@ -106,7 +106,7 @@ def record_ripple(run, label):
                 key=lambda row: float(row["value"]))
     corner, sample = re.fullmatch(r"(\w+) sample (\d+)", worst["where"]).groups()
     data = measure.read_columns(run / f"spec/rotate/{corner}_sample_{sample}/rotate.txt",
-                                ["vref", "tap", "ph0", "ph1", "ph2", "idd"])
+                                ["vref", "tap", "ph0", "ph1", "ph2", "idd", "vrefb"])
     time, vref, tap = thin(data["time"], data["vref"], data["tap"])
     write_table("ripple.txt", label,
                 [f"VREF and the trim tap over the rotating run of the worst ripple seed,",
@@ -118,7 +118,8 @@ def record_ripple(run, label):
 def record_startup(run, label):
     rows = []
     for corner in CORNERS:
-        data = measure.read_columns(run / f"spec/settle/{corner}/settle.txt", ["vref", "ph0", "a", "b", "zn"])
+        data = measure.read_columns(run / f"spec/settle/{corner}/settle.txt",
+                                    ["vref", "ph0", "a", "b", "zn", "vrefb"])
         time, vref = thin(data["time"], data["vref"])
         rows += [(corner, 1e6 * t, float(v)) for t, v in zip(time, vref)]
     write_table("startup.txt", label,

@@ -382,6 +382,19 @@ def tone_amplitude(t, v, frequency, t0, t1):
     return 2.0 * abs(phasor) / (t1 - t0)
 
 
+def lag_difference(t, v, lag):
+    """v(t) - v(t - lag) from t[0] + lag on, which removes anything periodic in lag.
+
+    Returns the shorter time axis and the difference on it.
+    """
+    t, v = _check_trace(t, v)
+    lag = _as_positive("lag", lag)
+    keep = t >= t[0] + lag
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"a lag of {lag:g} s leaves no data ({t[0]:g} s to {t[-1]:g} s)")
+    return t[keep], v[keep] - np.interp(t[keep] - lag, t, v)
+
+
 def rejection_db(t, supply, output, frequency, t0, t1):
     t, supply, output = _check_trace(t, supply, output)
     amplitudes = []

@@ -9,14 +9,22 @@ from . import measure, spice
 ROOM_C     = 27.0          # C, where every DC sweep starts
 GMIN       = 1e-12         # ngspice's default
 RETRIES    = ((False, GMIN), (True, GMIN), (True, 1e-13), (True, 1e-14), (True, 1e-15))
-# Started from the frozen mean, the ripple at VREF and the rotating mean at
-# TAP come within 0.015 mV of their final figures one rotation cycle after
-# the first (ss_cold, ff_hot), so the window opens at the first PH0 edge
-# after this, at 55 us.
+# Started from the frozen mean, the ripple at VREF lies within 0.10 mV and the
+# rotating mean within 0.12 mV of their settled figures in the first whole
+# cycle, which opens at the first PH0 edge after this, at 25 us (ten ff_hot
+# seeds). The run stops a microsecond after the closing PH0 edge, half a clock
+# period plus TAIL_S after RUN_IN_S and the window.
 RUN_IN_S   = 20e-6
 CYCLE_S    = 3 / spice.CLOCK_HZ
+TAIL_S     = 0.5 / spice.CLOCK_HZ + 1e-6
 RESET_S    = 1e-6          # RST_N low at the start, phase 0 held
+# Largest time step of a rotating run. With 0.5 us, ff_hot seed 2 of a CI run
+# turned its set flip-flop over on a falling clock edge in every cycle, a wrong
+# integration of the cell that 0.1 us and 20 ns steps of the same deck did not
+# repeat. The edges set the CPU time, so 0.1 us costs no more.
+STEP_S     = 0.1e-6
 BUFFER_V   = 0.05          # VREFB from VREF, a buffer that follows
+PROBE_LINE = "iprobe VREF 0 dc 0"  # a current drawn out of VREF, for its output resistance
 
 
 # ---------------------------------------------------------------------------
@@ -38,6 +46,7 @@ class FrozenRun:
         self.buffered = None
         self.last = {}
         self.tester_ohm = None
+        self.probe_a = None
 
     def __enter__(self):
         return self
@@ -52,7 +61,8 @@ class FrozenRun:
         # The temperature is set last and on every point, so that no earlier
         # command can leave the point at the header's temperature.
         channel = [] if self.tester_ohm is None else [f"alter rtester resistance={self.tester_ohm:g}"]
-        return spice.frozen_levels(phase, code, supply) + channel + [f"option temp={temp}"]
+        probe = [] if self.probe_a is None else [f"alter iprobe dc={self.probe_a:g}"]
+        return spice.frozen_levels(phase, code, supply) + channel + probe + [f"option temp={temp}"]
 
     def tester(self, ohm):
         """Connect the tester channel to VREFB, or open it with OPEN_OHM.
@@ -61,6 +71,10 @@ class FrozenRun:
         the deck's own value.
         """
         self.tester_ohm = ohm
+
+    def probe(self, amps):
+        """Draw a current out of VREF through the deck's iprobe, which a bench adds with PROBE_LINE."""
+        self.probe_a = amps
 
     def point(self, phase, code, supply, temp):
         """VREF of one operating point, checked; VREFB is left in self.last.

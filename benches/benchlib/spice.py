@@ -161,11 +161,13 @@ def nodesets():
                "xamp.gb": round(low - 0.9, 4), "xamp.nb": 0.61, "a": 0.75, "b": 0.75,
                "e8": 0.7, "top": round(top, 4), "tap": 0.9, "d0": 0.75, "d1": 0.75, "d2": round(top, 4),
                "xstart.sns": 0.7, "xstart.zn": 0}
-    # the buffer at its typical levels, with its folding nodes below the supply
-    guesses.update({"xbuffer.g": 0.64, "xbuffer.d1": 0.65, "xbuffer.tail": 0.45, "xbuffer.c1": 0.65,
-                    "xbuffer.c2": 0.65, "xbuffer.f1": round(low - 0.3, 4), "xbuffer.f2": round(low - 0.3, 4),
-                    "xbuffer.nb": 0.6, "xbuffer.nbh": 1.17, "xbuffer.nbc": 0.79, "xbuffer.n3": 0.23,
-                    "xbuffer.n4": 0.23, "xbuffer.enb": 0})
+    # The buffer's guesses are its levels at ss and -40 C. Its typical levels
+    # sent every frozen point of ss_cold into gmin stepping, and these solve
+    # directly at every corner.
+    guesses.update({"xbuffer.g": 0.8, "xbuffer.d1": 0.7, "xbuffer.tail": 0.39, "xbuffer.c1": 0.58,
+                    "xbuffer.c2": 0.58, "xbuffer.f1": round(low - 0.25, 4), "xbuffer.f2": round(low - 0.25, 4),
+                    "xbuffer.nb": 0.65, "xbuffer.nbh": 1.16, "xbuffer.nbc": 0.81, "xbuffer.n3": 0.19,
+                    "xbuffer.n4": 0.19, "xbuffer.enb": 0})
     lines = [".nodeset v(vref)=0.9 v(vrefb)=0.9 "
              + " ".join(f"v(xdut.xcore.{node})={value}" for node, value in guesses.items())]
     taps = (f"v(xdut.xcore.t{k})={top * (BASE_OHM + k * UNIT_OHM) / (BASE_OHM + 64 * UNIT_OHM):.4f}"

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benchlib.measure import (MeasureError, signed_worst, box_tc_ppm, cycle_window, frozen_gap, largest_over,
+from benchlib.measure import (MeasureError, lag_difference, signed_worst, box_tc_ppm, cycle_window, frozen_gap, largest_over,
                              mean_over, peak_to_peak, phase_shares, read_columns, rejection_db,
                              rising_edges, settling_time, tone_amplitude, worst_error_pct)
 
@@ -358,6 +358,40 @@ def test_rejection_db_flat_output():
         rejection_db(t, supply, np.full_like(t, 0.9), 10e3, 0.0, 0.5e-3)
     with pytest.raises(MeasureError, match="no tone"):
         rejection_db(t, np.full_like(t, 1.8), supply, 10e3, 0.0, 0.5e-3)
+
+
+def staircase(t, period, levels):
+    """A periodic staircase of equal steps, as the rotation makes at the tap."""
+    step = np.floor((t % period) / (period / len(levels))).astype(int)
+    return np.asarray(levels)[step]
+
+
+def test_lag_difference_removes_the_rotation():
+    # 10 kHz tone under a 33.3 kHz staircase, two tone periods: 6.7 cycles
+    t = uneven_grid(0.3e-3, 60000)
+    rotation = staircase(t, 30e-6, [0.0, 2e-3, -1e-3])
+    supply = 1.8 + 0.01 * np.sin(2 * math.pi * 10e3 * t)
+    output = 0.9 + rotation + 1e-4 * np.sin(2 * math.pi * 10e3 * t + 0.7)
+    lag_t, supply_d = lag_difference(t, supply, 30e-6)
+    _, output_d = lag_difference(t, output, 30e-6)
+    assert lag_t[0] >= 30e-6
+    assert rejection_db(lag_t, supply_d, output_d, 10e3, 50e-6, 250e-6) == pytest.approx(40.0, abs=0.05)
+    # the plain window of the same length reads the staircase as tone
+    assert abs(rejection_db(t, supply, output, 10e3, 50e-6, 250e-6) - 40.0) > 1.0
+
+
+def test_lag_difference_of_a_line_is_constant():
+    t = np.linspace(0.0, 1.0, 1001)
+    lag_t, diff = lag_difference(t, 3.0 * t, 0.25)
+    assert lag_t[0] == pytest.approx(0.25)
+    assert np.allclose(diff, 0.75)
+
+
+@pytest.mark.parametrize("lag", [0.0, -1e-6, 2.0, math.nan])
+def test_lag_difference_bad_lag(lag):
+    t = np.linspace(0.0, 1.0, 101)
+    with pytest.raises(MeasureError):
+        lag_difference(t, t, lag)
 
 
 # ---------------------------------------------------------------------------

@@ -134,3 +134,17 @@ def test_bad_point_fails(run):
     # at 200 C the stand-in leaves the valid window, which must raise
     with pytest.raises(spice.SimulationError, match="no valid operating point"):
         run.point(0, 32, 1.8, 200.0)
+
+
+def test_probe_draws_from_vref(tmp_path):
+    # 1 nA out of VREF through 1 MOhm of source resistance, kept across resets
+    text = deck().replace(f"voff vref out {OFFSET_V}", f"voff vsrc out {OFFSET_V}\nrsrc vsrc vref 1meg")
+    env = {"folder": tmp_path, "vdd": 1.8, "temp": HEADER_TEMP}
+    with runs.FrozenRun(env, "probe", deck=text + "\n" + runs.PROBE_LINE) as frozen:
+        open_v = frozen.point(2, 32, 1.8, 27.0)
+        frozen.probe(1e-9)
+        assert open_v - frozen.point(2, 32, 1.8, 27.0) == pytest.approx(1e-3, abs=1e-6)
+        frozen.session.send(["reset"])
+        assert open_v - frozen.point(2, 32, 1.8, 27.0) == pytest.approx(1e-3, abs=1e-6)
+        frozen.probe(0.0)
+        assert frozen.point(2, 32, 1.8, 27.0) == pytest.approx(open_v, abs=1e-9)

@@ -113,15 +113,26 @@ from codes 0 and 63 beside it (0.1370% at tt, 0.1366% at ss_cold and 0.1375% at 
 
 The trim procedure (`python3 -m tanrota.trim RECORD`) reads a tester record of a 27 C, 1.8 V
 measurement at code 32, returns the nearest code, and after a verify measurement moves one code if
-the error still exceeds half a step. The record format is plain text (see tests/cases/good_w07.rec).
-The measurement must be taken with the part rotating. The record states its condition in three
-keys, and the procedure refuses a record without them or with any of them otherwise.
+the error still exceeds half a step. The record format is plain text (see tests/cases/good_w11.rec).
+The measurement is taken at VREFB with the buffer on and the part rotating, through a tester
+channel of 1 MOhm or more. The record states these conditions in six keys, and the procedure
+refuses a record without them or with any of them otherwise.
 
-| Key      | Required value                                           |
-|----------|----------------------------------------------------------|
-| clock_hz | the 100 kHz rotation clock running, within 5%            |
-| rst_n    | high, so the sequencer rotates                           |
-| cycles   | 1 or more, VREF averaged over that many whole rotation cycles |
+| Key      | Required value                                                |
+|----------|---------------------------------------------------------------|
+| pin      | VREFB, the buffered output                                    |
+| buf_en   | high, so the buffer drives VREFB                              |
+| load_ohm | the tester channel's input resistance, 1 MOhm or more         |
+| clock_hz | the 100 kHz rotation clock running, within 5%                 |
+| rst_n    | high, so the sequencer rotates                                |
+| cycles   | 1 or more, VREFB averaged over that many whole rotation cycles |
+
+VREF is never measured or loaded directly. Its only path out is the ripple ladder and the trim
+tap, an output resistance of «ROUT_TT» MOhm at tt and 27 C («ROUT_SS» MOhm at ss_cold, «ROUT_FF»
+MOhm at ff_hot), so a 1 GOhm meter would pull it down by about 0.6% and a 1 MOhm tester channel
+to a small fraction of its value. VREFB moves by «DROP» mV under the 1 MOhm channel, and by at most
+«LOAD» mV from no load to 100 uA (buffer_load row). The trim corrects VREFB, so VREF carries the
+buffer's offset, at most «OFFSET» mV over every seed and corner (buffer_offset row).
 
 A part measured frozen (RST_N low or the clock stopped) carries the mirror error of phase 0, about
 4.3 mV sigma, which rotation later removes, so trimming it frozen would leave it off by that much.
