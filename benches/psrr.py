@@ -15,13 +15,13 @@ TONE_HZ    = 10e3
 TONE_V     = 0.010
 # Each trace is first taken less itself one rotation cycle earlier, which
 # removes the rotation's ripple exactly and scales the tone alike at VDD and at
-# the output. The tone is then read over two of its periods. At ss_cold the
-# first such window (from 55 us) read 0.5 dB at VREF and 0.1 dB at VREFB below
-# a plain 300 us window from 205 us, against 0.45 dB below and 0.4 dB above
-# for a plain window from 25 us.
-WINDOW_S   = 200e-6
+# the output. The tone is then read over one of its periods. The start of the
+# tone still decays through the ladder in that window, so the figure reads low:
+# at ss_cold by 0.9 dB at VREF and 0.2 dB at VREFB against a plain 300 us
+# window from 205 us, at tt by 1.5 and 0.8 dB against one from 25 us.
+WINDOW_S   = 1 / TONE_HZ
 LAG_S      = runs.CYCLE_S
-CYCLES     = 7
+CYCLES     = 4
 STOP_S     = runs.RUN_IN_S + LAG_S + WINDOW_S + runs.TAIL_S
 MAX_STEP_S = runs.STEP_S
 NAMES      = ["vref", "vdd", "ph0", "ph1", "ph2", "vrefb"]
@@ -37,7 +37,7 @@ def main():
     spice.run(env, "psrr", deck,
               f"save {VECTORS}\ntran 20n {STOP_S:.6g} 0 {MAX_STEP_S:.6g}\nwrdata psrr.txt {VECTORS}")
 
-    # every phase visited, then two tone periods of the lagged difference
+    # every phase visited, then one tone period of the lagged difference
     data = measure.read_columns(env["folder"] / "psrr.txt", NAMES)
     time = data["time"]
     threshold = env["vdd"] / 2

@@ -35,7 +35,7 @@ SETTLE_S      = 290e-6
 # DECIDED_V of TAP, so the ladder has settled too and VREF is within
 # DECIDED_V of the level that it is approaching. A run in which that never
 # happens goes on to the whole window and is judged there.
-DECIDED_V     = 0.001
+DECIDED_V     = 0.002
 RUNNING_V     = 0.2
 NODES = {"vref": "v(vref)", "tap": "v(xdut.xcore.tap)", "a": "v(xdut.xcore.a)",
          "b": "v(xdut.xcore.b)", "zn": "v(xdut.xcore.xstart.zn)", "idd": "i(vdd)"}

@@ -503,21 +503,22 @@ These changes took the cost down:
   0.02 mV from 55 us), and the rotating mean within 0.12 mV.
 - The psrr bench takes each trace less itself one rotation cycle earlier,
   which removes the rotation's ripple exactly and scales the tone alike at
-  VDD and at the output, and reads the tone over two of its periods in place
-  of three (the least common window of tone and rotation). At ss_cold the
-  first such window read 0.5 dB (VREF) and 0.1 dB (VREFB) below a plain 300 us
-  window from 205 us; a plain window from 25 us read 0.45 dB below and 0.4 dB
-  above it. The run is 256 us in place of 360 us.
+  VDD and at the output, and reads the tone over one of its periods in place
+  of three (the least common window of tone and rotation). The start of the
+  tone then still decays in the window, so the figure reads low: at ss_cold by
+  0.9 dB (VREF) and 0.2 dB (VREFB) against a plain 300 us window from 205 us,
+  at tt by 1.5 and 0.8 dB against one from 25 us. Two tone periods read 0.5
+  and 0.1 dB low at ss_cold. The run is 156 us in place of 360 us.
 - The settle run stops once VREF and VREFB have stayed within 0.9% of the
   mean of the frozen phases for the dwell, and settling is judged against that
   mean. The dwell after the settling time is now three cycles (90 us), and the
   final value of the settle_final row is taken over the last two cycles. At
   tt, settling read 172.3 us in a run that stopped at about 290 us, where
   VREF was still 1.5 mV below its level at 435 us.
-- The startup runs stop once the figure is decided (start-up released, A and
-  B within 5 mV, VREF within 1 mV of TAP). That happens near 240 us at tt; at
-  ss_cold the ladder is still 1.2 to 2.5 mV behind TAP at 300 us, so those runs
-  go the whole window.
+- The startup runs stop once the figure is decided: the start-up released,
+  A and B within 5 mV, and VREF within 2 mV of TAP (the bench fails a run that
+  ends more than 5 mV apart). With 1 mV the runs at tt stopped near 240 us,
+  and at ss_cold the ladder was still 1.2 to 2.5 mV behind TAP at 300 us.
 - The trim bench takes the trim range and the tester channel's drop at the
   nominal run of each corner alone, since they do not depend on the seed.
 

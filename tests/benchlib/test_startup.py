@@ -31,7 +31,7 @@ def test_early_end_where_decided_passes():
     startup_bench().check(1, state(end_s=140e-6), STOP)
 
 
-@pytest.mark.parametrize("changes", [{"tap": 0.9015}, {"node_b": 0.695}, {"zn": 0.5}, {"node_a": 0.1, "node_b": 0.1}])
+@pytest.mark.parametrize("changes", [{"tap": 0.9025}, {"node_b": 0.695}, {"zn": 0.5}, {"node_a": 0.1, "node_b": 0.1}])
 def test_early_end_before_decided_fails(changes):
     bench = startup_bench()
     with pytest.raises(bench.spice.SimulationError):
