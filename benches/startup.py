@@ -124,7 +124,10 @@ def check(phase, state, stop):
 def main():
     env = spice.environment()
     stop = RAMP_S + SETTLE_S
-    spice.run(env, "startup", deck(env), control(stop))
+    # One process a phase: in one process, a run after one that a stop
+    # condition ended once came back without data (ss_cold, seed 6).
+    for phase in range(3):
+        spice.run(env, f"startup_p{phase}", deck(env, phase), control(stop, (phase,)))
 
     # A phase that jumped to a false solution is run once more alone, with a
     # finer step, and fails if it jumps again.

@@ -25,13 +25,15 @@ VREFB, which sources up to 100 uA into a DAC's resistor and which the trim
 reads.
 
 Unless a figure says otherwise, it comes from ``.ci/run`` on a clean clone of
-main at commit 5374ee2 on 2026-12-25, which ran ``signoff run
+main at commit 062f5ed on 2026-12-25, which ran ``signoff run
 signoff/tanrota.toml`` over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, high passives) and ff_hot (ff, 1.98 V, 105 C, low passives), with 20
 mismatch seeds a corner for the trim rows and 10 for the ripple and start-up
-rows. That run ended SIGNOFF PASS. Every transistor figure simulates the mirror,
-the switch matrix and the PNP array from their extracted layouts (capacitance
-only) and the other blocks from their schematics with estimated wire loads, all
+rows. That run ended SIGNOFF PASS. Every bench runs with the buffer on and
+VREFB at its lightest load (2 pF, no current). Every transistor figure simulates
+the mirror, the switch matrix and the PNP array from their extracted layouts
+(capacitance only) and the other blocks from their schematics with estimated
+wire loads, all
 with the poly resistor's body temperature coefficient restored (section 12).
 Figures marked *model* come from the error model of section 10, and those marked
 *estimate* from ``.noise`` of the frozen phases (section 9).
@@ -149,39 +151,46 @@ means transistor-level with the three drawn cells extracted.
      - Max
      - Unit
      - Source
-   * - Output voltage, code 32, untrimmed
+   * - Output voltage VREF, code 32, untrimmed
      - rotating, corner's supply and temperature, no mismatch
      - 0.8994
      - 0.9010
      - 0.9010
      - V
      - extracted
+   * - Output voltage VREFB, code 32, untrimmed
+     - as above, VREFB unloaded
+     - 0.8995
+     - 0.9010
+     - 0.9010
+     - V
+     - extracted
    * - Untrimmed error
      - 27 C, 1.8 V, code 32, 60 seeds
-     - -0.755
-     - 0.131
-     - 1.051
+     - -0.564
+     - 0.139
+     - 1.373
      - %
      - extracted
-   * - Trimmed error
+   * - Trimmed error, worse of VREF and VREFB
      - 1.62 to 1.98 V, -40 to 105 C, one trim at 27 C, 60 seeds
-     - 0.102
-     - 0.181
-     - 0.324
+     - 0.131
+     - 0.183
+     - 0.426
      - % (worst)
      - extracted
    * - Box temperature coefficient after trim
-     - worst supply, -40 to 105 C
-     - 9.7
-     - 9.7
+     - worse pin, worst supply, -40 to 105 C
+     - 10.4
+     - 10.4
      - 12.3
      - ppm/C
      - extracted
    * - Trim step
      - measured from codes 0 and 63
      - 0.1366
-     - 0.1370
-     - 0.1375
+     - 0.1369
+     - 0.1374
      - %
      - extracted
    * - Trim span about code 32
@@ -193,58 +202,79 @@ means transistor-level with the three drawn cells extracted.
      - extracted
    * - Rotation ripple at VREF
      - peak to peak, 10 seeds a corner
-     - 0.02
-     - 0.03
-     - 1.07
+     - 0.04
+     - 0.08
+     - 1.13
      - mV
      - extracted
-   * - Supply rejection
+   * - Rotation ripple at VREFB
+     - peak to peak, 10 seeds a corner
+     - 0.06
+     - 0.09
+     - 1.16
+     - mV
+     - extracted
+   * - Supply rejection at VREF
      - 10 kHz, 10 mV tone on VDD, rotating
      - 49.0
-     - 51.7
-     -
+     - 50.7
+     - 50.7
      - dB
      - extracted
-   * - Settling to 1%
+   * - Supply rejection at VREFB
+     - 10 kHz, 10 mV tone on VDD, rotating
+     - 43.9
+     - 45.0
+     - 45.0
+     - dB
+     - extracted
+   * - Settling of VREF to 1%
      - 10 us supply ramp from 0 V, clock running
-     - 119.7
-     - 165.6
-     - 186.4
+     - 121.4
+     - 177.5
+     - 239.5
+     - us
+     - extracted
+   * - Settling of VREFB to 1%
+     - as above
+     - 122.4
+     - 178.8
+     - 241.3
      - us
      - extracted
    * - Supply current
-     - rotating, tt
+     - rotating, tt, VREFB unloaded
      -
-     - 12.20
+     - 15.45
      -
      - uA
      - extracted
    * - Supply current
      - rotating, ss_cold and ff_hot (no limit there)
-     - 8.92
+     - 11.30
      -
-     - 17.02
+     - 21.52
      - uA
      - extracted
    * - Core loop phase margin
      - worst frozen phase
-     - 67.9
-     - 73.7
-     - 83.3
+     - 65.0
+     - 70.0
+     - 79.8
      - deg
      - extracted
    * - Core loop phase margin
      - ss, -40 C, 1.98 V
-     - 68.6
+     - 67.2
      -
      -
      - deg
      - extracted
    * - Output after start-up
      - worst frozen phase, 10 seeds a corner
-     - 0.884
+     - «ST_MIN»
      -
-     - 0.914
+     - «ST_MAX»
      - V
      - extracted
    * - Output noise at 10 Hz
@@ -255,7 +285,7 @@ means transistor-level with the three drawn cells extracted.
      - uV/rtHz
      - estimate
    * - Output noise, 1 Hz to 1 MHz
-     - rms, worst frozen phase
+     - rms, worst frozen phase, make noise-spectrum before the buffer
      - 141
      - 146
      - 165
@@ -263,16 +293,16 @@ means transistor-level with the three drawn cells extracted.
      - estimate
 
 The rotation removes the mirror's share of the untrimmed spread. With mismatch
-on the mirror devices alone (30 seeds at tt), the sigma of VREF is «FROZEN» mV in
-a frozen phase. The rotated figure of the dem_sigma rows, «ROTDEM» mV (ratio
-«RATIODEM»), is the sigma of the mean of the three frozen DC solutions, which the
+on the mirror devices alone (30 seeds at tt), the sigma of VREF is 4.27 mV in
+a frozen phase. The rotated figure of the dem_sigma rows, 0.0035 mV (ratio
+0.0008), is the sigma of the mean of the three frozen DC solutions, which the
 specification allows for the rotated mean. In that mean a first-order mirror
 error cancels by construction, so the figure is residue of second order and does
 not measure the rotation itself. The transient evidence is the frozen_gap row:
 over 30 rotating transients with full mismatch, the rotating mean at the trim
-tap stays within «GAP» mV of the mean of the three frozen phases («GAPWHERE»).
-The rotating error is therefore at most about «GAP» mV against the frozen
-«FROZEN» mV, and the frozen-phase DC solutions stand for the rotating part in
+tap stays within 0.33 mV of the mean of the three frozen phases (ff_hot, seed 6).
+The rotating error is therefore at most about 0.33 mV against the frozen
+4.27 mV, and the frozen-phase DC solutions stand for the rotating part in
 the trim bench.
 
 5. Offsets and errors before and after trim
@@ -293,15 +323,15 @@ bench beside the error model's prediction for 2000 parts at the same corner.
      - Unit
      - Source
    * - Untrimmed mean, 20 seeds
-     - 0.188
-     - 0.213
-     - 0.165
+     - 0.174
+     - 0.195
+     - 0.156
      - %
      - extracted
    * - Untrimmed sigma, 20 seeds
-     - 0.418
-     - 0.439
-     - 0.400
+     - 0.453
+     - 0.472
+     - 0.435
      - %
      - extracted
    * - Untrimmed mean, 2000 parts
@@ -317,9 +347,9 @@ bench beside the error model's prediction for 2000 parts at the same corner.
      - %
      - model
    * - Trimmed error, worst of 20 seeds
-     - 0.324
-     - 0.308
-     - 0.314
+     - 0.381
+     - 0.355
+     - 0.426
      - %
      - extracted
    * - Parts within 0.75% after trim
@@ -341,8 +371,9 @@ gives 3.83 mV, the R3 base 1.15 mV, R2b 0.90 mV, R1 0.71 mV, Q1 0.46 mV, R2a
 give 0.0006 mV once rotated. The model's systematic offset of the amplifier is
 0.15 mV at tt, 0.16 mV at ss_cold and 0.27 mV at ff_hot (B above A). No part of
 the model's 2000 falls outside the trim range. The worst transistor seed after
-trim (0.324%) sits just beyond the model's 99.65% point at 0.30%, so the model
-reads the trimmed tail a little short.
+trim (0.426%, ff_hot seed 7) is at VREF, which carries that seed's buffer
+offset of 1.55 mV, since the trim corrects VREFB. The model knows no buffer, so
+it reads the trimmed tail short.
 
 6. Trim
 =======
@@ -393,10 +424,12 @@ doc/records/model_yield.txt gives the yield against the trim limit.
 
 A start-up circuit pulls the mirror gate low until a replica of branch A shows a
 conducting PNP, and holds the amplifier's output stage off while it acts. From a
-10 us supply ramp the output settles within 1% in 165.6 us at tt and 186.4 us at
-ss_cold. At ss_cold the start-up fires about three times before it holds, which
-the settling time includes. With a 1 ms ramp every corner starts
-(doc/startup_slow.rst).
+10 us supply ramp VREF settles within 1% in 177.5 us at tt and 239.5 us at
+ss_cold, and VREFB 1 to 2 us later. At ss_cold the start-up fires about three
+times before it holds, which the settling time includes. The buffer's loop is
+open while VREF rises, and VREFB follows VREF up from below: it never passes its
+final level (buffer_powerup row). With a 1 ms ramp every corner started
+in a record taken before the buffer was added (doc/startup_slow.rst).
 
 RST_N is an asynchronous active-low reset. Asserted between clock edges it sets
 phase 0 at once (PH = 001, PHB = 110) and holds it through clock edges for as
@@ -417,10 +450,10 @@ mirror error is 4.3 mV sigma.
 ================
 
 The buffer copies VREF to VREFB with unity gain. Its input is the gate of an
-NMOS pair, VREF's only added load (0.22 pF). The pair drives a folded cascode,
+NMOS pair, VREF's only added load. The pair drives a folded cascode,
 whose output sets the gate of a native NMOS follower with its drain at VDD.
-The follower's gate sits below VREFB, from 0.42 V at ff_hot and no load to
-about 1.0 V at ss_cold and 100 uA, and the folded output reaches both ends. A
+The follower's gate sits below VREFB, from 0.40 V at ff_hot and no load to
+0.95 V at ss_cold and 100 uA (buffer_dc bench), and the folded output reaches both ends. A
 9.8 pF capacitor from that gate to VSS sets the dominant pole, so the gate stays
 still when VDD moves, and a standing sink of about 0.9 uA keeps the follower
 conducting at no load. The currents are scaled copies of a mirror leg, taken
@@ -429,9 +462,10 @@ from its gate GP. The sense input of the pair is tied to VREFB inside the core.
 BUF_EN low turns off every current source, opens the follower's drain and
 pulls its gate low, so VREFB floats and the buffer draws only leakage. BUF_EN
 is a static pin. Turning the buffer on moves the pair's channel charge into
-VREF behind the 5 MOhm ladder: VREF rises by about 144 mV and is back within
-0.1% about 85 us later (buffer and ladder alone, tt). With BUF_EN tied high at
-power-up, the settling figures include it.
+VREF behind the 5 MOhm ladder: VREF rises by 97 mV and is back within
+0.1% 125 us later (buffer_enable bench, buffer and ladder alone with the
+2 pF load, tt; 94 mV and 186 us at ss_cold, 115 mV and 83 us at
+ff_hot). With BUF_EN tied high at power-up, the settling figures include it.
 
 The table gives the buffer's own figures. Those from the buffer_dc and
 buffer_ac benches simulate the buffer alone, fed through the ripple ladder,
@@ -449,51 +483,51 @@ with GP from a replica of one mirror leg; the others come from the core.
      - Unit
    * - Offset, VREFB less VREF
      - no load, over the trim sweep, 20 seeds a corner
-     - «OFF_MIN»
-     - «OFF_TYP»
-     - «OFF_MAX»
+     - -1.35
+     - 0.062
+     - 1.55
      - mV
    * - Load regulation
      - 0 to 100 uA into 9 kOhm
-     - «LOAD_MIN»
-     - «LOAD_TYP»
-     - «LOAD_MAX»
+     - 0.059
+     - 0.059
+     - 0.075
      - mV
    * - VREFB drop under a 1 MOhm tester channel
      - 27 C, 1.8 V, code 32
-     - «DROP_MIN»
-     - «DROP_TYP»
-     - «DROP_MAX»
+     - 0.0058
+     - 0.0061
+     - 0.0064
      - mV
    * - Phase margin
      - 2 and 20 pF, 0 and 100 uA
-     - «PM_MIN»
-     - «PM_TYP»
-     - «PM_MAX»
+     - 61.2
+     - 67.0
+     - 84.5
      - deg
    * - Quiescent current
      - VREFB unloaded
-     - «IQ_MIN»
-     - «IQ_TYP»
-     - «IQ_MAX»
+     - 2.87
+     - 2.94
+     - 2.95
      - uA
    * - Current with BUF_EN low
      - VREFB into 9 kOhm
-     - «OFFI_MIN»
-     - «OFFI_TYP»
-     - «OFFI_MAX»
+     - 0.022
+     - 0.029
+     - 0.16
      - nA
    * - VREFB above its final level at power-up
      - 10 us supply ramp
-     - «PWR_MIN»
-     - «PWR_TYP»
-     - «PWR_MAX»
+     - -1.28
+     - -0.67
+     - -0.37
      - mV
    * - Output resistance of VREF
      - 27 C, 1.8 V, code 32
-     - «ROUT_MIN»
-     - «ROUT_TYP»
-     - «ROUT_MAX»
+     - 5.30
+     - 6.24
+     - 7.19
      - MOhm
 
 9. Noise
@@ -542,7 +576,7 @@ solves the core's three frozen phases at code 32.
      - ff_hot
      - Unit
    * - Untrimmed VREF, transistors (extracted)
-     - 901.18
+     - 901.24
      - 900.89
      - 899.70
      - mV
@@ -552,7 +586,7 @@ solves the core's three frozen phases at code 32.
      - 899.82
      - mV
    * - Agreement (limit 2 mV)
-     - 0.066
+     - 0.003
      - 0.022
      - 0.119
      - mV
@@ -600,7 +634,7 @@ each end, the nine switch paths are alike, and Q1 sits in the centre of the 3 by
   100 us (section 8).
 - The trim is read at VREFB. VREF must not be measured or loaded, since its
   output resistance is several MOhm.
-- The supply current at ff_hot is 17.0 uA, above the 16 uA that the
+- The supply current at ff_hot is 21.5 uA, above the 16 uA that the
   specification sets at typical only.
 - The 5 ns edges on CLK and RST_N exceed the transition for which the first
   buffers of the routed sequencer are characterised, so their delays are

@@ -519,6 +519,10 @@ These changes took the cost down:
   A and B within 5 mV, and VREF within 2 mV of TAP (the bench fails a run that
   ends more than 5 mV apart). With 1 mV the runs at tt stopped near 240 us,
   and at ss_cold the ladder was still 1.2 to 2.5 mV behind TAP at 300 us.
+  Each phase now runs in an ngspice process of its own: with the three
+  phases in one process, the run after one that its stop condition had ended
+  once came back without data (ss_cold, seed 6, in the third CI run with the
+  buffer), and the bench failed.
 - The trim bench takes the trim range and the tester channel's drop at the
   nominal run of each corner alone, since they do not depend on the seed.
 

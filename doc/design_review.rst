@@ -367,8 +367,8 @@ the run that covers it. Figures marked tt come from the run named in section
        VREFB through a 1 MOhm channel, the tester record names the pin, the
        buffer state and the channel's resistance, and the procedure refuses
        VREF, the buffer off and a channel under 1 MOhm. VREF's output
-       resistance is «ROUT_TT» MOhm at tt and 27 C.
-     - trim bench (trimmed error is the worse of VREF and VREFB, «ERR_WORST»%
+       resistance is 6.24 MOhm at tt and 27 C.
+     - trim bench (trimmed error is the worse of VREF and VREFB, 0.426%
        worst); tests of the procedure (tests/test_trim.py).
    * - 37
      - ``dem.rotating_mv`` is the sigma of the mean of the three frozen DC
@@ -380,9 +380,9 @@ the run that covers it. Figures marked tt come from the run named in section
        taken from the frozen solutions, and README and datasheet now say what
        the figure is. The transient evidence is the frozen_gap row: over 30
        rotating transients with full mismatch the rotating mean at TAP stays
-       within «GAP» mV of the frozen mean, so the rotating error is at most
-       about that much against a frozen sigma of «FROZEN» mV (ratio about
-       «RATIO»).
+       within 0.33 mV of the frozen mean, so the rotating error is at most
+       about that much against a frozen sigma of 4.27 mV (ratio about
+       0.08).
      - dem bench; rotate bench, frozen_gap row.
    * - 38
      - The planned output chopper swaps only the pair's drains, so the PMOS
@@ -407,7 +407,7 @@ the run that covers it. Figures marked tt come from the run named in section
      - The follower is a native nfet_03v3_nvt. Its gate spans 0.42 V (ff_hot,
        no load) to about 1.0 V (ss_cold, 100 uA), so the input stage is a
        folded cascode whose output reaches both ends (design note 34).
-     - buffer_dc bench, buffer_load row («LOAD_WORST» mV worst, at most 0.9).
+     - buffer_dc bench, buffer_load row (0.075 mV worst, at most 0.9).
    * - 41
      - A one-cycle window holds an odd number of chop states, and six frozen
        states would double the trim, start-up and stability benches.
@@ -449,23 +449,25 @@ the run that covers it. Figures marked tt come from the run named in section
      - low
      - The folded output is pulled down by the pair's second device while
        VREFB stands above VREF, so VREFB follows VREF up from below.
-     - settle bench, buffer_powerup row («PWR_WORST» mV worst, at most 45).
+     - settle bench, buffer_powerup row (VREFB never above its final level,
+       -0.37 mV at worst, at most 45 mV).
    * - 47
      - Enable switches kick charge into VREF behind the ladder (10 mV per
        30 fC).
      - low
      - Not removed. Turning the buffer on moves the pair's channel charge, so
-       VREF rises by about 144 mV and is back within 0.1% about 85 us later
-       (buffer and ladder alone, tt). BUF_EN is specified as a static pin;
-       at power-up with BUF_EN tied high the settling rows include it.
-     - settle bench; datasheet, section 12.
+       VREF rises by 97 mV and is back within 0.1% 125 us later
+       (buffer_enable bench, buffer and ladder alone, tt). BUF_EN is specified
+       as a static pin, and at power-up with BUF_EN tied high the settling
+       rows include the kick.
+     - buffer_enable bench; settle bench; datasheet, section 12.
    * - 48
      - 12.2 uA of core plus 3.5 uA of buffer leaves 0.3 uA under the 16 uA
        row, less than a 1 MOhm channel draws.
      - low
      - The supply current is taken with VREFB unloaded, as the part is used
-       and trimmed. The buffer draws «IQ» uA at tt.
-     - rotate bench, supply_current row («IDD» uA at tt).
+       and trimmed. The buffer draws 2.94 uA at tt.
+     - rotate bench, supply_current row (15.45 uA at tt).
 
 3. Runs
 =======
@@ -485,3 +487,13 @@ SIGNOFF PASS and gave the earlier rows the same figures, except settling at
 ss_cold, now 186.4 us with the shorter run (design note 32). The run at
 5374ee2 gave the same figures again but for the start-up row, whose run is
 now 300 us long (worst 0.8841 V at ss_cold, seed 7).
+
+The covering figures of findings 36 to 48 come from the clean-clone run at
+commit 062f5ed on 2026-12-25, which ended SIGNOFF PASS for both
+configurations. The buffer changed the mismatch draws of every seed (design
+note 35), so the seeded figures of the earlier rows in that run belong to a
+new sample; the README gives them. The figures of finding 47 come from
+``signoff sim signoff/tanrota.toml buffer_enable`` at each corner at the same
+commit, a bench with no row. Findings 38, 39 and 41 concern the chopped
+amplifier, which is not built, and findings 43 and 44 are taken up with the
+drawing of the remaining cells; those have no covering run yet.

@@ -4,7 +4,7 @@
 * A folded-cascode transconductor with an NMOS pair drives the gate of a
 * native NMOS follower whose drain faces VDD, so that a supply tone meets the
 * follower's output resistance and not a PMOS output device. The follower's
-* gate ranges from 0.42 V (ff, 105 C, no load) to 1.04 V (ss, -40 C, 100 uA),
+* gate ranges from 0.40 V (ff, 105 C, no load) to 0.95 V (ss, -40 C, 100 uA),
 * which the folded output covers at every corner. The pair's sources and
 * drains are held to VSS-referred levels, so that a supply tone does not
 * reach VREF through the pair's gate capacitance (a PMOS pair's tail, with

@@ -51,58 +51,84 @@ Typical is the nominal run at tt (1.8 V, 27 C, no mismatch). Worst is the worst 
 row's corners and mismatch seeds. Every circuit figure comes from transistor-level simulation with
 the poly resistor's body TC restored (section 6). The mirror, the switch matrix and the PNP array are
 simulated from their extracted layouts (capacitance only). The resistor string, trim tree,
-amplifier, start-up, filter and sequencer are simulated from their schematics with estimated wire
-loads, since they are not drawn. All figures are from `.ci/run` on a clean clone of main at commit
-5374ee2 on 2026-12-25 (`signoff run signoff/tanrota.toml`, report in build/signoff/tanrota/report.json).
-That run ended SIGNOFF PASS for both configurations and took 1274 s of wall time and 151.8
-CPU-minutes (user plus system) on 8 cores. Earlier clean-clone runs at 28b74b2, 1c81ca0 and
-b2ef9fb, whose start-up runs went 100 us longer, gave the same figures but for the start-up row, in
-1298, 1358 and 1413 s with 154.1, 163.6 and 170.0 CPU-minutes, so the CPU time of the same work
-varies by about 10% from run to run on this machine. The datasheet (doc/datasheet.rst) gives the
-characteristics as minimum, typical and maximum, with its curves.
+amplifier, start-up, filter, output buffer and sequencer are simulated from their schematics with
+estimated wire loads, since they are not drawn. Every bench runs with the buffer on and VREFB at its
+lightest load (2 pF, no current), as the part is trimmed and used. All figures are from `.ci/run` on
+a clean clone of main at commit 062f5ed on 2026-12-25 (`signoff run signoff/tanrota.toml`, report in
+build/signoff/tanrota/report.json), which ended SIGNOFF PASS for both configurations. The
+datasheet (doc/datasheet.rst) gives the characteristics as minimum, typical and maximum, with its
+curves.
 
 | Row                   | Figure                  | Limit              | Typical  | Worst                      | Status  |
 |-----------------------|-------------------------|--------------------|----------|----------------------------|---------|
-| trimmed_error         | trim.error_pct          | at most 1.0 %      | 0.181    | 0.324 (tt, seed 18)        | met     |
-| tc_box                | trim.tc_ppm             | at most 50 ppm/C   | 9.69     | 12.34 (ff_hot)             | met     |
-| ripple                | rotate.ripple_mv        | at most 2.0 mV     | 0.029    | 1.07 (ff_hot, seed 7)      | met     |
-| psrr_10k              | psrr.psrr_db            | at least 40 dB     | 51.7     | 49.0 (ff_hot)              | met     |
-| settling              | settle.settle_us        | at most 300 us     | 165.6    | 186.4 (ss_cold)            | met     |
-| supply_current        | rotate.idd_ua           | at most 16 uA      | 12.20    | tt only                    | met     |
+| trimmed_error         | trim.error_pct          | at most 1.0 %      | 0.183    | 0.426 (ff_hot, seed 7)     | met     |
+| tc_box                | trim.tc_ppm             | at most 50 ppm/C   | 10.41    | 12.34 (ff_hot)             | met     |
+| ripple                | rotate.ripple_mv        | at most 2.0 mV     | 0.076    | 1.13 (ff_hot, seed 7)      | met     |
+| psrr_10k              | psrr.psrr_db            | at least 40 dB     | 50.72    | 49.02 (ss_cold)            | met     |
+| settling              | settle.settle_us        | at most 300 us     | 177.5    | 239.5 (ss_cold)            | met     |
+| supply_current        | rotate.idd_ua           | at most 16 uA      | 15.45    | tt only                    | met     |
 | function_typical      | rotate.vref_v           | 0.864 to 0.936 V   | 0.9010   | tt only                    | met     |
 | function              | rotate.vref_v           | 0.864 to 0.936 V   | 0.9010   | 0.8994 (ff_hot)            | met     |
-| phase_margin          | stab.pm_deg             | at least 50 deg    | 73.7     | 67.9 (ff_hot)              | met     |
-| startup               | startup.vref_v          | 0.85 to 0.95 V     | seeds only | 0.8841 (ss_cold, seed 7) | met     |
+| phase_margin          | stab.pm_deg             | at least 50 deg    | 70.0     | 65.0 (ff_hot)              | met     |
+| startup               | startup.vref_v          | 0.85 to 0.95 V     | seeds only | «START_W»                | met     |
 | dem_sigma_frozen      | dem.frozen_mv           | stretch, sigma     | 4.27     | 30 seeds at tt             | printed |
 | dem_sigma_rotating    | dem.rotating_mv         | stretch, sigma     | 0.0035   | 30 seeds at tt             | printed |
 | dem_sigma_ratio       | goal, rotating / frozen | at most 0.3        | 0.0008   | 30 seeds at tt             | met     |
-| model_agreement       | model.agreement_mv      | at most 2.0 mV     | 0.066    | 0.119 (ff_hot)             | met     |
+| model_agreement       | model.agreement_mv      | at most 2.0 mV     | 0.003    | 0.119 (ff_hot)             | met     |
 | sequencer_bench       | sequencer.errors        | at most 0          | 0        | RTL and netlist            | met     |
 | sequencer_reset       | sequencer.unknown_bits  | at most 0          | 0        | RTL and netlist            | met     |
 | flow_violations       | flow.violations         | at most 0          | 0        | routed sequencer           | met     |
 | setup_slack           | flow.setup_slack_ns     | at least 0 ns      | 7995.1   | slow and fast, 5% derate   | met     |
 | hold_slack            | flow.hold_slack_ns      | at least 0 ns      | 0.285    | slow and fast, 5% derate   | met     |
-| untrimmed_error       | trim.untrimmed_pct      | stretch            | 0.131    | -0.755 to +1.051 (60 runs) | printed |
+| untrimmed_error       | trim.untrimmed_pct      | stretch            | 0.139    | -0.564 to +1.373 (60 runs) | printed |
 | noise_10hz            | noise.vn_10hz_uv        | stretch, 1 uV/rtHz | 12.8     | 13.8 (ss_cold), estimate   | missed  |
 | model_yield           | model.yield_pct         | stretch, 99 %      | 100      | 100 at every corner, model | met     |
-| phase_margin_high_vdd | stab.pm_deg (own)       | at least 50 deg    | ss_cold at 1.98 V | 68.6              | met     |
-| settle_final          | settle.final_v (own)    | 0.864 to 0.936 V   | 0.9009   | 0.8994 (ff_hot)            | met     |
-| frozen_gap            | rotate.frozen_gap_mv (own) | at most 1 mV    | 0.174    | 0.300 (ff_hot, seed 6)     | met     |
+| phase_margin_high_vdd | stab.pm_deg (own)       | at least 50 deg    | ss_cold at 1.98 V | 67.2              | met     |
+| settle_final          | settle.final_v (own)    | 0.864 to 0.936 V   | 0.8969   | 0.8957 (ff_hot)            | met     |
+| frozen_gap            | rotate.frozen_gap_mv (own) | at most 1 mV    | 0.278    | 0.330 (ff_hot, seed 6)     | met     |
+| buffer_load           | buffer_dc.load_mv (own) | -0.9 to 0.9 mV     | 0.059    | 0.075 (ff_hot)             | met     |
+| buffer_off            | buffer_dc.off_na (own)  | at most 10 nA      | 0.029    | 0.159 (ff_hot)             | met     |
+| buffer_current        | buffer_dc.iq_ua (own)   | at most 3.5 uA     | 2.94     | tt only                    | met     |
+| buffer_phase_margin   | buffer_ac.pm_deg (own)  | at least 50 deg    | 67.0     | 61.2 (ff_hot, 20 pF, no load) | met  |
+| buffer_offset         | trim.buffer_offset_mv (own) | -2 to 2 mV     | 0.062    | 1.55 (ff_hot, seed 7)      | met     |
+| buffer_powerup        | settle.powerup_mv (own) | at most 45 mV      | -0.67    | -0.37 (ff_hot)             | met     |
+| function_vrefb        | rotate.vrefb_v (own)    | 0.864 to 0.936 V   | 0.9010   | 0.8995 (ff_hot)            | met     |
+| ripple_vrefb          | rotate.ripple_vrefb_mv (own) | at most 2.0 mV | 0.086   | 1.16 (ff_hot, seed 7)      | met     |
+| psrr_10k_vrefb        | psrr.psrr_vrefb_db (own) | at least 40 dB    | 44.96    | 43.91 (ff_hot)             | met     |
+| settling_vrefb        | settle.settle_vrefb_us (own) | at most 300 us | 178.8   | 241.3 (ss_cold)            | met     |
 
 The trim bench also prints the span that codes 0 and 63 reach about code 32 (-4.38% and +4.25% at
-tt) and the measured step (0.1370% at tt). The model bench prints the model's untrimmed sigma beside
-its agreement: 0.460%, 0.473% and 0.446% at tt, ss_cold and ff_hot, against 0.418%, 0.439% and
-0.400% over the 20 transistor seeds of the trim bench. The stretch row noise_10hz is missed by about
-13 times (doc/design_review.rst finding 32), and it stays listed in `signoff/pending`.
+tt) and the measured step (0.1369% at tt). Its trimmed error is the worse of VREF and VREFB over
+supply and temperature; VREF carries the buffer's offset, which the trim takes out of VREFB. The
+model bench prints the model's untrimmed sigma beside its agreement: 0.460%, 0.473% and 0.446% at tt,
+ss_cold and ff_hot, against 0.453%, 0.472% and 0.435% over the 20 transistor seeds of the trim bench.
+The stretch row noise_10hz is missed by about 13 times (doc/design_review.rst finding 32), and it
+stays listed in `signoff/pending`.
 
-Five planted faults were each caught in that run: an off-by-one code and a swapped sign in the trim
-procedure (the trim tests), the Miller capacitor bypassing its zero resistor (phase_margin), the trim
-bus reversed at the selector tree in the core (model_agreement, 37.4 to 38.7 mV) and the sequencer
-written as a plain ring counter (sequencer_bench, 104 failed checks). The drawn configuration
-`signoff/tanrota_drawn.toml` ended SIGNOFF PASS in the same run: DRC (the kit's KLayout deck and
-Magic's full rules) and LVS are clean on all three cells, its own rows hold at every corner, and its
-planted layout fault (a mirror device placed on the wrong leg) was caught by LVS. The crossing runs
-are in doc/crossings.rst.
+The DEM rows need a word. `dem.rotating_mv` is the sigma, over 30 seeds with mismatch on the mirror
+alone, of the mean of the three frozen DC solutions, which the specification allows for the rotated
+mean. In that mean a first-order mirror error cancels by construction, so the 0.0035 mV (ratio
+0.0008) is residue of second order and does not measure the rotation itself. The rotation is
+measured by the frozen_gap row: over 30 rotating transients with full mismatch the rotating mean at
+the trim tap stays within 0.33 mV of the mean of the three frozen phases, so the rotating error is
+at most about 0.33 mV against a frozen sigma of 4.27 mV (a ratio of about 0.08).
+
+Seven planted faults were each caught in that run: an off-by-one code and a swapped sign in the
+trim procedure (the trim tests), the Miller capacitor bypassing its zero resistor (phase_margin),
+the trim bus reversed at the selector tree in the core (model_agreement), the sequencer written as a
+plain ring counter (sequencer_bench), the buffer's sense transistor taking its gate from the
+follower's gate in place of VREFB (buffer_load), and a mirror device placed on the wrong leg (LVS
+of the drawn configuration). The drawn configuration `signoff/tanrota_drawn.toml` ended SIGNOFF
+PASS: DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean on the three drawn
+cells, and its own rows hold at every corner. The crossing runs are in doc/crossings.rst.
+
+CI time. A clean clone of eea2630, the last commit before the buffer, took 1143 s of wall time and
+138.5 CPU-minutes (user plus system) of `.ci/run` on the developers' 8-core machine on 2026-12-25.
+The run at 062f5ed took «WALL» s and «CPU» CPU-minutes on the same machine the same day, «RATIO» of
+it, with the buffer's rows added. `.ci/run` prints each bench's share. The same work takes about
+10% more or less CPU time from run to run on this machine (96.8 and 103.6 CPU-minutes for two runs
+between which the benches changed little, design note 36). Design note 36 gives the changes that
+cut the cost.
 
 ## 4. Operation
 
@@ -127,12 +153,12 @@ refuses a record without them or with any of them otherwise.
 | rst_n    | high, so the sequencer rotates                                |
 | cycles   | 1 or more, VREFB averaged over that many whole rotation cycles |
 
-VREF is never measured or loaded directly. Its only path out is the ripple ladder and the trim
-tap, an output resistance of «ROUT_TT» MOhm at tt and 27 C («ROUT_SS» MOhm at ss_cold, «ROUT_FF»
-MOhm at ff_hot), so a 1 GOhm meter would pull it down by about 0.6% and a 1 MOhm tester channel
-to a small fraction of its value. VREFB moves by «DROP» mV under the 1 MOhm channel, and by at most
-«LOAD» mV from no load to 100 uA (buffer_load row). The trim corrects VREFB, so VREF carries the
-buffer's offset, at most «OFFSET» mV over every seed and corner (buffer_offset row).
+VREF is never measured or loaded directly. Its only path out is the ripple ladder and the trim tap,
+an output resistance of 6.24 MOhm at tt and 27 C (7.19 MOhm at ss_cold, 5.30 MOhm at ff_hot, both at
+27 C, trim bench), so a 1 GOhm meter would pull it down by about 0.6% and a 1 MOhm tester channel to
+a small fraction of its value. VREFB moves by 0.006 mV under the 1 MOhm channel, and by at most
+0.075 mV from no load to 100 uA (buffer_load row). The trim corrects VREFB, so VREF carries the
+buffer's offset, at most 1.55 mV over every seed and corner (buffer_offset row).
 
 A part measured frozen (RST_N low or the clock stopped) carries the mirror error of phase 0, about
 4.3 mV sigma, which rotation later removes, so trimming it frozen would leave it off by that much.
