@@ -25,7 +25,7 @@ VREFB, which sources up to 100 uA into a DAC's resistor and which the trim
 reads.
 
 Unless a figure says otherwise, it comes from ``.ci/run`` on a clean clone of
-main at commit 062f5ed on 2026-12-25, which ran ``signoff run
+main at commit c63d290 on 2026-12-25, which ran ``signoff run
 signoff/tanrota.toml`` over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, high passives) and ff_hot (ff, 1.98 V, 105 C, low passives), with 20
 mismatch seeds a corner for the trim rows and 10 for the ripple and start-up
@@ -272,9 +272,9 @@ means transistor-level with the three drawn cells extracted.
      - extracted
    * - Output after start-up
      - worst frozen phase, 10 seeds a corner
-     - «ST_MIN»
+     - 0.882
      -
-     - «ST_MAX»
+     - 0.916
      - V
      - extracted
    * - Output noise at 10 Hz
@@ -659,7 +659,7 @@ VREF over the rotating run of the worst ripple seed (ff_hot, seed 7):
 
 .. image:: datasheet_ripple.png
 
-VREF from power-up at each corner:
+VREF from power-up at each corner, up to where each settle run stopped:
 
 .. image:: datasheet_startup.png
 

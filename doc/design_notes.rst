@@ -456,6 +456,14 @@ range before the one drawn.
   the supply and the rejection stayed at 33 dB; the stacked diode now stands
   on the tail node, fed by a current of its own.
 
+The buffer's two short benches were also run at the crossings that the
+corners leave out (``signoff sim`` with ``--at vdd``, with the cells of
+c63d290): ff at 105 C and 1.62 V gave at least 61.7 degrees of phase margin,
+0.072 mV of systematic offset and 0.090 mV of load change, and ss at -40 C and
+1.98 V at least 72.0 degrees, -0.028 mV and 0.048 mV. The buffer alone
+rejected a 10 kHz supply tone by 40.2 dB at 100 uA there (ff, 1.62 V), its
+lowest figure.
+
 The supply switch of the follower's drain was first one W 10 device. At
 100 uA its drop followed VDD (1.39 V/V at the drain), and the rejection at
 full load was 40 dB; four in parallel give 44 dB.
@@ -525,6 +533,9 @@ These changes took the cost down:
   buffer), and the bench failed.
 - The trim bench takes the trim range and the tester channel's drop at the
   nominal run of each corner alone, since they do not depend on the seed.
+
+The clean-clone run at c63d290 took 691 s and 81.3 CPU-minutes, 0.59 of the
+run before the buffer, on the same machine the same day.
 
 The rotating runs once let the time step grow to 0.5 us between clock
 edges. In the first CI run with the buffer, ff_hot seed 2 then turned its set

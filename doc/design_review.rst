@@ -404,8 +404,8 @@ the run that covers it. Figures marked tt come from the run named in section
      - An lvt NMOS follower cannot source 100 uA at ss_cold: with its body at
        VSS and its source at 0.9 V it needs 1.58 to 1.63 V of gate.
      - high
-     - The follower is a native nfet_03v3_nvt. Its gate spans 0.42 V (ff_hot,
-       no load) to about 1.0 V (ss_cold, 100 uA), so the input stage is a
+     - The follower is a native nfet_03v3_nvt. Its gate spans 0.40 V (ff_hot,
+       no load) to 0.95 V (ss_cold, 100 uA), so the input stage is a
        folded cascode whose output reaches both ends (design note 34).
      - buffer_dc bench, buffer_load row (0.075 mV worst, at most 0.9).
    * - 41
@@ -489,7 +489,7 @@ ss_cold, now 186.4 us with the shorter run (design note 32). The run at
 now 300 us long (worst 0.8841 V at ss_cold, seed 7).
 
 The covering figures of findings 36 to 48 come from the clean-clone run at
-commit 062f5ed on 2026-12-25, which ended SIGNOFF PASS for both
+commit c63d290 on 2026-12-25, which ended SIGNOFF PASS for both
 configurations. The buffer changed the mismatch draws of every seed (design
 note 35), so the seeded figures of the earlier rows in that run belong to a
 new sample; the README gives them. The figures of finding 47 come from

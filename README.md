@@ -54,7 +54,7 @@ simulated from their extracted layouts (capacitance only). The resistor string, 
 amplifier, start-up, filter, output buffer and sequencer are simulated from their schematics with
 estimated wire loads, since they are not drawn. Every bench runs with the buffer on and VREFB at its
 lightest load (2 pF, no current), as the part is trimmed and used. All figures are from `.ci/run` on
-a clean clone of main at commit 062f5ed on 2026-12-25 (`signoff run signoff/tanrota.toml`, report in
+a clean clone of main at commit c63d290 on 2026-12-25 (`signoff run signoff/tanrota.toml`, report in
 build/signoff/tanrota/report.json), which ended SIGNOFF PASS for both configurations. The
 datasheet (doc/datasheet.rst) gives the characteristics as minimum, typical and maximum, with its
 curves.
@@ -70,7 +70,7 @@ curves.
 | function_typical      | rotate.vref_v           | 0.864 to 0.936 V   | 0.9010   | tt only                    | met     |
 | function              | rotate.vref_v           | 0.864 to 0.936 V   | 0.9010   | 0.8994 (ff_hot)            | met     |
 | phase_margin          | stab.pm_deg             | at least 50 deg    | 70.0     | 65.0 (ff_hot)              | met     |
-| startup               | startup.vref_v          | 0.85 to 0.95 V     | seeds only | «START_W»                | met     |
+| startup               | startup.vref_v          | 0.85 to 0.95 V     | seeds only | 0.8817 (ss_cold, seed 7) | met     |
 | dem_sigma_frozen      | dem.frozen_mv           | stretch, sigma     | 4.27     | 30 seeds at tt             | printed |
 | dem_sigma_rotating    | dem.rotating_mv         | stretch, sigma     | 0.0035   | 30 seeds at tt             | printed |
 | dem_sigma_ratio       | goal, rotating / frozen | at most 0.3        | 0.0008   | 30 seeds at tt             | met     |
@@ -120,22 +120,25 @@ plain ring counter (sequencer_bench), the buffer's sense transistor taking its g
 follower's gate in place of VREFB (buffer_load), and a mirror device placed on the wrong leg (LVS
 of the drawn configuration). The drawn configuration `signoff/tanrota_drawn.toml` ended SIGNOFF
 PASS: DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean on the three drawn
-cells, and its own rows hold at every corner. The crossing runs are in doc/crossings.rst.
+cells, and its own rows hold at every corner. The crossing runs of the core, taken before the buffer
+was added, are in doc/crossings.rst; design note 34 gives the buffer's own.
 
 CI time. A clean clone of eea2630, the last commit before the buffer, took 1143 s of wall time and
 138.5 CPU-minutes (user plus system) of `.ci/run` on the developers' 8-core machine on 2026-12-25.
-The run at 062f5ed took «WALL» s and «CPU» CPU-minutes on the same machine the same day, «RATIO» of
-it, with the buffer's rows added. `.ci/run` prints each bench's share. The same work takes about
-10% more or less CPU time from run to run on this machine (96.8 and 103.6 CPU-minutes for two runs
-between which the benches changed little, design note 36). Design note 36 gives the changes that
-cut the cost.
+The run at c63d290 took 691 s and 81.3 CPU-minutes on the same machine the same day, 0.59 of it,
+with the buffer and its rows added. `.ci/run` prints each bench's share: rotate 32.2, startup 16.7,
+settle 12.6, trim 7.4 and psrr 7.3 CPU-minutes, the rest 5.1. Three earlier runs of the buffered
+design on the way there took 96.8, 103.6 and 87.2 CPU-minutes; between the first two the benches
+were shortened and the time still rose by 7%, so the same work varies by several per cent from run
+to run.
+Design note 36 gives the changes that cut the cost.
 
 ## 4. Operation
 
 Code k selects the tap at R_base + k R_unit of the output string, so VREF(k) = VREF(32) (1 + s (k -
 32)) with a step s of 0.137%. The step constant is written by scripts/gen_rstring.py from the same
 geometry as the string (tanrota/rstring.py), and the trim bench prints the step that it measures
-from codes 0 and 63 beside it (0.1370% at tt, 0.1366% at ss_cold and 0.1375% at ff_hot).
+from codes 0 and 63 beside it (0.1369% at tt, 0.1366% at ss_cold and 0.1374% at ff_hot).
 
 The trim procedure (`python3 -m tanrota.trim RECORD`) reads a tester record of a 27 C, 1.8 V
 measurement at code 32, returns the nearest code, and after a verify measurement moves one code if
