@@ -97,21 +97,9 @@ def _to_cycles(text, where):
     return value
 
 
-def _check_rst_n(text, where):
-    if text not in RST_N_LEVELS:
-        raise RecordError(f"{where}: rst_n must be one of {', '.join(RST_N_LEVELS)}, got {text!r}")
-    return text
-
-
-def _check_pin(text, where):
-    if text not in PINS:
-        raise RecordError(f"{where}: pin must be one of {', '.join(PINS)}, got {text!r}")
-    return text
-
-
-def _check_buf_en(text, where):
-    if text not in BUF_EN_LEVELS:
-        raise RecordError(f"{where}: buf_en must be one of {', '.join(BUF_EN_LEVELS)}, got {text!r}")
+def _check_choice(key, allowed, text, where):
+    if text not in allowed:
+        raise RecordError(f"{where}: {key} must be one of {', '.join(allowed)}, got {text!r}")
     return text
 
 
@@ -189,13 +177,13 @@ def read_record(path):
     value, number = entries["part"]
     values["part"] = _check_part(value, _where(path, number))
     value, number = entries["rst_n"]
-    values["rst_n"] = _check_rst_n(value, _where(path, number))
+    values["rst_n"] = _check_choice("rst_n", RST_N_LEVELS, value, _where(path, number))
     value, number = entries["cycles"]
     values["cycles"] = _to_cycles(value, _where(path, number))
     value, number = entries["pin"]
-    values["pin"] = _check_pin(value, _where(path, number))
+    values["pin"] = _check_choice("pin", PINS, value, _where(path, number))
     value, number = entries["buf_en"]
-    values["buf_en"] = _check_buf_en(value, _where(path, number))
+    values["buf_en"] = _check_choice("buf_en", BUF_EN_LEVELS, value, _where(path, number))
     _check_load(values["load_ohm"], _where(path, entries["load_ohm"][1]))
 
     return Record(source=str(path), **values)
@@ -219,12 +207,12 @@ def write_record(path, record):
     if isinstance(record.code, bool) or not isinstance(record.code, numbers.Integral):
         raise RecordError(f"{path}: code is not an integer: {record.code!r}")
     _to_code(str(int(record.code)), path)
-    _check_rst_n(record.rst_n, path)
+    _check_choice("rst_n", RST_N_LEVELS, record.rst_n, path)
     if isinstance(record.cycles, bool) or not isinstance(record.cycles, numbers.Integral):
         raise RecordError(f"{path}: cycles is not an integer: {record.cycles!r}")
     _to_cycles(str(int(record.cycles)), path)
-    _check_pin(record.pin, path)
-    _check_buf_en(record.buf_en, path)
+    _check_choice("pin", PINS, record.pin, path)
+    _check_choice("buf_en", BUF_EN_LEVELS, record.buf_en, path)
     _check_load(float(record.load_ohm), path)
 
     # repr() gives the shortest text that reads back to the same float
