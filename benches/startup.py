@@ -65,16 +65,12 @@ def deck(env, phase=0):
     return "\n".join([text, *MONITORS])
 
 
-def control(stop, phases=(0, 1, 2), max_step=MAX_STEP_S):
-    lines = []
-    for phase in phases:
-        lines += spice.phase_change(phase) + ["reset",
-                                             "save " + " ".join(NODES.values()) + " v(startab) v(startlad)",
-                                             DECIDED,
-                                             f"tran {STEP_S:g} {stop:g} 0 {max_step:g} uic",
-                                             f"wrdata startup_p{phase}.txt " + " ".join(NODES.values()),
-                                             "delete all"]
-    return "\n".join(lines)
+def control(phase, stop, max_step=MAX_STEP_S):
+    """One phase's run; its deck already holds that phase."""
+    return "\n".join(["save " + " ".join(NODES.values()) + " v(startab) v(startlad)",
+                      DECIDED,
+                      f"tran {STEP_S:g} {stop:g} 0 {max_step:g} uic",
+                      f"wrdata startup_p{phase}.txt " + " ".join(NODES.values())])
 
 
 def false_solution(path):
@@ -127,7 +123,7 @@ def main():
     # One process a phase: in one process, a run after one that a stop
     # condition ended once came back without data (ss_cold, seed 6).
     for phase in range(3):
-        spice.run(env, f"startup_p{phase}", deck(env, phase), control(stop, (phase,)))
+        spice.run(env, f"startup_p{phase}", deck(env, phase), control(phase, stop))
 
     # A phase that jumped to a false solution is run once more alone, with a
     # finer step, and fails if it jumps again.
@@ -135,7 +131,7 @@ def main():
     for phase in range(3):
         if false_solution(env["folder"] / f"startup_p{phase}.txt"):
             spice.run(env, f"startup_p{phase}_finer", deck(env, phase),
-                      control(stop, (phase,), MAX_STEP_S / FINER))
+                      control(phase, stop, MAX_STEP_S / FINER))
             if false_solution(env["folder"] / f"startup_p{phase}.txt"):
                 raise spice.SimulationError(f"phase {phase}: false solution of the poly resistors, "
                                             f"with the finer step too")
