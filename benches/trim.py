@@ -20,14 +20,8 @@ PROBE_A      = 1e-9                 # drawn out of VREF for its output resistanc
 
 def tester_means(run, codes):
     """VREFB through the tester channel, averaged over the phases, and VREF beside it."""
-    means = {}
-    for code in codes:
-        points = []
-        for phase in range(3):
-            run.point(phase, code, TEST_SUPPLY, TEST_TEMP)
-            points.append(run.last)
-        means[code] = {pin: sum(point[pin] for point in points) / len(points) for pin in ("vref", "vrefb")}
-    return means
+    vref = run.codes(codes, TEST_SUPPLY, TEST_TEMP)
+    return {code: {"vref": sum(vref[code]) / 3, "vrefb": sum(run.buffered[code]) / 3} for code in codes}
 
 
 def main():

@@ -110,8 +110,13 @@ class FrozenRun:
         return spice.read_values(path)
 
     def codes(self, codes, supply, temp):
-        """{code: [VREF of phase 0, 1, 2]}."""
-        return {code: [self.point(phase, code, supply, temp) for phase in range(3)] for code in codes}
+        """{code: [VREF of phase 0, 1, 2]}, and the same for VREFB left in self.buffered."""
+        points, self.buffered = {}, {}
+        for code in codes:
+            for phase in range(3):
+                points.setdefault(code, []).append(self.point(phase, code, supply, temp))
+                self.buffered.setdefault(code, []).append(self.last["vrefb"])
+        return points
 
     def sweep(self, code, supplies, temperatures):
         """VREF of each frozen phase at every supply and temperature.

@@ -75,6 +75,13 @@ def test_codes_at_the_asked_temperature(run):
         assert phases == pytest.approx([expected_a(27.0) + OFFSET_V] * 3, abs=1e-5)
 
 
+def test_codes_leave_the_buffered_pin(run):
+    values = run.codes((32, 5), 1.8, 27.0)
+    assert sorted(run.buffered) == [5, 32]
+    for code, phases in values.items():
+        assert run.buffered[code] == pytest.approx(phases, abs=1e-9)
+
+
 def test_sweep_then_point(run):
     temps, points = run.sweep(32, (1.62, 1.98), (-40, 105, 29))
     assert temps == pytest.approx([-40, -17.666667, 4.666667, 27, 53, 79, 105])
