@@ -15,9 +15,13 @@ netlists:
 	$(PYTHON) scripts/gen_trim.py ip/tanrota_trim.spice
 	$(PYTHON) scripts/gen_rstring.py ip/tanrota_rstring.spice tanrota/rstring.py
 
-# simulated cells with the poly resistor's body TC restored
-models:
-	$(PYTHON) scripts/make_models.py
+# simulated cells with the poly resistor's body TC restored; the drawn cells
+# that hold it are taken from their extractions
+EXTRACTED :=
+
+models: layout
+	for cell in $(EXTRACTED); do signoff extract signoff/tanrota_drawn.toml $$cell || exit 1; done
+	$(PYTHON) scripts/make_models.py $(EXTRACTED)
 
 # tests of the trim procedure and the measurements
 test:
@@ -54,13 +58,20 @@ startup-slow:
 	done
 	$(PYTHON) benches/startup.py --report build/startup_slow doc/startup_slow.rst
 
-# drawn mirror, switch matrix and PNP array, and their pictures
+# drawn cells and their pictures, one Magic run a cell
 .PHONY: layout layout-png
 
 PDK_ROOT ?= /opt/pdk
+DRAWN    := tanrota_mirror tanrota_switch tanrota_pnp
 
-layout:
-	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc scripts/layout.tcl < /dev/null
+layout: $(addprefix layout-,$(DRAWN))
+
+layout-%:
+	@mkdir -p build/layout
+	@LAYOUT_CELL=$* PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc scripts/layout.tcl < /dev/null > build/layout-$*.log 2>&1 \
+	    || { cat build/layout-$*.log; exit 1; }
+	@test -f build/layout/$*.gds || { cat build/layout-$*.log; echo "no build/layout/$*.gds"; exit 1; }
 
 layout-png: layout
 	klayout -zz -r scripts/layout_png.py

@@ -9,7 +9,10 @@ kit writes the body as a resistor whose value is an expression of its own
 voltage. The copy made here is read from the kit at build time, renamed, and
 carries the same coefficients on the body's instance line, where ngspice does
 apply them. The simulated cells in build/sim are the cells of ip/ with the
-resistor renamed; ip/ keeps the kit's device name for LVS.
+resistor renamed; ip/ keeps the kit's device name for LVS. A drawn cell
+named on the command line is taken instead from its extraction in
+build/extracted (signoff extract), where Magic names the kit's fixed-width
+resistors, and gets the same corrected resistor at that width.
 """
 
 import os
@@ -70,7 +73,17 @@ def renamed(text):
     return re.sub(rf"\b{DEVICE}\b", CORRECTED, text)
 
 
-def main(out=ROOT / "build"):
+def renamed_extraction(text):
+    """An extracted netlist with every poly resistor on the corrected copy."""
+    def width(match):
+        return f"{CORRECTED} w={match[1].replace('p', '.')}"
+    text = re.sub(rf"\b{DEVICE}_(\d+p\d+)\b", width, text)
+    if re.search(rf"\b{DEVICE}", text):
+        raise SystemExit(f"an extracted resistor of unknown width is left: {DEVICE}")
+    return text
+
+
+def main(*extracted, out=ROOT / "build"):
     out = Path(out)
     (out / "models").mkdir(parents=True, exist_ok=True)
     (out / "sim").mkdir(parents=True, exist_ok=True)
@@ -83,6 +96,13 @@ def main(out=ROOT / "build"):
 
     for cell in sorted((ROOT / "ip").glob("tanrota*.spice")):
         (out / "sim" / cell.name).write_text(renamed(cell.read_text()))
+
+    for name in extracted:
+        source = out / "extracted" / f"{name}.spice"
+        if not source.is_file():
+            raise SystemExit(f"{source} is missing; run signoff extract first")
+        note = f"* {name}.spice  extraction with the corrected resistor, written by scripts/make_models.py\n"
+        (out / "sim" / f"{name}.spice").write_text(note + renamed_extraction(source.read_text()))
 
 
 if __name__ == "__main__":

@@ -82,3 +82,18 @@ def test_correction_refuses_another_body(tmp_path):
         ".subckt sky130_fd_pr__res_xhigh_po r0 r1 sub\nrbody r0 r1 1k\n.ends sky130_fd_pr__res_xhigh_po\n")
     with pytest.raises(SystemExit, match="has changed"):
         make_models().corrected_model(kit)
+
+
+def test_extraction_takes_the_width_of_each_fixed_cell():
+    text = ("X0 A r1 VSS sky130_fd_pr__res_xhigh_po_2p85 l=61\n"
+            "X1 r1 B VSS sky130_fd_pr__res_xhigh_po_0p69 l=63.4\n"
+            "X2 B VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n")
+    out = make_models().renamed_extraction(text).splitlines()
+    assert out[0] == "X0 A r1 VSS tanrota_res_xhigh_po_tc w=2.85 l=61"
+    assert out[1] == "X1 r1 B VSS tanrota_res_xhigh_po_tc w=0.69 l=63.4"
+    assert out[2] == "X2 B VSS sky130_fd_pr__nfet_01v8 w=1 l=1"
+
+
+def test_extraction_refuses_a_resistor_of_unknown_width():
+    with pytest.raises(SystemExit, match="unknown width"):
+        make_models().renamed_extraction("X0 A B VSS sky130_fd_pr__res_xhigh_po_wide l=10\n")
