@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tanrota import model, trim
-from benchlib import measure, runs, spice
+from benchlib import ladder, measure, runs, spice
 
 TEMPERATURES = runs._grid(-40, 105, 29)      # as the trim bench sweeps
 SUPPLIES     = (1.62, 1.8, 1.98)
@@ -277,6 +277,11 @@ def main():
     parts = model.population(parameters)
     untrimmed = parts.untrimmed_v / trim.TARGET_V - 1
 
+    # ripple tail, from the frozen phases of each part through the drawn ladder
+    response = ladder.response(env)
+    ripple = {pin: model.ripple_population(parameters, response[pin], env["temp"], env["vdd"])
+              for pin in ("vref", "vrefb")}
+
     print(f"vref_transistors_mv = {1e3 * transistors:.4f}")
     print(f"vref_model_mv = {1e3 * predicted:.4f}")
     print(f"agreement_mv = {1e3 * abs(predicted - transistors):.4f}")
@@ -287,6 +292,9 @@ def main():
     print(f"untrimmed_mean_model_pct = {100 * np.mean(untrimmed):.4f}")
     print(f"out_of_range_model_pct = {100 * np.mean(parts.codes < 0):.3f}")
     print(f"yield_pct = {100 * parts.yield_fraction():.2f}")
+    for pin, suffix in (("vref", ""), ("vrefb", "_vrefb")):
+        print(f"ripple{suffix}_p999_mv = {1e3 * np.quantile(ripple[pin], model.RIPPLE_QUANTILE):.4f}")
+        print(f"ripple{suffix}_median_model_mv = {1e3 * np.median(ripple[pin]):.4f}")
 
 
 if __name__ == "__main__":

@@ -239,9 +239,10 @@ def sigmas(coefficients, leg_gm, pair_gm, load_gm):
     mirror, amp = devices("tanrota_mirror"), devices("tanrota_amp")
     string, pnp = devices("tanrota_rstring"), project_file("ip/tanrota_pnp.spice").read_text()
 
-    # a leg is two devices in series, one long device for matching
-    width = mirror["xm0u"][0]
-    length = mirror["xm0u"][1] + mirror["xm0l"][1]
+    # a leg is two devices in series, each of two parallel halves, one long
+    # device for matching
+    width = mirror["xm0ua"][0] + mirror["xm0ub"][0]
+    length = mirror["xm0ua"][1] + mirror["xm0la"][1]
     leg = leg_gm * coefficients["pfet_lvt"] / math.sqrt(width * length)
 
     pair = coefficients["nfet"] / math.sqrt(amp["xm1"][0] * amp["xm1"][1])
@@ -484,3 +485,56 @@ def population(parameters, count=PARTS, seed=SEED):
             worst = np.maximum(worst, np.abs(vref / trim.TARGET_V - 1))
     worst[codes < 0] = np.inf
     return Population(untrimmed, codes, worst)
+
+
+# ---------------------------------------------------------------------------
+# Rotation ripple
+# ---------------------------------------------------------------------------
+
+RIPPLE_PARTS   = 100000
+RIPPLE_POINTS  = 600        # samples of one rotation cycle
+RIPPLE_QUANTILE = 0.999
+
+
+def staircase_ripple(levels, response):
+    """Peak-to-peak ripple at the output for each part, V.
+
+    levels holds [part, phase], the frozen-phase voltages at the selector in
+    the order of rotation, each held for a third of the cycle. response holds
+    the ladder's complex gain at harmonics 1 to K of the rotation frequency.
+    The staircase's Fourier coefficient at harmonic k is
+
+        c_k = sum_p v_p (exp(-j 2 pi k p / 3) - exp(-j 2 pi k (p + 1) / 3)) / (j 2 pi k)
+
+    and the output is the DC level plus 2 Re(c_k H_k exp(j k w t)) over k;
+    harmonics at multiples of three vanish.
+    """
+    levels = np.atleast_2d(np.asarray(levels, dtype=float))
+    response = np.asarray(response, dtype=complex)
+    if levels.shape[-1] != PHASES or levels.size == 0 or not np.all(np.isfinite(levels)):
+        raise ModelError("ripple needs finite levels of the three phases")
+    if response.ndim != 1 or response.size == 0 or not np.all(np.isfinite(response)):
+        raise ModelError("ripple needs a finite ladder response at one harmonic or more")
+
+    harmonics = np.arange(1, response.size + 1)
+    phases = np.arange(PHASES)
+    edges = (np.exp(-2j * np.pi * np.outer(harmonics, phases) / PHASES)
+             - np.exp(-2j * np.pi * np.outer(harmonics, phases + 1) / PHASES))
+    coefficients = levels @ (edges / (2j * np.pi * harmonics[:, None])).T
+
+    time = np.arange(RIPPLE_POINTS) / RIPPLE_POINTS
+    waves = np.exp(2j * np.pi * np.outer(harmonics, time))
+    output = 2 * np.real((coefficients * response) @ waves)
+    return output.max(axis=1) - output.min(axis=1)
+
+
+def phase_levels(parameters, temp, supply, code, sample):
+    """Frozen-phase VREF of every part, [part, phase]."""
+    return np.stack([phase_vref(parameters, phase, temp, supply, code, sample)
+                     for phase in range(PHASES)], axis=1)
+
+
+def ripple_population(parameters, response, temp, supply, count=RIPPLE_PARTS, seed=SEED):
+    """Ripple of count parts at the output, from their frozen phases and the ladder."""
+    sample = draw(parameters.sigma, count, seed)
+    return staircase_ripple(phase_levels(parameters, temp, supply, trim.MID_CODE, sample), response)

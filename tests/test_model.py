@@ -267,3 +267,70 @@ def test_sigmas_of_the_core():
     assert sigma["q8"] == pytest.approx(sigma["q1"] / math.sqrt(8))
     doubled = model.sigmas(model.kit_coefficients(), leg_gm=10.0, pair_gm=25.0, load_gm=50.0)
     assert doubled["offset"] > sigma["offset"]
+
+
+# ---------------------------------------------------------------------------
+# Rotation ripple
+# ---------------------------------------------------------------------------
+
+def rc_response(tau_cycles, count=400):
+    harmonics = np.arange(1, count + 1)
+    return 1 / (1 + 2j * np.pi * harmonics * tau_cycles)
+
+
+def rc_staircase(levels, tau_cycles, steps=300, cycles=40):
+    """The same staircase through one RC pole, by exact exponential steps."""
+    output, trace = 0.0, []
+    for _ in range(cycles):
+        for level in levels:
+            for step in range(1, steps + 1):
+                trace.append(level + (output - level) * math.exp(-step / (3 * steps * tau_cycles)))
+            output = trace[-1]
+    last = np.array(trace[-3 * steps:])
+    return last.max() - last.min()
+
+
+@pytest.mark.parametrize("levels", [(0.0, 1.0, 0.3), (0.3, 1.0, 0.0), (0.9, 0.905, 0.907)])
+def test_staircase_through_one_pole_matches_the_time_domain(levels):
+    expected = rc_staircase(levels, 0.2)
+    assert model.staircase_ripple([levels], rc_response(0.2))[0] == pytest.approx(expected, rel=0.01)
+
+
+def test_equal_phases_give_no_ripple():
+    assert model.staircase_ripple([[0.9, 0.9, 0.9]], rc_response(0.2))[0] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_ripple_scales_with_the_step_and_the_gain():
+    small = model.staircase_ripple([[0.0, 1e-3, 0.0]], rc_response(0.5))[0]
+    assert model.staircase_ripple([[0.0, 2e-3, 0.0]], rc_response(0.5))[0] == pytest.approx(2 * small)
+    assert model.staircase_ripple([[0.0, 1e-3, 0.0]], 2 * rc_response(0.5))[0] == pytest.approx(2 * small)
+
+
+def test_ripple_of_each_part_in_either_order():
+    response = rc_response(0.3)
+    parts = model.staircase_ripple([[0.0, 1e-3, 0.0], [0.0, 4e-3, 0.0]], response)
+    swapped = model.staircase_ripple([[0.0, 4e-3, 0.0], [0.0, 1e-3, 0.0]], response)
+    assert parts[1] == pytest.approx(4 * parts[0])
+    assert swapped[0] == pytest.approx(parts[1]) and swapped[1] == pytest.approx(parts[0])
+
+
+@pytest.mark.parametrize("levels, response", [
+    ([[0.9, float("nan"), 0.9]], [0.1]),
+    ([[0.9, 0.9]], [0.1]),
+    ([[0.9, 0.9, 0.9]], []),
+    ([[0.9, 0.9, 0.9]], [complex("nan")]),
+])
+def test_ripple_refuses_missing_or_garbled_input(levels, response):
+    with pytest.raises(model.ModelError):
+        model.staircase_ripple(levels, response)
+
+
+def test_ripple_population_follows_the_leg_sigma():
+    sigma = dict(ZERO_SIGMA, leg=0.0025)
+    response = rc_response(0.3, 60)
+    ripple = model.ripple_population(ideal_parameters(sigma=sigma), response, 27.0, 1.8, count=2000)
+    doubled = model.ripple_population(ideal_parameters(sigma=dict(sigma, leg=0.005)), response, 27.0, 1.8,
+                                      count=2000)
+    assert np.all(ripple > 0)
+    assert np.median(doubled) == pytest.approx(2 * np.median(ripple), rel=0.05)
+    assert model.ripple_population(ideal_parameters(), response, 27.0, 1.8, count=10).max() < 1e-9
