@@ -553,3 +553,24 @@ without the stop condition's monitors ran clean, so the jump depends on the
 step sequence. The settle bench now stops a run whose B node passes the
 supply and runs it again with a four times finer step, as the startup bench
 does.
+
+37. Mirror rows and the weight of a series leg
+==============================================
+
+Each mirror leg is two W 25 / L 12 devices in series on one gate. The row
+D 0u 1u 2u 2l 1l 0l D gave every leg the same centroid only if the upper
+and lower devices weigh equally in the leg current. A 1 mV shift of the
+gate at tt, 2.6 uA and the drain at 0.7 V moved the current by -0.216%
+through the upper device and by -0.406% through the lower one: the upper
+device sits in triode with 84 mV across it and the lower one is the
+saturated device. A linear gradient along the row therefore left a leg
+mismatch in proportion to the difference of the two weights.
+
+Each device is now two W 12.5 halves in parallel, and the legs sit in two
+rows, the upper devices as D 0u 1u 2u 2u 1u 0u D and the lower devices as
+D 0l 1l 2l 2l 1l 0l D. The upper devices and the lower devices then each
+share one centroid, whatever their weights. The gate area of a leg is
+unchanged, and the cell grew from 3259 to 3568 um2. The two halves of a
+device draw their mismatch apart, so the seeded figures after this change
+belong to a new sample. The planted layout fault of the mirror now names
+leg 1 where leg 0's second upper half belongs, which LVS refuses.
