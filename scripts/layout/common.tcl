@@ -57,3 +57,90 @@ proc finish {cell children} {
     }
     gds write $cell.gds
 }
+
+proc via23 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via2 $x $y
+}
+
+proc via34 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# substrate (psub) or well (nsub) tap strip, 0.41 um high, up to metal1
+proc tap {kind x0 y0 x1} {
+    set y1 [expr {$y0 + 0.41}]
+    foreach layer [list ${kind}diff locali metal1] {
+        rect $layer $x0 $y0 $x1 $y1
+    }
+    foreach layer [list ${kind}diffcont viali] {
+        rect $layer [expr {$x0 + 0.3}] [expr {$y0 + 0.12}] [expr {$x1 - 0.3}] [expr {$y1 - 0.12}]
+    }
+}
+
+# Stubs, tracks and trunks
+# A stub is metal1 from a device terminal to a via1 on a metal2 track at y1,
+# and a trunk is metal3 through the tracks of one net. A track is drawn by
+# tracks over every via that lands on it, so a net with no via has no track.
+proc stub {net x y0 y1} {
+    rect metal1 [expr {$x - 0.115}] [expr {min($y0, $y1)}] [expr {$x + 0.115}] [expr {max($y0, $y1)}]
+    via1 $x $y1
+    lappend ::span($net,$y1) $x
+}
+
+proc trunk {net x ys} {
+    set ys [lsort -real $ys]
+    rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
+    foreach y $ys {
+        via23 $x $y
+        lappend ::span($net,$y) $x
+    }
+}
+
+proc tracks {} {
+    foreach key [array names ::span] {
+        set y [lindex [split $key ,] end]
+        set xs [lsort -real $::span($key)]
+        rect metal2 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.15}]
+    }
+    array unset ::span
+}
+
+# A generated MOS (guard 0) with its gate contact on one side, t or b. The
+# generator moves the diffusion 0.155 um away from that side. Source and drain
+# stubs leave on the other side; terminals are {net track_y}, the gate's
+# {net track_y x_offset}, and an empty track leaves the terminal unwired.
+# A dummy has its gate joined to its left strip.
+proc mos {cell name x y l w side left right gate} {
+    place $cell $name $x $y
+    set half [expr {$l / 2.0}]
+    set xl [expr {$x - $half - 0.145}]
+    set xr [expr {$x + $half + 0.145}]
+    if {$side eq "t"} {
+        set edge [expr {$y - $w / 2.0 - 0.155}]
+        set inner [expr {$edge + 0.1}]
+        set bar [expr {$y + $w / 2.0 + 0.12}]
+        set join [list [expr {$y + $w / 2.0 - 0.455}] [expr {$bar + 0.115}]]
+    } else {
+        set edge [expr {$y + $w / 2.0 + 0.155}]
+        set inner [expr {$edge - 0.1}]
+        set bar [expr {$y - $w / 2.0 - 0.12}]
+        set join [list [expr {$bar - 0.115}] [expr {$y - $w / 2.0 + 0.455}]]
+    }
+    foreach terminal [list $left $right] sx [list $xl $xr] {
+        lassign $terminal net track
+        if {$track ne ""} {
+            stub $net $sx $inner $track
+        }
+    }
+    lassign $gate net track offset
+    if {$net eq "dummy"} {
+        rect metal1 [expr {$xl - 0.115}] [lindex $join 0] [expr {$x - $half + 0.3}] [lindex $join 1]
+    } elseif {$track ne ""} {
+        stub $net [expr {$x + $offset}] $bar $track
+    }
+    return [list $xl $xr $edge $bar]
+}
