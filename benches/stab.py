@@ -24,6 +24,9 @@ NAMES   = ("driver", "load", "probe")
 # The Miller capacitor must stay on the driver side. On the load side it
 # leaves the loop X, Cc, GP, core, X unbroken, which is positive feedback, and
 # the loop gain then has right-half-plane poles and no readable margin.
+# Output stage by device type and gate, since the extraction renumbers devices
+OUTPUT_STAGE = (("pfet", "X"), ("nfet", "NB"))
+
 PROBE_LINES = """* loop probe, voltage and current injection
 vloop GP GPO dc 0 ac {stab_voltage}
 iloop 0 GP dc 0 ac {stab_current}"""
@@ -42,10 +45,12 @@ def broken_amplifier(text):
     block = blocks[0]
     if re.search(r"\bGPO\b", block, re.IGNORECASE):
         raise spice.SimulationError("tanrota_amp already holds a node GPO")
-    for device in ("xm5", "xm6"):
-        block, count = re.subn(rf"(?im)^({device}\s+)GP(\s)", r"\1GPO\2", block)
+    for kind, gate in OUTPUT_STAGE:
+        block, count = re.subn(rf"(?im)^(x\w+\s+)(?:GP(\s+{gate}\s+\S+)|(\S+\s+{gate}\s+)GP)"
+                               rf"(\s+\S+\s+sky130_fd_pr__{kind}_01v8\w*\s)",
+                               lambda m: m[1] + (f"GPO{m[2]}" if m[2] else f"{m[3]}GPO") + m[4], block)
         if count != 1:
-            raise spice.SimulationError(f"tanrota_amp: drain of {device} on GP found {count} times")
+            raise spice.SimulationError(f"tanrota_amp: {kind} with gate {gate} on GP found {count} times")
     block, count = re.subn(r"(?im)^(x\w+\s+(?:\S+\s+)?)GP(\s+(?:\S+\s+)?sky130_fd_pr__cap_mim_m3_1\b)",
                            r"\1GPO\2", block)
     if count == 0:

@@ -553,3 +553,33 @@ without the stop condition's monitors ran clean, so the jump depends on the
 step sequence. The settle bench now stops a run whose B node passes the
 supply and runs it again with a four times finer step, as the startup bench
 does.
+
+37. Resistor units in the drawn amplifier and start-up
+=======================================================
+
+The bias resistor of the amplifier (four 317 um units) and the start-up's
+replica resistor (five 346 um units) would have been straight poly stripes
+over 300 um long. Both are now drawn as equal units in one generated array,
+20 units of 63.4 um for the bias resistor beside the zero resistor (63 um
+became 63.4 um, 0.6% more), and 25 units of 69.2 um for the replica. The
+schematics list the same units, so LVS matches device for device and needs
+no series merge.
+
+38. Loop probe on the extracted amplifier
+=========================================
+
+Magic renumbers the devices of an extraction, so the stab bench no longer
+found the output stage by the names xm5 and xm6 and stopped. It now finds
+the two devices by type and gate (the PMOS driven by X and the NMOS driven
+by NB, each with a drain on GP), which serves the schematic and the
+extraction alike. The phase margin at tt moved from 69.96 to 71.47 degrees
+with the drawn amplifier and start-up.
+
+39. Planted Miller fault on a drawn amplifier
+=============================================
+
+A slip in the layout alone (the Miller capacitor's plates on X) makes
+``signoff extract`` refuse the cell, so ``make models`` stops before any
+simulation. The planted fault therefore moves the capacitor's via onto the
+X trunk in the layout script and makes the same change in the schematic,
+so that the extraction matches and the stab bench sees the lost zero.
