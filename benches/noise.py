@@ -29,15 +29,35 @@ LONE_BIAS = 0.9                  # V, at VREF like the ladder
 TOLERANCE = 0.10                 # of 4kTR
 
 # The amplifier's input pair (gates on A and B, bulk at ground) and the trim
-# tree's output switch (source on TAP) are schematic in every run. Their
-# terminal voltages are read after the noise run, so that the operating point
-# that the noise analysis solved for itself is checked, not only the one
-# before it.
-PAIR_A   = "m.xdut.xcore.xamp.xm1.msky130_fd_pr__nfet_01v8"
-PAIR_B   = "m.xdut.xcore.xamp.xm2.msky130_fd_pr__nfet_01v8"
-TAP_GATE = "m.xdut.xcore.xtrim.x5_0_0n.msky130_fd_pr__nfet_01v8_lvt"
-PROBES   = tuple(f"@{device}[{part}]" for device in (PAIR_A, PAIR_B, TAP_GATE) for part in ("vgs", "vbs"))
+# tree's output switch (on TAP) are read after the noise run, so that the
+# operating point that the noise analysis solved for itself is checked, not
+# only the one before it. The drawn cells are extracted, whose devices Magic
+# renumbers, so each device is found by its model and its nets.
+PAIR_A   = ("tanrota_amp", "sky130_fd_pr__nfet_01v8", "gate", "INN")
+PAIR_B   = ("tanrota_amp", "sky130_fd_pr__nfet_01v8", "gate", "INP")
+TAP_GATE = ("tanrota_trim", "sky130_fd_pr__nfet_01v8_lvt", "channel", "OUT")
+INSTANCE = {"tanrota_amp": "xdut.xcore.xamp", "tanrota_trim": "xdut.xcore.xtrim"}
 VREF_TAP = 1e-3                  # V, VREF against TAP at DC
+
+
+def device_probe(text, cell, model, terminal, net):
+    """The first device of a model in a cell whose gate, or drain or source, is net.
+
+    Returns its name and whether net is its drain, since an extraction may
+    give either end of a switch as the source.
+    """
+    block = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends\b", text)
+    if not block:
+        raise spice.SimulationError(f"no subcircuit {cell} in the netlist")
+    for line in block[1].splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[5].lower() != model:
+            continue
+        drain, gate, source = (word.upper() for word in words[1:4])
+        if (gate == net) if terminal == "gate" else (net in (drain, source)):
+            return f"m.{INSTANCE[cell]}.{words[0].lower()}.m{model}", drain == net
+    raise spice.SimulationError(f"{cell}: no {model} with its {terminal} on {net}")
+
 
 ESTIMATE = ("* Estimate: ngspice has no periodic noise analysis and its devices are silent in "
             "transient, so the noise of the rotating reference is estimated from .noise of the "
@@ -105,7 +125,7 @@ def lone_ratio(env):
 # Frozen phases
 # ---------------------------------------------------------------------------
 
-def phase_noise(run, phase, env):
+def phase_noise(run, phase, env, devices):
     """VREF and the output spectrum of one frozen phase, operating point checked."""
     vref = run.point(phase, spice.MID_CODE, env["vdd"], env["temp"])
     path = env["folder"] / f"noise_p{phase}.txt"
@@ -116,11 +136,13 @@ def phase_noise(run, phase, env):
                             f"noise v(vref) vdd {SWEEP}", "setplot previous",
                             f"wrdata {path.name} onoise_spectrum"])
     noise.sparse_solver(log)
-    values = dict(zip(PROBES, run.session.values([f"option gmin={runs.GMIN}"], PROBES)))
+    (pair_a, _), (pair_b, _), (tap_gate, tap_is_drain) = devices
+    probes = [f"@{device}[{part}]" for device, _ in devices for part in ("vgs", "vbs", "vds")]
+    values = dict(zip(probes, run.session.values([f"option gmin={runs.GMIN}"], probes)))
 
-    node_a = values[f"@{PAIR_A}[vgs]"] - values[f"@{PAIR_A}[vbs]"]
-    node_b = values[f"@{PAIR_B}[vgs]"] - values[f"@{PAIR_B}[vbs]"]
-    tap = -values[f"@{TAP_GATE}[vbs]"]
+    node_a = values[f"@{pair_a}[vgs]"] - values[f"@{pair_a}[vbs]"]
+    node_b = values[f"@{pair_b}[vgs]"] - values[f"@{pair_b}[vbs]"]
+    tap = -values[f"@{tap_gate}[vbs]"] + (values[f"@{tap_gate}[vds]"] if tap_is_drain else 0.0)
     if not runs.valid(tap, node_a, node_b) or abs(tap - vref) > VREF_TAP:
         raise spice.SimulationError(f"phase {phase}: the noise run solved another operating point "
                                     f"(A {node_a:.4f} V, B {node_b:.4f} V, TAP {tap:.4f} V, "
@@ -145,10 +167,12 @@ def main():
                                     f"at {SPOT_HZ:g} Hz, so its body noise is not modelled")
 
     netlist = noisy_netlist(env)
+    text = netlist.read_text()
+    devices = [device_probe(text, *found) for found in (PAIR_A, PAIR_B, TAP_GATE)]
     spot, band = [], []
     with runs.FrozenRun(env, "noise", netlist) as run:
         for phase in range(3):
-            vref, frequency, density = phase_noise(run, phase, env)
+            vref, frequency, density = phase_noise(run, phase, env, devices)
             spot.append(1e6 * noise.density_at(frequency, density, SPOT_HZ))
             band.append(1e6 * noise.rms_over(frequency, density, *BAND_HZ))
             print(f"vref_p{phase}_v = {vref:.5f}")
