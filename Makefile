@@ -17,7 +17,7 @@ netlists:
 
 # simulated cells with the poly resistor's body TC restored; the drawn cells
 # that hold it are taken from their extractions
-EXTRACTED :=
+EXTRACTED := tanrota_filter
 
 models: layout
 	for cell in $(EXTRACTED); do signoff extract signoff/tanrota_drawn.toml $$cell || exit 1; done
@@ -62,7 +62,7 @@ startup-slow:
 .PHONY: layout layout-png
 
 PDK_ROOT ?= /opt/pdk
-DRAWN    := tanrota_mirror tanrota_switch tanrota_pnp
+DRAWN    := tanrota_mirror tanrota_switch tanrota_pnp tanrota_filter
 
 layout: $(addprefix layout-,$(DRAWN))
 

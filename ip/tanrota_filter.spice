@@ -36,8 +36,4 @@ xr2g f2f f2g VSS sky130_fd_pr__res_xhigh_po w=0.69 l=202.9
 xr2h f2g OUT VSS sky130_fd_pr__res_xhigh_po w=0.69 l=202.9
 xc2  OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
 
-* estimated wire loads
-cwm  MID VSS 20f
-cwo  OUT VSS 20f
-
 .ends tanrota_filter
