@@ -72,19 +72,4 @@ xmf  DF G VREFB VSS sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 ad=11.6 as=11.6 pd=80
 xmfe DF ENB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; supply switch, wide: at 100 uA a W 10 switch's drop followed VDD
 xmsk VREFB NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 x bias, standing 0.93 uA
 
-* estimated wire loads
-cwg   G    VSS 10f
-cwd1  D1   VSS 5f
-cwt   TAIL VSS 5f
-cwc1  C1   VSS 5f
-cwc2  C2   VSS 5f
-cwf1  F1   VSS 5f
-cwf2  F2   VSS 5f
-cwn3  N3   VSS 5f
-cwn4  N4   VSS 5f
-cwnb  NB   VSS 5f
-cwnh  NBH  VSS 5f
-cwnc  NBC  VSS 5f
-cwdf  DF   VSS 10f
-
 .ends tanrota_buffer
