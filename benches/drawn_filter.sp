@@ -5,12 +5,13 @@ Tanrota drawn ripple filter testbench
 
 * source and load
 * The trim tree's tap drives IN, about 0.3 MOhm at its worst code, which is
-* left out so that the figure is the ladder's own. OUT feeds only the gate
-* of the buffer's input device. With the loop closed its source follows, so
-* about 10 fF remains (the gate-drain overlap of W 30 into a cascoded drain
-* and its share of the wiring).
+* left out so that the figure is the ladder's own. OUT feeds only the gates
+* of the buffer's input pair, whose source and FB follow VREF in the closed
+* loop. The load is what does not follow: 27 fF of shielded wiring and gate
+* fringe in the buffer's extraction and about 7 fF of overlap into the
+* cascoded drains.
 Vin  in  0 dc 0.9 ac 1
-Cl   out 0 10f
+Cl   out 0 35f
 Vss  vss 0 0
 
 Xdut in out vss tanrota_filter

@@ -553,3 +553,48 @@ without the stop condition's monitors ran clean, so the jump depends on the
 step sequence. The settle bench now stops a run whose B node passes the
 supply and runs it again with a four times finer step, as the startup bench
 does.
+
+37. Drawing the ripple filter
+=============================
+
+The kit's MIM generator refuses units over 30 um, and the filter's 2 pF
+units are 31.6 um square (the buffer's are 35 um). The generator draws them
+when its own ``wmax`` and ``lmax`` are raised, and both decks pass them, so
+the sizes in ip/ stand.
+
+The extraction carries more capacitance on MID and OUT than the 20 fF
+estimates that it replaced: 1.69 pF on MID and 138 fF on OUT. Of MID's,
+0.95 pF is Magic counting each top plate's metal4 over the metal3 bottom
+plate as wiring (87 fF a 2 pF unit, 4.4%, the same on a lone unit),
+although the cap_mim_m3_1 model already holds it and the capm plate lies
+between them. The rest is real: 0.74 pF from the metal5 VSS plane over the
+top plates, and on OUT the shielded metal2 run of about 200 um beside the
+resistors. The plane stays, because at the extracted 0.075 fF/um2 a minimum
+metal5 line crossing one top plate would couple about 4 fF, over twice
+what the ripple margin allows. At 27 C the ladder attenuates 33.3 kHz by
+16.2 dB at tt against 14.9 dB from its schematic. Settling at tt moved from
+177.5 to 189.1 us with the filter alone extracted (190.5 us with the buffer
+too), and at ss_cold from 239.5 to 259.0 us, which still leaves 41 us
+against the 300 us limit.
+
+The first drawing failed DRC where via2 sat on a via1 pad. The via1 pad's
+metal2 is 0.26 um tall, short of via2's enclosure in one direction, and the
+metal3 pad of a lone via stack was under the minimum area. Every via2 now
+has a square 0.4 um metal2 pad, and a stack through the metal3 plane a
+0.6 um metal3 pad in a 1.6 um hole.
+
+38. Drawing the output buffer
+=============================
+
+The input pair is drawn as four units of two fingers (W 7.5, L 6) in the
+order D A B B A D, with dummies whose every terminal is on VSS. The
+follower and its supply switch are four fingers of W 10, which keeps the
+rows about 10 um tall. LVS merges the parallel fingers, so the schematic
+keeps one device each, but the simulated extraction holds every finger, so
+the note on the follower's single device no longer saves simulation time.
+
+The planted fault buffer_sense_at_gate patched the schematic, which the
+reference no longer simulates once the buffer is drawn. It is now a patch
+of the layout script that takes the gates of xm2's two units from G. A
+second fault crosses the quad's gates between VREF and FB, and LVS of the
+drawn configuration catches it.

@@ -23,6 +23,13 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# via2 with square metal2 and metal3 pads, for the long enclosure rules
+proc via2_pad {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via2 $x $y
+}
+
 # via3 and via4 at their Magic sizes, with pads on both metals
 proc via3 {x y} {
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]

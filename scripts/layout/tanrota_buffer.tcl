@@ -39,13 +39,6 @@ proc contacts {cell} {
     return [list [lsort -real -index 0 $strips] [lsort -real -index 0 $gates] $rings $bbox]
 }
 
-# via2 with square metal2 and metal3 pads
-proc via2_pad {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via2 $x $y
-}
-
 proc tap_strip {diff contact x0 y0 x1 y1} {
     foreach layer [list $diff locali] {
         rect $layer $x0 $y0 $x1 $y1
@@ -110,10 +103,12 @@ proc draw_buffer {} {
     set pitch 0.8
 
     # devices, one cell for each size
+    # The native follower keeps the generator's own thick-oxide tap ring, which
+    # meets its marker and well rules, and 3 um clear of the thin devices.
     foreach {name generator w l nf row strips gate} $::buffer_devices {
         set key ${generator}_${w}_${l}_$nf
         if {![info exists made($key)]} {
-            set cell tanrota_buffer_[string map {. p} [string range $key 0 end]]
+            set cell tanrota_buffer_[string map {. p} $key]
             if {$generator eq "nfet_03v3_nvt"} {
                 device $cell sky130_fd_pr__$generator w $w l $l nf $nf guard 1 topc 0 botc 1 viagl 100
             } elseif {$row eq "n"} {
@@ -205,7 +200,7 @@ proc draw_buffer {} {
         via1 $gx $ty
         lappend taps($zone,$gate) $gx
 
-        # the native device's own tap ring, tied up to the VSS track
+        # native device's tap ring to the VSS track
         if {$generator eq "nfet_03v3_nvt"} {
             set ring [lindex [lsort -real -index 0 $rings] 0]
             set rx [expr {$ox + ([lindex $ring 0] + [lindex $ring 2]) / 2}]

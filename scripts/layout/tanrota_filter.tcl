@@ -20,12 +20,6 @@ proc half_height {cell} {
     return [expr {$top * 0.005}]
 }
 
-# via2 with a square metal2 pad, which the long enclosure rule needs
-proc via2_pad {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via2 $x $y
-}
-
 # metal2 up to metal4 through a hole in the metal3 plane
 proc riser {x y} {
     hole metal3 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
