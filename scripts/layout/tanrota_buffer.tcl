@@ -265,6 +265,22 @@ proc draw_buffer {} {
         }
     }
 
+    # inner nets named on their first track, so that a bench can probe them
+    # even in a layout that no longer matches the schematic
+    set named [dict keys $pins]
+    foreach zone {ngate nstrip pstrip pgate} {
+        foreach group $tracks($zone) {
+            foreach net $group {
+                if {$net in $named || ![info exists taps($zone,$net)]} continue
+                set x0 [lindex [lsort -real $taps($zone,$net)] 0]
+                set ty $ytrack($zone,$net)
+                box values [um [expr {$x0 - 0.1}]] [um [expr {$ty - 0.1}]] [um [expr {$x0 + 0.1}]] [um [expr {$ty + 0.1}]]
+                label $net c metal2
+                lappend named $net
+            }
+        }
+    }
+
     # metal3 VSS shield over VREF and the input quad
     set shield [expr {[lindex $origin(xdr) 0] + 8.0}]
     rect metal3 0.0 0.5 $shield [expr {$ygate(n) + $top(n)}]

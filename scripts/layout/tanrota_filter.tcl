@@ -154,6 +154,10 @@ proc draw_filter {} {
         via4 $x $y
     }
 
+    # MID named for the benches' probes
+    box values [um 40.0] [um 4.5] [um 41.0] [um 5.5]
+    label MID c metal4
+
     # ports
     pin IN  metal2 0.0 [expr {$ymid - 0.2}] 0.5 [expr {$ymid + 0.2}]
     pin OUT metal2 [expr {$xout - 0.2}] [expr {$height - 0.5}] [expr {$xout + 0.2}] $height
