@@ -590,8 +590,10 @@ The input pair is drawn as four units of two fingers (W 7.5, L 6) in the
 order D A B B A D, with dummies whose every terminal is on VSS. The
 follower and its supply switch are four fingers of W 10, which keeps the
 rows about 10 um tall. LVS merges the parallel fingers, so the schematic
-keeps one device each, but the simulated extraction holds every finger, so
-the note on the follower's single device no longer saves simulation time.
+keeps one device each, but the simulated extraction holds every finger and
+about 160 wiring capacitors. With both cells extracted the runs at tt took
+more CPU time: rotate 58.6 s against 51.6 s, settle 248.6 s against
+212.8 s and trim 18.6 s against 14.3 s, while psrr was unchanged.
 
 The planted fault buffer_sense_at_gate patched the schematic, which the
 reference no longer simulates once the buffer is drawn. It is now a patch

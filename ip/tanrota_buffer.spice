@@ -68,7 +68,7 @@ xmgo G ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 * output
 * A native follower: its body sits at VSS, 0.9 V below its source, which an
 * lvt device could not carry at 100 uA and ss, -40 C.
-xmf  DF G VREFB VSS sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; one device, which simulates faster than four of W 10
+xmf  DF G VREFB VSS sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; drawn as four fingers of W 10
 xmfe DF ENB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; supply switch, wide: at 100 uA a W 10 switch's drop followed VDD
 xmsk VREFB NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 x bias, standing 0.93 uA
 
