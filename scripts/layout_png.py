@@ -17,10 +17,12 @@ PICTURES = {
     "pnp":       ("build/layout/tanrota_pnp.gds", "doc/layout_pnp.png", 640, True),
     "amp":       ("build/layout/tanrota_amp.gds", "doc/layout_amp.png", 640, True),
     "startup":   ("build/layout/tanrota_startup.gds", "doc/layout_startup.png", 640, True),
+    "filter":    ("build/layout/tanrota_filter.gds", "doc/layout_filter.png", 640, True),
+    "buffer":    ("build/layout/tanrota_buffer.gds", "doc/layout_buffer.png", 640, True),
     "sequencer": ("build/flow/results/sky130hd/tanrota_sequencer/base/6_final.gds",
                   "doc/flow_sequencer.png", 480, False),
 }
-DRAWN      = ["mirror", "switch", "pnp", "amp", "startup"]
+DRAWN      = ["mirror", "switch", "pnp", "amp", "startup", "filter", "buffer"]
 MAX_HEIGHT = 640
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                           "sky130A/libs.tech/klayout/tech/sky130A.lyp")
