@@ -251,8 +251,8 @@ def sigmas(coefficients, leg_gm, pair_gm, load_gm):
     def group(prefix):
         return [size for name, size in string.items() if re.fullmatch(prefix + r"\d+", name)]
 
-    # R1, two by two equal segments, spreads as four in series
-    r1 = series_sigma(coefficients, [size for name, size in string.items() if re.fullmatch(r"xr1[a-d]", name)])
+    # R1, parallel strings of equal units, spreads as all of them in series
+    r1 = series_sigma(coefficients, [size for name, size in string.items() if re.fullmatch(r"xr1[a-c]\d+", name)])
     arrays = len(re.findall(r"^xq2\w+", pnp, re.M))
     return {"leg": leg, "offset": offset, "q1": coefficients["pnp_is"],
             "q8": coefficients["pnp_is"] / math.sqrt(arrays),
