@@ -62,7 +62,7 @@ startup-slow:
 .PHONY: layout layout-png
 
 PDK_ROOT ?= /opt/pdk
-DRAWN    := tanrota_mirror tanrota_switch tanrota_pnp
+DRAWN    := tanrota_mirror tanrota_switch tanrota_pnp tanrota_rstring tanrota_trim
 
 layout: $(addprefix layout-,$(DRAWN))
 

@@ -9,7 +9,6 @@ import sys
 
 LEVELS    = 6
 TAPS      = 1 << LEVELS
-WIRE_FF   = 2
 DIFFUSION = 0.29
 
 # device sizes in um
@@ -60,13 +59,6 @@ def netlist(name):
                 lines.append(mos(label + "n", tap, on_n, out, "VSS", GATE_N))
                 lines.append(mos(label + "p", tap, on_p, out, "VDD", GATE_P))
 
-    # estimated wire load
-    lines.append("")
-    lines.append(f"* estimated wire load, {WIRE_FF} fF per tree node")
-    for level in range(LEVELS - 1):
-        for index in range(TAPS >> (level + 1)):
-            net = node(level, index)
-            lines.append(f"Cwire_{net:<10} {net:<10} VSS {WIRE_FF}f")
 
     ports = ([f"T{tap}" for tap in range(TAPS)]
              + [f"TRIM[{bit}]" for bit in range(LEVELS)] + ["OUT", "VDD", "VSS"])
