@@ -17,7 +17,7 @@ netlists:
 
 # simulated cells with the poly resistor's body TC restored; the drawn cells
 # that hold it are taken from their extractions
-EXTRACTED :=
+EXTRACTED := tanrota_rstring
 
 models: layout
 	for cell in $(EXTRACTED); do signoff extract signoff/tanrota_drawn.toml $$cell || exit 1; done

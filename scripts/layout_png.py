@@ -15,10 +15,12 @@ PICTURES = {
     "mirror":    ("build/layout/tanrota_mirror.gds", "doc/layout_mirror.png", 640, True),
     "switch":    ("build/layout/tanrota_switch.gds", "doc/layout_switch.png", 640, True),
     "pnp":       ("build/layout/tanrota_pnp.gds", "doc/layout_pnp.png", 640, True),
+    "rstring":   ("build/layout/tanrota_rstring.gds", "doc/layout_rstring.png", 640, False),
+    "trim":      ("build/layout/tanrota_trim.gds", "doc/layout_trim.png", 640, False),
     "sequencer": ("build/flow/results/sky130hd/tanrota_sequencer/base/6_final.gds",
                   "doc/flow_sequencer.png", 480, False),
 }
-DRAWN      = ["mirror", "switch", "pnp"]
+DRAWN      = ["mirror", "switch", "pnp", "rstring", "trim"]
 MAX_HEIGHT = 640
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                           "sky130A/libs.tech/klayout/tech/sky130A.lyp")
