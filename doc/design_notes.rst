@@ -553,3 +553,68 @@ without the stop condition's monitors ran clean, so the jump depends on the
 step sequence. The settle bench now stops a run whose B node passes the
 supply and runs it again with a four times finer step, as the startup bench
 does.
+
+37. Resistor string in whole units
+==================================
+
+R2a and R2b ended in a half unit (l 31.5 um) and the R3 base in a 49.84 um
+tail, so these three pieces matched no other unit. The string is now cut from
+one unit, w 2.85 um and l 16.59 um (11.92 kOhm with heads). R1 is three
+parallel strings of 11 units, R2a and R2b are 35 units each and the R3 base
+is 25. Among cuts of R1 up to 12 in series by 12 in parallel, two sets of
+ratios lie near the centred 9.517 and 6.817: 9.545 and 6.818 (R1 of 11 by 3
+or 11 by 5), and 9.500 with base/R1 0.24% off (R1 of 6, 10 or 12 in series,
+on a unit of about 10 um). The cut of 11 by 3 keeps the resistance and area
+of R2 and the base, and gives R1 2.2 times its old area, so the model's R1
+term fell from 0.71 to 0.47 mV at tt.
+
+The larger R2/R1 moved the trim bench at tt (nominal, schematic) from 10.41
+to 12.16 ppm/C of box TC. The untrimmed error moved from +0.139% to -0.020%,
+and the rotating VREF at code 32 from 0.9010 to 0.8996 V with the string
+extracted, because the larger R2 passes a little less CTAT current. Span and
+step did not move (-4.38/+4.24% and 0.137%).
+
+The four unit counts are odd, so no row of 128 can hold every resistor
+symmetric about its centre. The row is a mirror image except for one unit of
+each resistor, and those four take the middle places. Every centroid lies
+within 0.043 of a pitch (0.14 um) of the centre.
+
+38. Drawing the resistor string
+===============================
+
+The first extraction shorted B to T0. T0 runs from its track above the row
+down to the trim row on metal3, and the via stack at the top carried a via1
+pad that touched the metal1 stub of the next unit, whose head goes to B. Only
+via2 is needed there, and the via1 now sits at the bottom of the drop alone.
+
+Each trim unit stands on its side, so that the row carries current along its
+length and every junction drops one metal1 tap to the tree's edge. At a
+6.0 um pitch Magic found 252 met1.3a errors, because the tap ran 0.22 um from
+the heads' wide metal1 below the junction's bridge. The pitch is now 6.2 um,
+and the bridge covers the whole height of the heads. The tree uses the same
+pitch.
+
+signoff refuses a drawn row whose deck never uses ``{vdd}`` unless the row's
+reason says that the circuit has no supply. The string's row gives that
+reason, as the PNP array's does.
+
+39. Drawing the trim tree
+=========================
+
+Magic found 756 met1.2 errors and the kit's deck 126 m1.2 errors at the gate
+stubs. The 0.23 um stubs met gate contacts 0.29 and 0.31 um wide and 0.26 um
+via pads, which left notches 0.015 to 0.04 um wide. The stubs are now
+0.31 um wide.
+
+The tree's resistance from tap to OUT is 13.7 and 17.7 kOhm at tt (codes 0
+and 63), 89.4 and 73.6 kOhm at ss_cold and 7.8 and 8.6 kOhm at ff_hot, with
+the taps at 0.86 and 0.94 V. The schematic gives the same values, since the
+extraction adds capacitance only. At ss_cold and 1.62 V both halves of each
+gate are weak near 0.86 V, so the drawn row's limit is taken from the ladder
+budget (120 kOhm, 15% of the first 0.8 MOhm resistor) rather than from a
+switch budget like that of the mirror legs.
+
+In the testbenches' control blocks, ``>=`` and ``<`` are taken as output
+redirections, so the worst figure is chosen with ``if`` and ``gt``. Each
+``op`` opens a new plot, so the second operating point reads the first one's
+result as ``op1.ron0_kohm``.
