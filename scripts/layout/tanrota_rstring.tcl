@@ -161,7 +161,7 @@ proc draw_rstring {} {
     # trim row, TOP at the right end, dummies at both ends
     for {set k -1} {$k <= 64} {incr k} {
         set x [expr {$::tap_x + $::tap_pitch * ($k + 0.5)}]
-        place_turned_unit $k $x
+        turned tanrota_rstring_trim trim[expr {$k + 1}] $x $::trim_y
     }
 
     # junctions T0 to T63 and TOP, each with its stub to the bottom edge
@@ -200,11 +200,6 @@ proc draw_rstring {} {
     }
 
     finish tanrota_rstring {tanrota_rstring_unit tanrota_rstring_trim}
-}
-
-proc place_turned_unit {k x} {
-    set name [expr {$k < 0 || $k > 63 ? "trim_dummy[expr {$k < 0 ? 0 : 1}]" : "trim$k"}]
-    turned tanrota_rstring_trim $name $x $::trim_y
 }
 
 draw_rstring
