@@ -618,3 +618,41 @@ In the testbenches' control blocks, ``>=`` and ``<`` are taken as output
 redirections, so the worst figure is chosen with ``if`` and ``gt``. Each
 ``op`` opens a new plot, so the second operating point reads the first one's
 result as ``op1.ron0_kohm``.
+
+40. Supply tone through the trim tree's wiring
+==============================================
+
+With the tree extracted, the rejection of the 10 kHz supply tone at tt fell
+from 50.7 to 48.1 dB at VREF (29.1 to 39.3 uV of tone) and from 45.0 to
+44.3 dB at VREFB. The re-cut string alone, as a schematic, left it at
+50.8 dB. The extraction gives the tree's nodes and taps 135 fF to VDD and
+56 fF to trimb0 to trimb4, which sit at VDD at code 32. Most of it comes from
+the metal2 straps, which cross the PMOS rows' n-wells, guard rings and VDD
+bars. At code 32 every even gate is on, so half of the tree hangs on the
+taps, whose impedance to ground is that of the R3 string, about 0.3 MOhm.
+The schematic's 2 fF a node went to VSS, so it could not show this. With
+both cells extracted, ss_cold gives 47.2 dB at VREF and 44.6 dB at VREFB
+(49.0 and 44.8 dB before), and ff_hot 47.9 and 43.3 dB (49.1 and 43.9 dB
+before), against 40 dB. The tree was left as drawn. Straps clear of the
+n-wells would take off part of that capacitance.
+
+41. Simulation time of the whole-unit string
+============================================
+
+The whole-unit string holds 192 resistors in place of 95, and each is the
+corrected copy of the kit's subcircuit with its behavioural body. The rotate
+bench at tt took 44 and 50 CPU-seconds (two runs) with the old string, 75 s on the
+re-cut schematic and 109 s with the string and the tree extracted (80 s
+with the tree alone, 90 s with the string alone). The extractions add about 1,700
+wiring capacitors. The psrr bench at tt rose from 138 to 231 CPU-seconds
+with the re-cut alone and stayed near it extracted (232 s). The number of
+time points did not change (3,437 against 3,442 in the rotate run), so the
+cost is in each point.
+
+A cut with fewer units keeps the same ratios. R1 is seven units (three in
+parallel, in series with two single units and a series pair, all three in
+parallel, 11/15 of a unit), R2a and R2b are seven units each, and the base is
+five, on a unit of l 83.2 um. That is 26 units in place of 128, with R1's sigma
+0.124% against 0.117%, by the model's formula with each unit weighted by its
+share of the power. It was not taken, since R1 is then a network of unequal
+branches, and the shorter row no longer matches the 64-unit trim row.
