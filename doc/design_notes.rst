@@ -651,3 +651,106 @@ reference no longer simulates once the buffer is drawn. It is now a patch
 of the layout script that takes the gates of xm2's two units from G. A
 second fault crosses the quad's gates between VREF and FB, and LVS of the
 drawn configuration catches it.
+
+43. Resistor string in whole units
+==================================
+
+R2a and R2b ended in a half unit (l 31.5 um) and the R3 base in a 49.84 um
+tail, so these three pieces matched no other unit. The string is now cut from
+one unit, w 2.85 um and l 16.59 um (11.92 kOhm with heads). R1 is three
+parallel strings of 11 units, R2a and R2b are 35 units each and the R3 base
+is 25. Among cuts of R1 up to 12 in series by 12 in parallel, two sets of
+ratios lie near the centred 9.517 and 6.817: 9.545 and 6.818 (R1 of 11 by 3
+or 11 by 5), and 9.500 with base/R1 0.24% off (R1 of 6, 10 or 12 in series,
+on a unit of about 10 um). The cut of 11 by 3 keeps the resistance and area
+of R2 and the base, and gives R1 2.2 times its old area, so the model's R1
+term fell from 0.71 to 0.47 mV at tt.
+
+The larger R2/R1 moved the trim bench at tt (nominal, schematic) from 10.41
+to 12.16 ppm/C of box TC. The untrimmed error moved from +0.139% to -0.020%,
+and the rotating VREF at code 32 from 0.9010 to 0.8996 V with the string
+extracted, because the larger R2 passes a little less CTAT current. Span and
+step did not move (-4.38/+4.24% and 0.137%).
+
+The four unit counts are odd, so no row of 128 can hold every resistor
+symmetric about its centre. The row is a mirror image except for one unit of
+each resistor, and those four take the middle places. Every centroid lies
+within 0.043 of a pitch (0.14 um) of the centre.
+
+44. Drawing the resistor string
+===============================
+
+The first extraction shorted B to T0. T0 runs from its track above the row
+down to the trim row on metal3, and the via stack at the top carried a via1
+pad that touched the metal1 stub of the next unit, whose head goes to B. Only
+via2 is needed there, and the via1 now sits at the bottom of the drop alone.
+
+Each trim unit stands on its side, so that the row carries current along its
+length and every junction drops one metal1 tap to the tree's edge. At a
+6.0 um pitch Magic found 252 met1.3a errors, because the tap ran 0.22 um from
+the heads' wide metal1 below the junction's bridge. The pitch is now 6.2 um,
+and the bridge covers the whole height of the heads. The tree uses the same
+pitch.
+
+signoff refuses a drawn row whose deck never uses ``{vdd}`` unless the row's
+reason says that the circuit has no supply. The string's row gives that
+reason, as the PNP array's does.
+
+45. Drawing the trim tree
+=========================
+
+Magic found 756 met1.2 errors and the kit's deck 126 m1.2 errors at the gate
+stubs. The 0.23 um stubs met gate contacts 0.29 and 0.31 um wide and 0.26 um
+via pads, which left notches 0.015 to 0.04 um wide. The stubs are now
+0.31 um wide.
+
+The tree's resistance from tap to OUT is 13.7 and 17.7 kOhm at tt (codes 0
+and 63), 89.4 and 73.6 kOhm at ss_cold and 7.8 and 8.6 kOhm at ff_hot, with
+the taps at 0.86 and 0.94 V. The schematic gives the same values, since the
+extraction adds capacitance only. At ss_cold and 1.62 V both halves of each
+gate are weak near 0.86 V, so the drawn row's limit is taken from the ladder
+budget (120 kOhm, 15% of the first 0.8 MOhm resistor) rather than from a
+switch budget like that of the mirror legs.
+
+In the testbenches' control blocks, ``>=`` and ``<`` are taken as output
+redirections, so the worst figure is chosen with ``if`` and ``gt``. Each
+``op`` opens a new plot, so the second operating point reads the first one's
+result as ``op1.ron0_kohm``.
+
+46. Supply tone through the trim tree's wiring
+==============================================
+
+With the tree extracted, the rejection of the 10 kHz supply tone at tt fell
+from 50.7 to 48.1 dB at VREF (29.1 to 39.3 uV of tone) and from 45.0 to
+44.3 dB at VREFB. The re-cut string alone, as a schematic, left it at
+50.8 dB. The extraction gives the tree's nodes and taps 135 fF to VDD and
+56 fF to trimb0 to trimb4, which sit at VDD at code 32. Most of it comes from
+the metal2 straps, which cross the PMOS rows' n-wells, guard rings and VDD
+bars. At code 32 every even gate is on, so half of the tree hangs on the
+taps, whose impedance to ground is that of the R3 string, about 0.3 MOhm.
+The schematic's 2 fF a node went to VSS, so it could not show this. With
+both cells extracted, ss_cold gives 47.2 dB at VREF and 44.6 dB at VREFB
+(49.0 and 44.8 dB before), and ff_hot 47.9 and 43.3 dB (49.1 and 43.9 dB
+before), against 40 dB. The tree was left as drawn. Straps clear of the
+n-wells would take off part of that capacitance.
+
+47. Simulation time of the whole-unit string
+============================================
+
+The whole-unit string holds 192 resistors in place of 95, and each is the
+corrected copy of the kit's subcircuit with its behavioural body. The rotate
+bench at tt took 44 and 50 CPU-seconds (two runs) with the old string, 75 s on the
+re-cut schematic and 109 s with the string and the tree extracted (80 s
+with the tree alone, 90 s with the string alone). The extractions add about 1,700
+wiring capacitors. The psrr bench at tt rose from 138 to 231 CPU-seconds
+with the re-cut alone and stayed near it extracted (232 s). The number of
+time points did not change (3,437 against 3,442 in the rotate run), so the
+cost is in each point.
+
+A cut with fewer units keeps the same ratios. R1 is seven units (three in
+parallel, in series with two single units and a series pair, all three in
+parallel, 11/15 of a unit), R2a and R2b are seven units each, and the base is
+five, on a unit of l 83.2 um. That is 26 units in place of 128, with R1's sigma
+0.124% against 0.117%, by the model's formula with each unit weighted by its
+share of the power. It was not taken, since R1 is then a network of unequal
+branches, and the shorter row no longer matches the 64-unit trim row.
