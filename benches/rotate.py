@@ -8,8 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tanrota import model
-from benchlib import ladder, measure, runs, spice
+from benchlib import measure, runs, spice
 
 # One rotation cycle holds the whole periodic ripple, so a single cycle after
 # the run-in gives the mean, the ripple and the gap.
@@ -46,12 +45,6 @@ def main():
     print(f"ripple_vrefb_mv = {1e3 * measure.peak_to_peak(time, data['vrefb'], start, stop):.4f}")
     print(f"idd_ua = {-1e6 * measure.mean_over(time, data['idd'], start, stop):.4f}")
     print(f"frozen_gap_mv = {1e3 * gap:.4f}")
-
-    # the error model's ripple from this part's frozen phases, for comparison
-    response = ladder.response(env)
-    levels = [frozen_taps]
-    print(f"ripple_model_mv = {1e3 * model.staircase_ripple(levels, response['vref'])[0]:.4f}")
-    print(f"ripple_vrefb_model_mv = {1e3 * model.staircase_ripple(levels, response['vrefb'])[0]:.4f}")
 
 
 if __name__ == "__main__":

@@ -18,7 +18,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from benchlib import loopgain, measure
+from benchlib import loopgain, measure, spice
+from tanrota import model
 
 RECORDS  = ROOT / "doc/records"
 CORNERS  = ("tt", "ss_cold", "ff_hot")
@@ -115,6 +116,37 @@ def record_ripple(run, label):
                 [(1e6 * t, float(v), float(p)) for t, v, p in zip(time, vref, tap)])
 
 
+def record_ripple_model(run, label):
+    """Each rotate seed's ripple beside the model's, from that seed's frozen phases.
+
+    The model bench leaves the drawn ladder's response at each corner in its
+    folder, and the rotate bench the three frozen states of every seed.
+    """
+    measured = {row["where"]: float(row["value"]) for row in values(run) if row["row"] == "ripple"}
+    rows = []
+    for corner in CORNERS:
+        response = loopgain.read_ac(run / f"spec/model/{corner}/ladder.txt", ["tap", "vref", "vrefb"])
+        gain = response["vref"] / response["tap"]
+        folders = sorted((run / "spec/rotate").glob(f"{corner}_sample_*"),
+                         key=lambda path: int(path.name.rsplit("_", 1)[1]))
+        if not folders:
+            sys.exit(f"{run}: no rotate seeds at {corner}")
+        for folder in folders:
+            sample = int(folder.name.rsplit("_", 1)[1])
+            levels = [spice.read_values(folder / f"frozen_p{phase}_c32.txt")["xdut.xcore.tap"]
+                      for phase in range(3)]
+            where = f"{corner} sample {sample}"
+            if where not in measured:
+                sys.exit(f"{run}: no ripple figure for {where}")
+            predicted = 1e3 * model.staircase_ripple([levels], gain)[0]
+            rows.append((corner, sample, measured[where], predicted, measured[where] / predicted))
+    write_table("ripple_model.txt", label,
+                ["Ripple at VREF of each rotate seed (transistors) beside the error model's",
+                 "prediction from the same seed's three frozen phases through the drawn ladder's",
+                 "response at the corner (model bench), in mV, and their ratio."],
+                ["corner", "sample", "ripple_mv", "model_mv", "ratio"], rows)
+
+
 def record_startup(run, label):
     rows = []
     for corner in CORNERS:
@@ -146,7 +178,8 @@ def record_loop(run, label):
 def record(run, label):
     run = Path(run)
     RECORDS.mkdir(parents=True, exist_ok=True)
-    for step in (record_vref_temp, record_errors, record_ripple, record_startup, record_loop):
+    for step in (record_vref_temp, record_errors, record_ripple, record_ripple_model, record_startup,
+                 record_loop):
         step(run, label)
 
 
