@@ -617,9 +617,12 @@ The extraction carries more capacitance on MID and OUT than the 20 fF
 estimates that it replaced: 1.69 pF on MID and 138 fF on OUT. Of MID's,
 0.95 pF is Magic counting each top plate's metal4 over the metal3 bottom
 plate as wiring (87 fF a 2 pF unit, 4.4%, the same on a lone unit),
-although the cap_mim_m3_1 model already holds it and the capm plate lies
-between them. The rest is real: 0.74 pF from the metal5 VSS plane over the
-top plates, and on OUT the shielded metal2 run of about 200 um beside the
+with the capm plate between them, which the cap_mim_m3_1 model may already
+hold. That was not settled, and the simulations keep it. It slows the ladder
+by about 5%, pessimistic for settling, and adds about 0.4 dB of attenuation
+at 33 kHz, optimistic for ripple. The rest is real: 0.74 pF from the metal5
+VSS plane over the top plates, and on OUT the shielded metal2 run of about
+200 um beside the
 resistors. The plane stays, because at the extracted 0.075 fF/um2 a minimum
 metal5 line crossing one top plate would couple about 4 fF, over twice
 what the ripple margin allows. At 27 C the ladder attenuates 33.3 kHz by
