@@ -208,12 +208,17 @@ def kit_coefficients(root=None):
 
 def devices(cell):
     """{instance: (w, l)} of a cell's schematic."""
+    return {name: (w, l) for name, (_, _, w, l) in connected_devices(cell).items()}
+
+
+def connected_devices(cell):
+    """{instance: (first node, second node, w, l)} of a cell's schematic."""
     text = project_file(f"ip/{cell}.spice").read_text()
     found = {}
     for line in text.splitlines():
-        match = re.match(r"^(x\S+)\s.*?\bw=([0-9.]+)\s+l=([0-9.]+)", line, re.I)
+        match = re.match(r"^(x\S+)\s+(\S+)\s+(\S+)\s.*?\bw=([0-9.]+)\s+l=([0-9.]+)", line, re.I)
         if match:
-            found[match[1].lower()] = (float(match[2]), float(match[3]))
+            found[match[1].lower()] = (match[2], match[3], float(match[4]), float(match[5]))
     if not found:
         raise ModelError(f"ip/{cell}.spice: no sized devices")
     return found
@@ -235,8 +240,39 @@ def series_sigma(coefficients, segments):
     return math.sqrt(sum((sigma * ohm) ** 2 for sigma, ohm in pieces)) / total
 
 
+def network_sigma(coefficients, units, start, end):
+    """Relative sigma of the resistance from start to end of a network.
+
+    units holds (node, node, w, l). Each unit moves the whole by its share of
+    the power, (I_unit / I)^2 R_unit / R, so the branches of a parallel part
+    that carry less current weigh less.
+    """
+    pieces = [segment_sigma(coefficients, w, l) for _, _, w, l in units]
+    nodes = sorted({node for a, b, _, _ in units for node in (a, b)} - {start, end})
+    index = {node: k for k, node in enumerate(nodes)}
+    conductance = np.zeros((len(nodes), len(nodes)))
+    source = np.zeros(len(nodes))
+    fixed = {start: 1.0, end: 0.0}
+    for (a, b, _, _), (_, ohm) in zip(units, pieces):
+        for here, there in ((a, b), (b, a)):
+            if here in index:
+                conductance[index[here], index[here]] += 1.0 / ohm
+                if there in index:
+                    conductance[index[here], index[there]] -= 1.0 / ohm
+                else:
+                    source[index[here]] += fixed[there] / ohm
+    solved = np.linalg.solve(conductance, source) if nodes else []
+    voltage = dict(fixed, **{node: solved[k] for node, k in index.items()})
+    currents = [(voltage[a] - voltage[b]) / ohm for (a, b, _, _), (_, ohm) in zip(units, pieces)]
+    total = sum(current for (a, _, _, _), current in zip(units, currents) if a == start) \
+        - sum(current for (_, b, _, _), current in zip(units, currents) if b == start)
+    shares = [current ** 2 * ohm / total for current, (_, ohm) in zip(currents, pieces)]
+    return math.sqrt(sum((share * sigma) ** 2 for share, (sigma, _) in zip(shares, pieces)))
+
+
 def sigmas(coefficients, leg_gm, pair_gm, load_gm):
     mirror, amp = devices("tanrota_mirror"), devices("tanrota_amp")
+    network = connected_devices("tanrota_rstring")
     string, pnp = devices("tanrota_rstring"), project_file("ip/tanrota_pnp.spice").read_text()
 
     # a leg is two devices in series, each of two parallel halves, one long
@@ -252,8 +288,7 @@ def sigmas(coefficients, leg_gm, pair_gm, load_gm):
     def group(prefix):
         return [size for name, size in string.items() if re.fullmatch(prefix + r"\d+", name)]
 
-    # R1, parallel strings of equal units, spreads as all of them in series
-    r1 = series_sigma(coefficients, [size for name, size in string.items() if re.fullmatch(r"xr1[a-c]\d+", name)])
+    r1 = network_sigma(coefficients, [units for name, units in network.items() if name.startswith("xr1")], "B", "E8")
     arrays = len(re.findall(r"^xq2\w+", pnp, re.M))
     return {"leg": leg, "offset": offset, "q1": coefficients["pnp_is"],
             "q8": coefficients["pnp_is"] / math.sqrt(arrays),

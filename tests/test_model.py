@@ -260,6 +260,18 @@ def test_equal_segments_in_series_average_out():
     assert model.series_sigma(coefficients, [(2.85, 61.0)] * 4) == pytest.approx(one / 2)
 
 
+def test_network_sigma_of_the_split_r1():
+    coefficients = {"res": 0.05, "head": 0.06}
+    one = model.segment_sigma(coefficients, 2.85, 83.21)[0]
+    unit = (2.85, 83.21)
+    network = [("B", "M", *unit)] * 3 + [("M", "E8", *unit)] * 2 + [("M", "Q", *unit), ("Q", "E8", *unit)]
+    # shares 5/33 (three), 12/55 (two) and 3/55 (pair), whose squares sum to 1543/9075
+    assert model.network_sigma(coefficients, network, "B", "E8") == pytest.approx(one * math.sqrt(1543 / 9075))
+    chain = [("A", "N1", *unit), ("N1", "N2", *unit), ("N2", "VSS", *unit)]
+    assert model.network_sigma(coefficients, chain, "A", "VSS") == pytest.approx(
+        model.series_sigma(coefficients, [unit] * 3))
+
+
 def test_sigmas_of_the_core():
     sigma = model.sigmas(model.kit_coefficients(), leg_gm=10.0, pair_gm=25.0, load_gm=25.0)
     # two W 25 / L 12 devices in series, 10 /V
