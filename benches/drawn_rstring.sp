@@ -27,10 +27,10 @@ let r2a  = -0.1 / i(va)
 let r2b  = -0.1 / (i(vb) + i(ve8))
 let base = -0.1 / i(vt0)
 
-* ratios against the unit counts: R1 is 11 units by 3, R2a and R2b 35, base 25
-let r2a_pct  = 100 * (r2a / r1 / (35 * 3 / 11) - 1)
-let r2b_pct  = 100 * (r2b / r1 / (35 * 3 / 11) - 1)
-let base_pct = 100 * (base / r1 / (25 * 3 / 11) - 1)
+* ratios against the unit counts: R1 is 11/15 of a unit, R2a and R2b 7, base 5
+let r2a_pct  = 100 * (r2a / r1 / (7 * 15 / 11) - 1)
+let r2b_pct  = 100 * (r2b / r1 / (7 * 15 / 11) - 1)
+let base_pct = 100 * (base / r1 / (5 * 15 / 11) - 1)
 let r1_kohm  = r1 / 1e3
 let ratio_pct = r2a_pct
 if abs(r2b_pct) gt abs(ratio_pct)

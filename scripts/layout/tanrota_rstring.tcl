@@ -1,28 +1,27 @@
 # ---------------------------------------------------------------------------
 # tanrota_rstring.tcl  interdigitated string and tapped trim row
 # ---------------------------------------------------------------------------
-# The 128 units of R1 (r), R2a (a), R2b (b) and the R3 base (c) stand in one
-# row between two dummies. The row is a mirror image about its centre except
-# for one unit of each resistor, whose counts are odd; those four sit at the
-# four middle places, so every centroid lies within 0.05 of a pitch of the
-# centre. Each resistor is wired as one chain taken left to right, entering
-# its first unit at the top; links alternate between the top and bottom
-# heads, so that each chain has one track of its own on either side. R1 is
-# one chain of 33 whose nodes after units 11 and 22 are E8 and B, which makes
-# its three parallel strings of 11.
+# The 26 units of R1 (p, s, q), R2a (a), R2b (b) and the R3 base (c) stand in
+# one row between two dummies. R1's units weigh by their share of its power
+# (p 5/33, s 12/55, q 3/55), and with that weighting every first moment lies
+# within 0.13 of a pitch of the others and every second moment within 0.3%.
+# The counts are odd, so no order puts the centroids exactly on the centre.
+# The chains of R2a, R2b and the base are taken left to right, entering their
+# first unit at the top, with links alternating between the bottom and the
+# top heads, so that each chain has one track of its own on either side.
 
-set string_order [split "abrcabrcabrcabrabrcabrcabrabcrabrcabrabcrabcrabrcabrabcrabcrabarcbbarcbarcbarbacrbarcbarcbarbacrbarcbarbacrbacrbarbacrbacrbacrba" ""]
+set string_order [split "acbpbpacbsaqabqcabcsabcbap" ""]
 
 # main row
 set pitch    3.33
-set row_x    4.0
-set row_y    24.8
-set head_in  8.6
-set head_out 10.2
+set row_x    14.0
+set row_y    58.11
+set head_in  41.91
+set head_out 43.51
 
 # tracks, nearest the row first
-set top_tracks    {r a b c T0 B A}
-set bottom_tracks {r a b c E8 VSS}
+set top_tracks    {a b c N M B A T0}
+set bottom_tracks {a b c M E8 VSS}
 
 # trim row and its taps, at the tree's pitch
 set tap_pitch 6.2
@@ -31,10 +30,11 @@ set trim_y    5.0
 set strip_y   9.1
 
 proc track_y {side index} {
+    set offset [expr {$::head_out + 0.8 + 0.7 * $index}]
     if {$side eq "top"} {
-        return [expr {$::row_y + 11.0 + 0.7 * $index}]
+        return [expr {$::row_y + $offset}]
     }
-    return [expr {$::row_y - 11.0 - 0.7 * $index}]
+    return [expr {$::row_y - $offset}]
 }
 
 proc unit_x {position} {
@@ -46,14 +46,8 @@ proc turned {cell name x y} {
     identify $name
 }
 
-proc segment {y x0 x1} {
-    set low  [expr {min($x0, $x1) - 0.16}]
-    set high [expr {max($x0, $x1) + 0.16}]
-    rect metal2 $low [expr {$y - 0.15}] $high [expr {$y + 0.15}]
-}
-
-# metal1 from a unit's head to a track, with its via
-proc stub {x side track} {
+# metal1 from a unit's head to its net's track, with its via
+proc stub {x side net} {
     if {$side eq "top"} {
         set names $::top_tracks
         set head [expr {$::row_y + $::head_in}]
@@ -61,9 +55,11 @@ proc stub {x side track} {
         set names $::bottom_tracks
         set head [expr {$::row_y - $::head_in}]
     }
+    set track [expr {[regexp {^[abc][0-9]+$} $net] ? [string index $net 0] : $net}]
     set y [track_y $side [lsearch -exact $names $track]]
     rect metal1 [expr {$x - 0.15}] [expr {min($head, $y)}] [expr {$x + 0.15}] [expr {max($head, $y)}]
     via1 $x $y
+    lappend ::vias($net,$side) $x
     return $y
 }
 
@@ -77,51 +73,48 @@ proc via_stack {x y {from metal2}} {
     via2 $x $y
 }
 
+# heads of one unit, top net first
+proc heads {unit index count} {
+    switch $unit {
+        p {return {B M}}
+        s {return {M E8}}
+        q {return [expr {$index == 0 ? "N M" : "N E8"}]}
+    }
+    array set start {a A b B c T0}
+    set link $unit$index
+    set other [expr {$index == 0 ? $start($unit) : "$unit[expr {$index - 1}]"}]
+    if {$index == $count - 1} {
+        set link VSS
+    }
+    if {$index % 2 == 0} {
+        return [list $other $link]
+    }
+    return [list $link $other]
+}
+
 proc draw_rstring {} {
     load tanrota_rstring -silent
-    device tanrota_rstring_unit sky130_fd_pr__res_xhigh_po_2p85 w 2.85 l 16.59 guard 0
+    device tanrota_rstring_unit sky130_fd_pr__res_xhigh_po_2p85 w 2.85 l 83.21 guard 0
     device tanrota_rstring_trim sky130_fd_pr__res_xhigh_po_5p73 w 5.73 l 1.12 guard 0
 
     # main row, dummies at both ends
     set order [concat D $::string_order D]
     set last [expr {[llength $order] - 1}]
+    foreach unit {p s q a b c} {
+        set count($unit) [llength [lsearch -all $::string_order $unit]]
+        set seen($unit) 0
+    }
     set position 0
     foreach unit $order {
-        place tanrota_rstring_unit u$position [unit_x $position] $::row_y
+        set x [unit_x $position]
+        place tanrota_rstring_unit u$position $x $::row_y
         if {$unit ne "D"} {
-            lappend members($unit) [unit_x $position]
+            lassign [heads $unit $seen($unit) $count($unit)] top bottom
+            stub $x top $top
+            stub $x bottom $bottom
+            incr seen($unit)
         }
         incr position
-    }
-
-    # chains
-    # first and last nodes of each chain, and R1's nodes after units 11 and 22
-    array set start {r B a A b B c T0}
-    array set end   {r E8 a VSS b VSS c VSS}
-    foreach unit {r a b c} {
-        set xs $members($unit)
-        set count [llength $xs]
-        set first [lindex $xs 0]
-        lappend terminals($start($unit)) [list $first [stub $first top $start($unit)]]
-        for {set index 0} {$index < $count} {incr index} {
-            set x [lindex $xs $index]
-            set side [expr {$index % 2 == 0 ? "bottom" : "top"}]
-            if {$index == $count - 1} {
-                lappend terminals($end($unit)) [list $x [stub $x $side $end($unit)]]
-                continue
-            }
-            set next [lindex $xs [expr {$index + 1}]]
-            set net $unit
-            if {$unit eq "r" && $index == 10} {set net E8}
-            if {$unit eq "r" && $index == 21} {set net B}
-            if {$net eq $unit} {
-                segment [stub $x $side $unit] $x $next
-                stub $next $side $unit
-            } else {
-                lappend terminals($net) [list $x [stub $x $side $net]]
-                lappend terminals($net) [list $next [stub $next $side $net]]
-            }
-        }
     }
 
     # dummies, top head to bottom head on the outside and down to VSS
@@ -136,21 +129,43 @@ proc draw_rstring {} {
         rect metal1 [expr {$outer - 0.25}] [expr {$::row_y - $::head_out}] [expr {$outer + 0.25}] [expr {$::row_y + $::head_out}]
         set y [stub $x bottom VSS]
         rect metal1 [expr {$x - 0.15}] $::strip_y [expr {$x + 0.15}] $y
-        lappend terminals(VSS) [list $x $y]
     }
 
-    # terminal tracks, drawn over the vias that land on them, out to the left edge
-    foreach net {A B E8 VSS} {
-        set y [lindex $terminals($net) 0 1]
-        set xs {}
-        foreach tap $terminals($net) {
-            lappend xs [lindex $tap 0]
-        }
-        rect metal2 0 [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$y + 0.15}]
+    # R1's middle node joins its two tracks past the right dummy
+    set link_x [expr {[unit_x $last] + 3.5}]
+    lappend ::vias(M,top) $link_x
+    lappend ::vias(M,bottom) $link_x
+    set top_m [track_y top [lsearch -exact $::top_tracks M]]
+    set bottom_m [track_y bottom [lsearch -exact $::bottom_tracks M]]
+    via_stack $link_x $top_m
+    via_stack $link_x $bottom_m
+    rect metal3 [expr {$link_x - 0.2}] $bottom_m [expr {$link_x + 0.2}] $top_m
+
+    # T0 from its top track down to the trim row on metal3, left of the row
+    set drop_x [expr {$::tap_x + 0.5}]
+    lappend ::vias(T0,top) $drop_x
+    set y [track_y top [lsearch -exact $::top_tracks T0]]
+    via_stack $drop_x $y
+    via_stack $drop_x $::trim_y metal1
+    rect metal3 [expr {$drop_x - 0.2}] $::trim_y [expr {$drop_x + 0.2}] $y
+
+    # ports reach the left edge
+    foreach key {A,top B,top E8,bottom VSS,bottom} {
+        lappend ::vias($key) 0.16
     }
 
-    # substrate tap strip, tied to VSS
-    set right [expr {[unit_x $last] + 3.0}]
+    # tracks, drawn over the vias that land on them
+    foreach key [array names ::vias] {
+        lassign [split $key ,] net side
+        set names [expr {$side eq "top" ? $::top_tracks : $::bottom_tracks}]
+        set track [expr {[regexp {^[abc][0-9]+$} $net] ? [string index $net 0] : $net}]
+        set y [track_y $side [lsearch -exact $names $track]]
+        set xs [lsort -real $::vias($key)]
+        rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.15}]
+    }
+
+    # substrate tap strip, tied to VSS, under the whole trim row
+    set right [expr {$::tap_x + $::tap_pitch * 64.5 + 3.0}]
     foreach layer {psubdiff locali metal1} {
         rect $layer 1.5 [expr {$::strip_y - 0.205}] $right [expr {$::strip_y + 0.205}]
     }
@@ -185,17 +200,13 @@ proc draw_rstring {} {
         }
     }
 
-    # T0 from its top track down to the trim row on metal3
-    set y [lindex $terminals(T0) 0 1]
-    set x [expr {$::tap_x + 0.5}]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {[lindex $terminals(T0) 0 0] + 0.16}] [expr {$y + 0.15}]
-    via_stack $x $y
-    via_stack $x $::trim_y metal1
-    rect metal3 [expr {$x - 0.2}] $::trim_y [expr {$x + 0.2}] $y
-
     # ports on the left edge
-    foreach net {A B E8 VSS} {
-        set y [lindex $terminals($net) 0 1]
+    foreach net {A B} {
+        set y [track_y top [lsearch -exact $::top_tracks $net]]
+        pin $net metal2 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
+    }
+    foreach net {E8 VSS} {
+        set y [track_y bottom [lsearch -exact $::bottom_tracks $net]]
         pin $net metal2 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
     }
 
