@@ -10,7 +10,7 @@ from pathlib import Path
 
 # unit resistors
 UNIT_W = 2.85        # um, R1, R2 and R3 base share this unit for ratio matching
-UNIT_L = 83.21       # um, five of the former 16.59 um units, heads included
+UNIT_L = 83.21       # um, 59.6 kOhm with heads, so R2 and the base stay at 417 and 298 kOhm
 TRIM_W = 5.73        # um, wide so that the short unit keeps its matching
 TRIM_L = 1.12        # um, about 427 Ohm with heads, a 0.137% step at code 32
 
