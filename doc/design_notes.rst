@@ -657,14 +657,15 @@ drawn configuration catches it.
 
 R2a and R2b ended in a half unit (l 31.5 um) and the R3 base in a 49.84 um
 tail, so these three pieces matched no other unit. The string is now cut from
-one unit, w 2.85 um and l 16.59 um (11.92 kOhm with heads). R1 is three
-parallel strings of 11 units, R2a and R2b are 35 units each and the R3 base
-is 25. Among cuts of R1 up to 12 in series by 12 in parallel, two sets of
-ratios lie near the centred 9.517 and 6.817: 9.545 and 6.818 (R1 of 11 by 3
-or 11 by 5), and 9.500 with base/R1 0.24% off (R1 of 6, 10 or 12 in series,
-on a unit of about 10 um). The cut of 11 by 3 keeps the resistance and area
-of R2 and the base, and gives R1 2.2 times its old area, so the model's R1
-term fell from 0.71 to 0.47 mV at tt.
+one unit, w 2.85 um and l 83.21 um (59.6 kOhm with heads at tt). R2a and R2b
+are seven units each (417 kOhm) and the R3 base is five (298 kOhm). R1 is
+three units in parallel, in series with one unit, one unit and a series pair,
+all three in parallel, which makes 1/3 + 2/5 = 11/15 of a unit (43.7 kOhm).
+That gives R2/R1 = 9.545 and base/R1 = 6.818. Among cuts of R1 up to 12 in
+series by 12 in parallel, two sets of ratios lie near the centred 9.517 and
+6.817: 9.545 and 6.818, and 9.500 with base/R1 0.24% off. The unit's length
+keeps the resistance of R2 and the base. 83.21 um is the nearest length on
+the generator's grid, 0.004% short.
 
 The larger R2/R1 moved the trim bench at tt (nominal, schematic) from 10.41
 to 12.16 ppm/C of box TC. The untrimmed error moved from +0.139% to -0.020%,
@@ -672,10 +673,20 @@ and the rotating VREF at code 32 from 0.9010 to 0.8996 V with the string
 extracted, because the larger R2 passes a little less CTAT current. Span and
 step did not move (-4.38/+4.24% and 0.137%).
 
-The four unit counts are odd, so no row of 128 can hold every resistor
-symmetric about its centre. The row is a mirror image except for one unit of
-each resistor, and those four take the middle places. Every centroid lies
-within 0.043 of a pitch (0.14 um) of the centre.
+The parallel branches of R1 carry unequal currents (2/5, 2/5 and 1/5), so
+each unit moves R1 by its share of the power: 5/33 for each of the three
+parallel units, 12/55 for each single unit and 3/55 for each unit of the
+pair. The model solves the network from the schematic and weights each unit
+so, which gives R1 a sigma of 0.124%. The first whole-unit cut had R1 as
+three strings of eleven 16.59 um units (0.117%). The model's R1 term at tt
+is 0.50 mV against 0.47 mV with that cut.
+
+The four resistors have odd counts, so no order of the row puts every
+centroid on the centre. The order was found by a search over the row with
+R1's units weighted by their shares. The first moments of R1, R2a, R2b and
+the base lie within 0.13 of a pitch (0.42 um) of each other and within 0.1
+of a pitch of the centre, their second moments agree within 0.3%, and no two
+neighbouring units belong to one resistor.
 
 44. Drawing the resistor string
 ===============================
@@ -695,6 +706,16 @@ pitch.
 signoff refuses a drawn row whose deck never uses ``{vdd}`` unless the row's
 reason says that the circuit has no supply. The string's row gives that
 reason, as the PNP array's does.
+
+The 26 units stand in one row between two dummies, above the left end of the
+trim row. R2a, R2b and the base are chains taken left to right with their
+links alternating between the bottom and top heads. Each of R1's units has
+one head on its own node's track. R1's middle node has a track on each side,
+joined on metal3 past the right dummy. T0 drops to the trim row on metal3
+left of the first dummy, so it crosses no unit. The cell is 413 by 108 um
+(44,408 um2, against 17,538 um2 for the row of 128 short units), and most of
+it is the empty space right of the main row. The 87 um unit sets the height
+and the trim row the width.
 
 45. Drawing the trim tree
 =========================
@@ -737,20 +758,35 @@ n-wells would take off part of that capacitance.
 47. Simulation time of the whole-unit string
 ============================================
 
-The whole-unit string holds 192 resistors in place of 95, and each is the
-corrected copy of the kit's subcircuit with its behavioural body. The rotate
-bench at tt took 44 and 50 CPU-seconds (two runs) with the old string, 75 s on the
-re-cut schematic and 109 s with the string and the tree extracted (80 s
-with the tree alone, 90 s with the string alone). The extractions add about 1,700
-wiring capacitors. The psrr bench at tt rose from 138 to 231 CPU-seconds
-with the re-cut alone and stayed near it extracted (232 s). The number of
-time points did not change (3,437 against 3,442 in the rotate run), so the
-cost is in each point.
+The first whole-unit string held 192 resistors in place of 95 (R1 of 11 by
+3 on a 16.59 um unit, R2a and R2b of 35, a base of 25), and each is the
+corrected copy of the kit's subcircuit with its behavioural body. The
+number of time points hardly moved (3,448 against 3,458 in the rotate run),
+so the cost was in each point. That string was therefore re-cut to the 26
+units of note 43, which with the trim units makes 90 resistors.
 
-A cut with fewer units keeps the same ratios. R1 is seven units (three in
-parallel, in series with two single units and a series pair, all three in
-parallel, 11/15 of a unit), R2a and R2b are seven units each, and the base is
-five, on a unit of l 83.2 um. That is 26 units in place of 128, with R1's sigma
-0.124% against 0.117%, by the model's formula with each unit weighted by its
-share of the power. It was not taken, since R1 is then a network of unequal
-branches, and the shorter row no longer matches the 64-unit trim row.
+The CPU time of the benches at tt (``--samples 0``, string and tree
+extracted unless stated) is given in the table below. The three columns were
+run on the same machine on the same day.
+
+==========  ==================  ===============  ===============
+Bench       Before the drawing  128-unit string  26-unit string
+==========  ==================  ===============  ===============
+rotate      59.4 s              94.9 s           63.0 s
+psrr        141.7 s             213.7 s          137.5 s
+trim        not run             13.8 s           10.8 s
+model       not run             41.1 s           40.9 s
+==========  ==================  ===============  ===============
+
+"Before the drawing" is the string and tree as schematics with estimated
+wire loads (95 resistors). The extracted string of 26 units carries 241
+wiring capacitors and four dummies, whose three terminals are all on VSS.
+
+The re-cut moved the trim bench at tt from 12.14 to 12.57 ppm/C of box TC,
+and the trimmed error from 0.229% to 0.235%. The unit's heads are now 0.15%
+of its resistance in place of 0.75%, so R1, R2 and the base took a slightly
+different TC, while the trim units that complete R3 kept theirs. The
+untrimmed error (-0.019%), span and step did not move. The rotating VREF
+read 0.89957 V against 0.89956 V, and the psrr bench 47.14 dB against
+47.15 dB at VREF. The model agreed with the transistors within 0.003 mV
+with both strings.
