@@ -279,8 +279,7 @@ def main():
 
     # ripple tail, from the frozen phases of each part through the drawn ladder
     response = ladder.response(env)
-    ripple = {pin: model.ripple_population(parameters, response[pin], env["temp"], env["vdd"])
-              for pin in ("vref", "vrefb")}
+    ripple = model.ripple_population(parameters, response, env["temp"], env["vdd"])
 
     print(f"vref_transistors_mv = {1e3 * transistors:.4f}")
     print(f"vref_model_mv = {1e3 * predicted:.4f}")

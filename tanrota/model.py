@@ -526,8 +526,8 @@ def population(parameters, count=PARTS, seed=SEED):
 # Rotation ripple
 # ---------------------------------------------------------------------------
 
-RIPPLE_PARTS   = 100000
-RIPPLE_POINTS  = 600        # samples of one rotation cycle
+RIPPLE_PARTS    = 50000
+RIPPLE_POINTS   = 180       # samples of one rotation cycle
 RIPPLE_QUANTILE = 0.999
 
 
@@ -569,7 +569,12 @@ def phase_levels(parameters, temp, supply, code, sample):
                      for phase in range(PHASES)], axis=1)
 
 
-def ripple_population(parameters, response, temp, supply, count=RIPPLE_PARTS, seed=SEED):
-    """Ripple of count parts at the output, from their frozen phases and the ladder."""
+def ripple_population(parameters, responses, temp, supply, count=RIPPLE_PARTS, seed=SEED):
+    """Ripple of count parts at each output, from their frozen phases and the ladder.
+
+    responses maps an output's name to its ladder response; the parts' frozen
+    phases are solved once for all of them.
+    """
     sample = draw(parameters.sigma, count, seed)
-    return staircase_ripple(phase_levels(parameters, temp, supply, trim.MID_CODE, sample), response)
+    levels = phase_levels(parameters, temp, supply, trim.MID_CODE, sample)
+    return {name: staircase_ripple(levels, response) for name, response in responses.items()}

@@ -340,9 +340,11 @@ def test_ripple_refuses_missing_or_garbled_input(levels, response):
 def test_ripple_population_follows_the_leg_sigma():
     sigma = dict(ZERO_SIGMA, leg=0.0025)
     response = rc_response(0.3, 60)
-    ripple = model.ripple_population(ideal_parameters(sigma=sigma), response, 27.0, 1.8, count=2000)
-    doubled = model.ripple_population(ideal_parameters(sigma=dict(sigma, leg=0.005)), response, 27.0, 1.8,
+    pins = {"out": response, "half": 0.5 * response}
+    ripple = model.ripple_population(ideal_parameters(sigma=sigma), pins, 27.0, 1.8, count=2000)
+    doubled = model.ripple_population(ideal_parameters(sigma=dict(sigma, leg=0.005)), pins, 27.0, 1.8,
                                       count=2000)
-    assert np.all(ripple > 0)
-    assert np.median(doubled) == pytest.approx(2 * np.median(ripple), rel=0.05)
-    assert model.ripple_population(ideal_parameters(), response, 27.0, 1.8, count=10).max() < 1e-9
+    assert np.all(ripple["out"] > 0)
+    assert ripple["half"] == pytest.approx(0.5 * ripple["out"])
+    assert np.median(doubled["out"]) == pytest.approx(2 * np.median(ripple["out"]), rel=0.05)
+    assert model.ripple_population(ideal_parameters(), pins, 27.0, 1.8, count=10)["out"].max() < 1e-9

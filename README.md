@@ -186,8 +186,9 @@ make test     # tests of the trim procedure, the model, the measurements and the
 ```
 
 `make netlists` rebuilds the generated netlists (sequencer, trim tree, resistor string and the trim
-step), `make models` writes the simulated cells with the corrected resistor (section 6), `make
-layout` draws the mirror, the switch matrix and the PNP array into build/layout, `make flow` takes
+step), `make layout` draws every analog cell into build/layout (one Magic script a cell in
+scripts/layout/, beside the helpers they share), `make models` writes the simulated cells with the
+corrected resistor (section 6), taking the drawn cells that hold it from their extractions, `make flow` takes
 the sequencer through the OpenROAD flow into build/flow, and `make signoff` runs the whole sign-off
 of both configurations. `.ci/run` runs the build, the tests and the sign-off on a clean clone.
 
@@ -215,9 +216,20 @@ flat in ngspice. For the record, `make tc1` gives the untrimmed box TC of the pr
 alone settles in 175.4 us at -40 C with it (153.6 us without) and attenuates 33 kHz by 22.1 dB at
 105 C with it (24.7 dB without). Those figures come from `make tc1` on 2026-12-25.
 
-The drawn cells are checked by DRC and LVS, which do not check the placement order of the mirror
-legs. A mirror row placed out of common-centroid order would pass both and every row. The order
-D 0u 1u 2u 2l 1l 0l D is set in scripts/layout.tcl and was read there, not checked by a tool.
+The drawn cells are checked by DRC and LVS, which do not check placement order. A mirror row
+placed out of common-centroid order, with every device still on its own leg, would pass both and
+every row. The orders D 0u 1u 2u 2u 1u 0u D and D 0l 1l 2l 2l 1l 0l D of the two mirror rows, and
+the unit orders of the resistor string and the amplifier's quads, are set in their scripts in
+scripts/layout/ and were read there, not checked by a tool. A slip that puts a device or unit on
+the wrong net or leg changes the netlist, which LVS refuses.
+
+The configuration of the drawn cells (`signoff/tanrota_drawn.toml`, kind analog) simulates
+signoff's own extraction, which names the kit's res_xhigh_po with its body TC lost. Its rows on
+cells that hold that resistor are therefore ratios of like resistors (the string), figures that
+the resistors do not set (the amplifier's DC gain, where they carry no current, and the start-up's
+pull-down current before release), or taken at 27 C alone, where the kit's device equals the
+corrected copy (the filter's attenuation). The reference configuration simulates the same
+extractions with the TC restored, at every temperature.
 
 The noise figures are estimates from `.noise` of the core held in each frozen phase, because
 ngspice has no periodic noise analysis and its devices are silent in transient. The kit's poly
