@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from benchlib import loopgain, measure, spice
-from tanrota import model
+from tanrota import model, trim
 
 RECORDS  = ROOT / "doc/records"
 CORNERS  = ("tt", "ss_cold", "ff_hot")
@@ -145,6 +145,33 @@ def record_ripple_model(run, label):
                  "prediction from the same seed's three frozen phases through the drawn ladder's",
                  "response at the corner (model bench), in mV, and their ratio."],
                 ["corner", "sample", "ripple_mv", "model_mv", "ratio"], rows)
+    record_ripple_spread(run, label)
+
+
+def record_ripple_spread(run, label, parts=5000):
+    """The spread of the frozen phases at the tap, rotate seeds against the model's parts.
+
+    The spread is the rms over parts of the standard deviation of a part's
+    three frozen levels at code 32, which sets the staircase that ripples.
+    """
+    conditions = {"tt": (27.0, 1.8), "ss_cold": (-40.0, 1.62), "ff_hot": (105.0, 1.98)}
+    rows = []
+    for corner in CORNERS:
+        spreads = []
+        for folder in sorted((run / "spec/rotate").glob(f"{corner}_sample_*")):
+            levels = [spice.read_values(folder / f"frozen_p{phase}_c32.txt")["xdut.xcore.tap"]
+                      for phase in range(3)]
+            spreads.append(np.std(levels))
+        parameters = model.read_parameters(run / f"spec/model/{corner}/model_parameters.json", corner)
+        levels = model.phase_levels(parameters, *conditions[corner], trim.MID_CODE,
+                                    model.draw(parameters.sigma, parts))
+        seeds = 1e3 * np.sqrt(np.mean(np.square(spreads)))
+        predicted = 1e3 * np.sqrt(np.mean(np.square(np.std(levels, axis=1))))
+        rows.append((corner, len(spreads), seeds, predicted, seeds / predicted))
+    write_table("ripple_spread.txt", label,
+                ["Spread of the three frozen phases at the trim tap (rms over parts of each",
+                 f"part's standard deviation), rotate seeds against {parts} parts of the model, in mV."],
+                ["corner", "seeds", "seeds_mv", "model_mv", "ratio"], rows)
 
 
 def record_startup(run, label):
