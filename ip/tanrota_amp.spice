@@ -8,28 +8,12 @@
 * The bias follows the core current, so that a supply tone does not reach GP
 * through the output sink. Its gate is filtered to VDD above about 8 kHz,
 * because the sink path is positive feedback and would eat the phase margin.
-* The bias resistor is 20 units of the zero resistor's size, so that the 21
-* units form one array in the layout (5 units in place of each 1 MOhm).
-xrg1  GP  g1  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4 ; 20 x 200 kOhm, 4 MOhm
-xrg2  g1  g2  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg3  g2  g3  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg4  g3  g4  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg5  g4  g5  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg6  g5  g6  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg7  g6  g7  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg8  g7  g8  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg9  g8  g9  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg10 g9  g10 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg11 g10 g11 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg12 g11 g12 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg13 g12 g13 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg14 g13 g14 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg15 g14 g15 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg16 g15 g16 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg17 g16 g17 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg18 g17 g18 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg19 g18 g19 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
-xrg20 g19 GB  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=63.4
+* The bias resistor is four long stripes rather than short units, because
+* each unit is a behavioural source in simulation and costs transient time.
+xrg1 GP  g1  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=317 ; 4 x 1 MOhm
+xrg2 g1  g2  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=317
+xrg3 g2  g3  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=317
+xrg4 g3  GB  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=317
 xcg1 GB  VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 ; 2 x 2.45 pF, pole near 8 kHz
 xcg2 GB  VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xmbu nbu GB  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3/25 of a leg, about 0.34 uA

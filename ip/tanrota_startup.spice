@@ -11,33 +11,13 @@
 xmru rs  GP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1/12.5 of a leg, about 0.22 uA
 xmrl SNS GP  rs  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series half
 xqr  VSS VSS SNS sky130_fd_pr__pnp_05v5_W3p40L3p40 ; replica of Q1
-* The replica resistor is 25 equal units (5 in place of each 1.09 MOhm), so
-* that it forms one array in the layout.
-xrs1  SNS s1  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2 ; 25 x 218 kOhm, 12.5 x R2
-xrs2  s1  s2  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs3  s2  s3  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs4  s3  s4  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs5  s4  s5  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs6  s5  s6  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs7  s6  s7  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs8  s7  s8  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs9  s8  s9  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs10 s9  s10 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs11 s10 s11 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs12 s11 s12 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs13 s12 s13 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs14 s13 s14 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs15 s14 s15 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs16 s15 s16 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs17 s16 s17 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs18 s17 s18 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs19 s18 s19 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs20 s19 s20 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs21 s20 s21 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs22 s21 s22 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs23 s22 s23 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs24 s23 s24 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
-xrs25 s24 VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.2
+* The replica resistor is five long stripes rather than short units, because
+* each unit is a behavioural source in simulation and costs transient time.
+xrs1 SNS s1  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=346 ; 5 x 1.09 MOhm, 12.5 x R2
+xrs2 s1  s2  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=346
+xrs3 s2  s3  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=346
+xrs4 s3  s4  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=346
+xrs5 s4  VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=346
 
 * sense inverter
 xmsn ZN  SNS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt, still releases on the 0.47 V of ss at 105 C

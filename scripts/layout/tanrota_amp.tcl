@@ -20,7 +20,8 @@ proc draw_amp {} {
     device tanrota_amp_sink   sky130_fd_pr__nfet_01v8     w 8    l 4  nf 1 guard 0 topc 1 botc 0
     device tanrota_amp_tail   sky130_fd_pr__nfet_01v8     w 3    l 4  nf 1 guard 0 topc 1 botc 0
     device tanrota_amp_diode  sky130_fd_pr__nfet_01v8     w 2    l 4  nf 1 guard 0 topc 1 botc 0
-    device tanrota_amp_res    sky130_fd_pr__res_xhigh_po_0p69 w 0.69 l 63.4 nx 21 guard 1
+    device tanrota_amp_res    sky130_fd_pr__res_xhigh_po_0p69 w 0.69 l 317  nx 4 guard 1
+    device tanrota_amp_zero   sky130_fd_pr__res_xhigh_po_0p69 w 0.69 l 63.4 nx 1 guard 1
     device tanrota_amp_cc     sky130_fd_pr__cap_mim_m3_1 w 35 l 35 wmax 35 lmax 35 nx 2 ny 2
     device tanrota_amp_cg     sky130_fd_pr__cap_mim_m3_1 w 35 l 35 wmax 35 lmax 35 nx 1 ny 2
 
@@ -122,24 +123,32 @@ proc draw_amp {} {
     stub VDD 54.315 84.645 94.8
     stub VDD 1.0 94.8 94.8
 
-    # resistors: 20 bias units from GP to GB, then the zero resistor
-    set xr 107.0
-    set yr 45.0
-    place tanrota_amp_res xr $xr $yr
-    for {set unit 0} {$unit < 19} {incr unit} {
-        set x0 [expr {$xr - 11.995 + 1.17 * $unit}]
-        set y [expr {$unit % 2 == 0 ? $yr + 32.4 : $yr - 33.0}]
+    # zero resistor, X at the bottom head and cz at the top
+    set xz 118.7
+    set yz 45.0
+    place tanrota_amp_zero xrz $xz $yz
+    stub X  $xz [expr {$yz - 33.0}] 13.0
+    stub cz $xz [expr {$yz + 33.0}] 77.7
+
+    # bias resistor right of it, four stripes from GP to GB linked at
+    # alternate ends, with the bottom heads level with the zero resistor's
+    set xb 123.0
+    set yb 171.8
+    place tanrota_amp_res xrg $xb $yb
+    for {set unit 0} {$unit < 3} {incr unit} {
+        set x0 [expr {$xb - 1.755 - 0.295 + 1.17 * $unit}]
+        set y [expr {$unit % 2 == 0 ? $yb + 159.2 : $yb - 159.8}]
         rect metal1 $x0 $y [expr {$x0 + 1.76}] [expr {$y + 0.6}]
     }
-    stub GP [expr {$xr - 11.7}]  [expr {$yr - 33.0}] 11.6
-    stub GB [expr {$xr + 10.53}] [expr {$yr - 33.0}] 12.3
-    stub X  [expr {$xr + 11.7}]  [expr {$yr - 33.0}] 13.0
-    stub cz [expr {$xr + 11.7}]  [expr {$yr + 33.0}] 77.7
+    stub GP [expr {$xb - 1.755}] [expr {$yb - 159.8}] 11.6
+    stub GB [expr {$xb + 1.755}] [expr {$yb - 159.8}] 12.3
+
+    # guard rings tied to the VSS tap below
     foreach layer {locali viali} {
-        rect $layer 95.0 10.57 119.0 10.74
+        rect $layer 117.8 10.57 125.65 10.74
     }
-    rect metal1 95.0 10.505 119.0 10.805
-    rect metal1 94.9 0.7 95.13 10.8
+    rect metal1 117.8 10.505 125.65 10.805
+    rect metal1 117.7 0.7 117.93 10.8
 
     # capacitors: filter column on the left, Miller quad on the right
     set yc 132.5
@@ -191,7 +200,7 @@ proc draw_amp {} {
 
     finish tanrota_amp {tanrota_amp_pair_t tanrota_amp_pair_b tanrota_amp_load_t tanrota_amp_load_b
         tanrota_amp_out tanrota_amp_bias tanrota_amp_stand tanrota_amp_sink tanrota_amp_tail
-        tanrota_amp_diode tanrota_amp_res tanrota_amp_cc tanrota_amp_cg}
+        tanrota_amp_diode tanrota_amp_res tanrota_amp_zero tanrota_amp_cc tanrota_amp_cg}
 }
 
 draw_amp

@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
 # tanrota_startup.tcl  start-up pull-down and branch-A replica
 # ---------------------------------------------------------------------------
-# The replica resistor is 25 units in one array on the right. The PNP sits
-# beside the sense inverter, with its base bridged to its collector ring as
-# in the PNP array.
+# The replica resistor is five long stripes in one array on the right. The
+# PNP sits beside the sense inverter, with its base bridged to its collector
+# ring as in the PNP array.
 
 proc draw_startup {} {
     load tanrota_startup -silent
@@ -14,7 +14,7 @@ proc draw_startup {} {
     device tanrota_startup_sense sky130_fd_pr__nfet_01v8_lvt w 4    l 1  nf 1 guard 0 topc 1 botc 0
     device tanrota_startup_kick  sky130_fd_pr__nfet_01v8     w 1    l 1  nf 1 guard 0 topc 1 botc 0
     device tanrota_startup_ninv  sky130_fd_pr__nfet_01v8     w 0.42 l 1  nf 1 guard 0 topc 1 botc 0
-    device tanrota_startup_res   sky130_fd_pr__res_xhigh_po_0p69 w 0.69 l 69.2 nx 25 guard 1
+    device tanrota_startup_res   sky130_fd_pr__res_xhigh_po_0p69 w 0.69 l 346 nx 5 guard 1
     device tanrota_startup_delay sky130_fd_pr__cap_mim_m3_1 w 22.4 l 22.4
 
     # rails and well
@@ -70,23 +70,23 @@ proc draw_startup {} {
     rect metal1 21.03 48.51 22.17 48.91
     rect metal1 42.23 48.51 43.37 48.91
 
-    # replica resistor, SNS at unit 0 to VSS at unit 24
-    set xr 82.0
-    set yr 39.0
+    # replica resistor, SNS at unit 0 to VSS at unit 4
+    set xr 70.3
+    set yr 177.4
     place tanrota_startup_res xrs $xr $yr
-    for {set unit 0} {$unit < 24} {incr unit} {
-        set x0 [expr {$xr - 14.335 + 1.17 * $unit}]
-        set y [expr {$unit % 2 == 0 ? $yr + 35.3 : $yr - 35.9}]
+    for {set unit 0} {$unit < 4} {incr unit} {
+        set x0 [expr {$xr - 2.635 + 1.17 * $unit}]
+        set y [expr {$unit % 2 == 0 ? $yr + 173.7 : $yr - 174.3}]
         rect metal1 $x0 $y [expr {$x0 + 1.76}] [expr {$y + 0.6}]
     }
-    stub SNS [expr {$xr - 14.04}] [expr {$yr - 35.9}] 4.0
-    foreach {y0 y1} {1.67 1.84 76.16 76.33} {
+    stub SNS [expr {$xr - 2.34}] [expr {$yr - 174.3}] 4.0
+    foreach {y0 y1} {1.67 1.84 352.96 353.13} {
         foreach layer {locali viali} {
-            rect $layer 68.0 $y0 96.8 $y1
+            rect $layer 68.0 $y0 73.4 $y1
         }
-        rect metal1 68.0 [expr {$y0 - 0.065}] 96.8 [expr {$y1 + 0.065}]
+        rect metal1 68.0 [expr {$y0 - 0.065}] 73.4 [expr {$y1 + 0.065}]
     }
-    rect metal1 95.745 75.0 96.335 76.4
+    rect metal1 72.345 351.8 72.935 353.2
     rect metal1 68.0 0.7 68.5 1.8
 
     # trunks
