@@ -17,6 +17,7 @@ LOAD    = "xdut.xcore.gp"
 PROBE   = "v.xdut.xcore.xamp.vloop"
 VECTORS = f"v({DRIVER}) v({LOAD}) i({PROBE})"
 NAMES   = ("driver", "load", "probe")
+GMINS   = tuple(gmin for fresh, gmin in runs.RETRIES if fresh)
 
 # The probe sits between the amplifier's output (the drains of the output
 # stage and the Miller capacitor) and GP, so that the bias filter, the mirror
@@ -69,13 +70,13 @@ def probe_netlist(env):
 # Runs
 # ---------------------------------------------------------------------------
 
-def control():
+def control(gmins):
     lines = []
     for phase in range(3):
         for injection, (voltage, current) in (("voltage", (1, 0)), ("current", (0, 1))):
             lines += spice.phase_change(phase)
             lines += [f"alterparam stab_voltage={voltage}", f"alterparam stab_current={current}",
-                      "reset"]
+                      "reset", f"option gmin={gmins[phase]}"]
             if injection == "voltage":
                 lines += ["op", f"echo point {phase}",
                           "print v(vref) v(xdut.xcore.a) v(xdut.xcore.b)"]
@@ -89,11 +90,28 @@ def operating_points(log):
     found = {int(phase): tuple(map(float, values)) for phase, *values in re.findall(pattern, log)}
     if sorted(found) != [0, 1, 2]:
         raise spice.SimulationError(f"operating points of phases {sorted(found)} in the log, 0 to 2 needed")
-    for phase, (vref, node_a, node_b) in found.items():
-        if not runs.valid(vref, node_a, node_b):
-            raise spice.SimulationError(f"phase {phase}: no valid operating point "
-                                        f"(VREF {vref:.4f} V, A {node_a:.4f} V, B {node_b:.4f} V)")
     return found
+
+
+def solved_run(env, deck):
+    """Operating points of the three phases, each checked.
+
+    A phase whose point lands on a false state of the poly resistors is run
+    again at the next smaller gmin, which leads Newton another way, and that
+    gmin also serves its AC runs, which solve their own operating point.
+    """
+    gmins = dict.fromkeys(range(3), GMINS[0])
+    for attempt in range(len(GMINS)):
+        points = operating_points(spice.run(env, "stab", deck, control(gmins)))
+        false = [phase for phase, point in points.items() if not runs.valid(*point)]
+        if not false:
+            return points, gmins
+        if attempt + 1 < len(GMINS):
+            for phase in false:
+                gmins[phase] = GMINS[attempt + 1]
+    vref, node_a, node_b = points[false[0]]
+    raise spice.SimulationError(f"phase {false[0]}: no valid operating point "
+                                f"(VREF {vref:.4f} V, A {node_a:.4f} V, B {node_b:.4f} V)")
 
 
 def loop_of(folder, phase):
@@ -107,8 +125,7 @@ def main():
     netlist = probe_netlist(env)
     deck = spice.frozen_core_deck(env, 0, spice.MID_CODE, netlist,
                                   extra=[".param stab_voltage=1 stab_current=0"])
-    log = spice.run(env, "stab", deck, control())
-    points = operating_points(log)
+    points, gmins = solved_run(env, deck)
 
     results = {}
     for phase in range(3):
@@ -117,6 +134,8 @@ def main():
     pm_phase, gm_phase = loopgain.worst(results)
 
     for phase, result in results.items():
+        if gmins[phase] != runs.GMIN:
+            print(f"* phase {phase} was solved at gmin {gmins[phase]:g}")
         print(f"vref_p{phase}_v = {points[phase][0]:.5f}")
         print(f"pm_p{phase}_deg = {result.pm_deg:.2f}")
         print(f"ugf_p{phase}_khz = {result.ugf_hz / 1e3:.2f}")
