@@ -578,13 +578,48 @@ leg 1 where leg 0's second upper half belongs, which LVS refuses.
 38. Resistor units in the drawn amplifier and start-up
 ======================================================
 
-The bias resistor of the amplifier (four 317 um units) and the start-up's
-replica resistor (five 346 um units) would have been straight poly stripes
-over 300 um long. Both are now drawn as equal units in one generated array,
-20 units of 63.4 um for the bias resistor beside the zero resistor (63 um
-became 63.4 um, 0.6% more), and 25 units of 69.2 um for the replica. The
-schematics list the same units, so LVS matches device for device and needs
-no series merge.
+The bias resistor of the amplifier is four units of w 0.69 um and l 317 um
+(4 x 1 MOhm), and the replica resistor of the start-up is five units of
+l 346 um (5 x 1.09 MOhm). The kit's xhigh_po generator draws no snake, so
+every unit is one straight stripe. The units of each resistor stand side by
+side in one generated array with its own guard ring, and are linked in series
+at alternate ends. The bias resistor runs from GP to GB, both on bottom heads,
+and the replica from SNS at the bottom to VSS at the top, where the last head
+is tied to the ring. The zero resistor xrz is one 63.4 um unit in a ring of
+its own, left of the bias resistor and level with its bottom heads. The
+schematics list the same units, so LVS matches device for device.
+
+The first drawing cut both resistors into short units in one array each (20
+units of 63.4 um for the bias resistor beside the zero resistor, and 25 units
+of 69.2 um for the replica) to keep the cells low. Every unit is simulated as
+the corrected copy of the kit's subcircuit with its behavioural body (note
+18), so the cost of the transients grows with the number of instances, as with
+the string in note 47. The two cells now hold 10 resistors in place of 46.
+The CPU time and the figures at tt (``--samples 0``, both cells extracted) are
+given in the table below. Both columns were run on the same machine on the
+same day.
+
+==============================  ==============  ==============
+Bench and figure                Short units     Long units
+==============================  ==============  ==============
+rotate, CPU time                51.5 s          45.6 s
+rotate, VREF                    0.89957 V       0.89957 V
+rotate, ripple at VREF          0.0816 mV       0.0816 mV
+startup, CPU time               37.6 s          27.8 s
+startup, VREF                   0.89758 V       0.89762 V
+startup, release                33.27 us        33.03 us
+stab, CPU time                  13.1 s          11.2 s
+stab, phase margin              71.09 deg       71.06 deg
+==============================  ==============  ==============
+
+The long units take 12% off the CPU time of the rotate bench and 26% off
+that of the startup bench. No figure moved by more than 0.04 mV or 0.24 us.
+The stab times are those of the run at 1.8 V.
+
+The long stripes make both cells tall. The amplifier grew from 120 by 169 um
+(20,218 um2) to 126 by 333 um (41,889 um2), and the start-up from 97 by 76 um
+(7,392 um2) to 74 by 353 um (26,028 um2). The two cells are meant to be placed
+in a column at the top level, where the height costs less than the width.
 
 39. Loop probe on the extracted amplifier
 =========================================
@@ -793,3 +828,18 @@ untrimmed error (-0.019%), span and step did not move. The rotating VREF
 read 0.89957 V against 0.89956 V, and the psrr bench 47.14 dB against
 47.15 dB at VREF. The model agreed with the transistors within 0.003 mV
 with both strings.
+
+48. False operating point in the stab bench
+===========================================
+
+With the long resistor units, the planted Miller fault stopped the stab bench
+at tt. Phase 2 landed on a false state of the poly resistors (VREF at
+-0.63 V, A at 0.82 V and B at 2.23 V), while phases 0 and 1 and the run at
+1.98 V solved. The fault changes no DC path, so the new netlist had led
+Newton another way, and the circuit was not at fault. With the short units
+the same fault read 27.33 degrees. A phase whose point is false is now run
+again at the next smaller gmin (1e-13, 1e-14 and 1e-15, as the trim bench
+does in note 27), and both of its AC runs use that gmin, because each solves
+its own operating point. The faulted amplifier then reads 27.29 degrees at
+tt (phase 2 at 1e-13) and 24.06 degrees at 1.98 V. The clean one reads 71.06
+and 70.00 degrees with and without the retry.
