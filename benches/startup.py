@@ -23,6 +23,7 @@ STARTED_V     = 0.005       # A against B, loop settled
 FALSE_A       = 1e-3        # supply current of a false solution
 FALSE_V       = -0.1        # node voltage of a false solution
 FINER         = 4           # step reduction of a repeated phase
+TIMESTEP_ABORT = "Timestep too small"
 
 # The core settles within about 120 us of the start of the ramp at ss_cold,
 # and the ladder then has a tail of about 55 us there (36 us at tt). Over
@@ -122,14 +123,23 @@ def main():
     stop = RAMP_S + SETTLE_S
     # One process a phase: in one process, a run after one that a stop
     # condition ended once came back without data (ss_cold, seed 6).
+    aborted = []
     for phase in range(3):
-        spice.run(env, f"startup_p{phase}", deck(env, phase), control(phase, stop))
+        try:
+            spice.run(env, f"startup_p{phase}", deck(env, phase), control(phase, stop))
+        except spice.SimulationError as err:
+            if TIMESTEP_ABORT not in str(err):
+                raise
+            aborted.append(phase)
 
-    # A phase that jumped to a false solution is run once more alone, with a
-    # finer step, and fails if it jumps again.
+    # A phase that jumped to a false solution, or whose run ngspice gave up
+    # for too small a time step, is run once more alone with a finer step,
+    # and fails if it does so again. The step failure was seen at ss_cold on
+    # an unselected node of the drawn trim tree, held only by off switches and
+    # wiring capacitance, while the start-up fired.
     retried = []
     for phase in range(3):
-        if false_solution(env["folder"] / f"startup_p{phase}.txt"):
+        if phase in aborted or false_solution(env["folder"] / f"startup_p{phase}.txt"):
             spice.run(env, f"startup_p{phase}_finer", deck(env, phase),
                       control(phase, stop, MAX_STEP_S / FINER))
             if false_solution(env["folder"] / f"startup_p{phase}.txt"):

@@ -843,3 +843,17 @@ does in note 27), and both of its AC runs use that gmin, because each solves
 its own operating point. The faulted amplifier then reads 27.29 degrees at
 tt (phase 2 at 1e-13) and 24.06 degrees at 1.98 V. The clean one reads 71.06
 and 70.00 degrees with and without the retry.
+
+49. Start-up run given up at a small time step
+==============================================
+
+In the clean-clone run with every cell drawn, the start-up run of ss_cold
+seed 5, phase 1, stopped at 42.2 us with ngspice's "Timestep too small" on
+the drain of a switch in the drawn trim tree. That node belongs to an
+unselected branch, held only by off switches and its wiring capacitance, and
+the stop came while the start-up fired. The same deck with a four times
+finer step ran to the end and started (VREF 0.9067 V). The startup bench now
+treats a run that ngspice gives up for its step as it treats a jump to a false
+solution: the phase is run once more with the finer step, and the bench fails
+if that run fails too. Seeds 1 to 5 at ss_cold then passed, one of them on
+the retry.
