@@ -25,16 +25,15 @@ VREFB, which sources up to 100 uA into a DAC's resistor and which the trim
 reads.
 
 Unless a figure says otherwise, it comes from ``.ci/run`` on a clean clone of
-main at commit c63d290 on 2026-12-25, which ran ``signoff run
+main at commit e2c4b3b on 2026-12-25, which ran ``signoff run
 signoff/tanrota.toml`` over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, high passives) and ff_hot (ff, 1.98 V, 105 C, low passives), with 20
 mismatch seeds a corner for the trim rows and 10 for the ripple and start-up
 rows. That run ended SIGNOFF PASS. Every bench runs with the buffer on and
 VREFB at its lightest load (2 pF, no current). Every transistor figure simulates
-the mirror, the switch matrix and the PNP array from their extracted layouts
-(capacitance only) and the other blocks from their schematics with estimated
-wire loads, all
-with the poly resistor's body temperature coefficient restored (section 12).
+every analog cell from its extracted layout (capacitance only) and the sequencer
+from its synthesised netlist, with the poly resistor's body temperature
+coefficient restored (section 12).
 Figures marked *model* come from the error model of section 10, and those marked
 *estimate* from ``.noise`` of the frozen phases (section 9).
 
@@ -138,7 +137,7 @@ The reference is specified and simulated over the following conditions.
 The table gives each figure at typical (the nominal run at tt) and the least and
 greatest values over the three corners and, where the row has them, the
 mismatch seeds. All come from the run named in section 1. Source *extracted*
-means transistor-level with the three drawn cells extracted.
+means transistor-level with every analog cell extracted.
 
 .. list-table::
    :header-rows: 1
@@ -153,37 +152,37 @@ means transistor-level with the three drawn cells extracted.
      - Source
    * - Output voltage VREF, code 32, untrimmed
      - rotating, corner's supply and temperature, no mismatch
-     - 0.8994
-     - 0.9010
-     - 0.9010
+     - 0.8982
+     - 0.8996
+     - 0.8996
      - V
      - extracted
    * - Output voltage VREFB, code 32, untrimmed
      - as above, VREFB unloaded
-     - 0.8995
-     - 0.9010
-     - 0.9010
+     - 0.8983
+     - 0.8996
+     - 0.8996
      - V
      - extracted
    * - Untrimmed error
      - 27 C, 1.8 V, code 32, 60 seeds
-     - -0.564
-     - 0.139
-     - 1.373
+     - -0.993
+     - -0.019
+     - 0.580
      - %
      - extracted
    * - Trimmed error, worse of VREF and VREFB
      - 1.62 to 1.98 V, -40 to 105 C, one trim at 27 C, 60 seeds
-     - 0.131
-     - 0.183
-     - 0.426
+     - 0.137
+     - 0.235
+     - 0.378
      - % (worst)
      - extracted
    * - Box temperature coefficient after trim
      - worse pin, worst supply, -40 to 105 C
-     - 10.4
-     - 10.4
-     - 12.3
+     - 12.5
+     - 12.6
+     - 13.3
      - ppm/C
      - extracted
    * - Trim step
@@ -197,84 +196,84 @@ means transistor-level with the three drawn cells extracted.
      - codes 0 and 63, tt
      - -4.38
      -
-     - +4.25
+     - +4.24
      - %
      - extracted
    * - Rotation ripple at VREF
      - peak to peak, 10 seeds a corner
      - 0.04
      - 0.08
-     - 1.13
+     - 0.92
      - mV
      - extracted
    * - Rotation ripple at VREFB
      - peak to peak, 10 seeds a corner
      - 0.06
      - 0.09
-     - 1.16
+     - 1.00
      - mV
      - extracted
    * - Supply rejection at VREF
      - 10 kHz, 10 mV tone on VDD, rotating
-     - 49.0
-     - 50.7
-     - 50.7
+     - 46.7
+     - 47.5
+     - 47.5
      - dB
      - extracted
    * - Supply rejection at VREFB
      - 10 kHz, 10 mV tone on VDD, rotating
-     - 43.9
-     - 45.0
-     - 45.0
+     - 42.4
+     - 43.7
+     - 44.4
      - dB
      - extracted
    * - Settling of VREF to 1%
      - 10 us supply ramp from 0 V, clock running
-     - 121.4
-     - 177.5
-     - 239.5
+     - 129.6
+     - 187.3
+     - 237.6
      - us
      - extracted
    * - Settling of VREFB to 1%
      - as above
-     - 122.4
-     - 178.8
-     - 241.3
+     - 130.7
+     - 188.8
+     - 239.4
      - us
      - extracted
    * - Supply current
      - rotating, tt, VREFB unloaded
      -
-     - 15.45
+     - 15.43
      -
      - uA
      - extracted
    * - Supply current
      - rotating, ss_cold and ff_hot (no limit there)
-     - 11.30
+     - 11.31
      -
-     - 21.52
+     - 21.48
      - uA
      - extracted
    * - Core loop phase margin
      - worst frozen phase
-     - 65.0
-     - 70.0
-     - 79.8
+     - 67.0
+     - 71.1
+     - 76.6
      - deg
      - extracted
    * - Core loop phase margin
      - ss, -40 C, 1.98 V
-     - 67.2
+     - 63.3
      -
      -
      - deg
      - extracted
    * - Output after start-up
      - worst frozen phase, 10 seeds a corner
-     - 0.882
+     - 0.886
      -
-     - 0.916
+     - 0.907
      - V
      - extracted
    * - Output noise at 10 Hz
@@ -286,23 +285,23 @@ means transistor-level with the three drawn cells extracted.
      - estimate
    * - Output noise, 1 Hz to 1 MHz
      - rms, worst frozen phase, make noise-spectrum before the buffer
-     - 141
-     - 146
-     - 165
+     - 140
+     - 144
+     - 163
      - uV
      - estimate
 
 The rotation removes the mirror's share of the untrimmed spread. With mismatch
-on the mirror devices alone (30 seeds at tt), the sigma of VREF is 4.27 mV in
-a frozen phase. The rotated figure of the dem_sigma rows, 0.0035 mV (ratio
-0.0008), is the sigma of the mean of the three frozen DC solutions, which the
+on the mirror devices alone (30 seeds at tt), the sigma of VREF is 3.79 mV in
+a frozen phase. The rotated figure of the dem_sigma rows, 0.0046 mV (ratio
+0.0012), is the sigma of the mean of the three frozen DC solutions, which the
 specification allows for the rotated mean. In that mean a first-order mirror
 error cancels by construction, so the figure is residue of second order and does
 not measure the rotation itself. The transient evidence is the frozen_gap row:
 over 30 rotating transients with full mismatch, the rotating mean at the trim
-tap stays within 0.33 mV of the mean of the three frozen phases (ff_hot, seed 6).
-The rotating error is therefore at most about 0.33 mV against the frozen
-4.27 mV, and the frozen-phase DC solutions stand for the rotating part in
+tap stays within 0.36 mV of the mean of the three frozen phases (ff_hot, seed 9).
+The rotating error is therefore at most about 0.36 mV against the frozen
+3.79 mV, and the frozen-phase DC solutions stand for the rotating part in
 the trim bench.
 
 5. Offsets and errors before and after trim
@@ -323,33 +322,33 @@ bench beside the error model's prediction for 2000 parts at the same corner.
      - Unit
      - Source
    * - Untrimmed mean, 20 seeds
-     - 0.174
-     - 0.195
-     - 0.156
+     - -0.044
+     - -0.012
+     - -0.073
      - %
      - extracted
    * - Untrimmed sigma, 20 seeds
-     - 0.453
-     - 0.472
-     - 0.435
+     - 0.417
+     - 0.436
+     - 0.399
      - %
      - extracted
    * - Untrimmed mean, 2000 parts
-     - 0.129
-     - 0.162
-     - 0.099
+     - -0.029
+     - 0.005
+     - -0.059
      - %
      - model
    * - Untrimmed sigma, 2000 parts
-     - 0.460
-     - 0.473
-     - 0.446
+     - 0.456
+     - 0.470
+     - 0.442
      - %
      - model
    * - Trimmed error, worst of 20 seeds
-     - 0.381
-     - 0.355
-     - 0.426
+     - 0.378
+     - 0.327
+     - 0.309
      - %
      - extracted
    * - Parts within 0.75% after trim
@@ -366,14 +365,15 @@ bench beside the error model's prediction for 2000 parts at the same corner.
      - model
 
 The model splits the untrimmed sigma at tt into its terms: the amplifier's offset
-gives 3.83 mV, the R3 base 1.15 mV, R2b 0.90 mV, R1 0.71 mV, Q1 0.46 mV, R2a
+gives 3.83 mV, the R3 base 1.15 mV, R2b 0.90 mV, R1 0.50 mV, Q1 0.46 mV, R2a
 0.32 mV, the array of eight 0.15 mV and the trim units 0.11 mV. The mirror legs
 give 0.0006 mV once rotated. The model's systematic offset of the amplifier is
-0.15 mV at tt, 0.16 mV at ss_cold and 0.27 mV at ff_hot (B above A). No part of
-the model's 2000 falls outside the trim range. The worst transistor seed after
-trim (0.426%, ff_hot seed 7) is at VREF, which carries that seed's buffer
-offset of 1.55 mV, since the trim corrects VREFB. The model knows no buffer, so
-it reads the trimmed tail short.
+0.15 mV at tt (B above A). No part of the model's 2000 falls outside the trim
+range. The worst transistor seed after trim is 0.378% (tt, seed 3). The model
+knows no buffer, whose offset VREF carries after a trim at VREFB, so it reads
+the trimmed tail short. The rows of parts within 0.75% and 0.30% come from
+``make model-records`` at 1c81ca0, before the cells were drawn, and were not
+run again.
 
 6. Trim
 =======
@@ -413,7 +413,7 @@ The procedure refuses a record that is garbled, that was not taken at code 32,
 27 C and 1.8 V, that was taken at VREF, with the buffer off or through less than
 1 MOhm, or whose condition keys show a frozen part (RST_N low, the clock
 stopped or no whole cycle averaged). A part measured frozen would carry the
-mirror error of phase 0, 4.3 mV sigma, which rotation removes later. From the
+mirror error of phase 0, 3.8 mV sigma, which rotation removes later. From the
 error model, the transfer of all 64 codes has an end-point INL under 0.0003 step
 for the nominal part and under 0.28 step over 2000 parts, with DNL under 0.07
 step (doc/records/model_linearity.txt, ``make model-records``).
@@ -424,9 +424,10 @@ doc/records/model_yield.txt gives the yield against the trim limit.
 
 A start-up circuit pulls the mirror gate low until a replica of branch A shows a
 conducting PNP, and holds the amplifier's output stage off while it acts. From a
-10 us supply ramp VREF settles within 1% in 177.5 us at tt and 239.5 us at
-ss_cold, and VREFB 1 to 2 us later. At ss_cold the start-up fires about three
-times before it holds, which the settling time includes. The buffer's loop is
+10 us supply ramp VREF settles within 1% in 187.3 us at tt and 237.6 us at
+ss_cold, and VREFB 1 to 2 us later. In the runs before the cells were drawn,
+the start-up fired about three times at ss_cold before it held, which the
+settling time includes; that count was not taken again. The buffer's loop is
 open while VREF rises, and VREFB follows VREF up from below: it never passes its
 final level (buffer_powerup row). With a 1 ms ramp every corner started
 in a record taken before the buffer was added (doc/startup_slow.rst).
@@ -444,7 +445,7 @@ models.
 
 The rotation clock must run at 100 kHz for the output to average the mirror
 legs. A stopped clock leaves the output at the frozen value of its phase, whose
-mirror error is 4.3 mV sigma.
+mirror error is 3.8 mV sigma.
 
 8. Output buffer
 ================
@@ -465,7 +466,9 @@ is a static pin. Turning the buffer on moves the pair's channel charge into
 VREF behind the 5 MOhm ladder: VREF rises by 97 mV and is back within
 0.1% 125 us later (buffer_enable bench, buffer and ladder alone with the
 2 pF load, tt; 94 mV and 186 us at ss_cold, 115 mV and 83 us at
-ff_hot). With BUF_EN tied high at power-up, the settling figures include it.
+ff_hot; run at c63d290 with the schematic cells and not run again, since no
+row uses it). With BUF_EN tied high at power-up, the settling figures include
+it.
 
 The table gives the buffer's own figures. Those from the buffer_dc and
 buffer_ac benches simulate the buffer alone, fed through the ripple ladder,
@@ -483,27 +486,27 @@ with GP from a replica of one mirror leg; the others come from the core.
      - Unit
    * - Offset, VREFB less VREF
      - no load, over the trim sweep, 20 seeds a corner
-     - -1.35
-     - 0.062
-     - 1.55
+     - -1.68
+     - 0.059
+     - 0.91
      - mV
    * - Load regulation
      - 0 to 100 uA into 9 kOhm
-     - 0.059
-     - 0.059
+     - 0.060
+     - 0.060
      - 0.075
      - mV
    * - VREFB drop under a 1 MOhm tester channel
      - 27 C, 1.8 V, code 32
      - 0.0058
-     - 0.0061
-     - 0.0064
+     - 0.0062
+     - 0.0065
      - mV
    * - Phase margin
      - 2 and 20 pF, 0 and 100 uA
-     - 61.2
-     - 67.0
-     - 84.5
+     - 62.2
+     - 67.3
+     - 84.4
      - deg
    * - Quiescent current
      - VREFB unloaded
@@ -513,15 +516,15 @@ with GP from a replica of one mirror leg; the others come from the core.
      - uA
    * - Current with BUF_EN low
      - VREFB into 9 kOhm
-     - 0.022
-     - 0.029
-     - 0.16
+     - 0.026
+     - 0.034
+     - 0.105
      - nA
    * - VREFB above its final level at power-up
      - 10 us supply ramp
-     - -1.28
-     - -0.67
-     - -0.37
+     - -1.43
+     - -0.79
+     - -0.44
      - mV
    * - Output resistance of VREF
      - 27 C, 1.8 V, code 32
@@ -576,14 +579,14 @@ solves the core's three frozen phases at code 32.
      - ff_hot
      - Unit
    * - Untrimmed VREF, transistors (extracted)
-     - 901.24
-     - 900.89
-     - 899.70
+     - 899.82
+     - 899.21
+     - 898.58
      - mV
    * - Untrimmed VREF, model
-     - 901.25
-     - 900.91
      - 899.82
+     - 899.23
+     - 898.70
      - mV
    * - Agreement (limit 2 mV)
      - 0.003
@@ -596,6 +599,52 @@ tanrota.trim, the procedure that the tester uses, and judges it at the seven
 temperatures of the trim bench from -40 to 105 C and at 1.62, 1.8 and 1.98 V.
 Yield within 0.75% is 100% at every corner (stretch row, at least 99%).
 
+The model also predicts the rotation ripple, whose tail ten transistor seeds a
+corner cannot sample. Each part's three frozen phases at code 32 form a
+staircase at the trim tap, which the model passes through the response of the
+drawn output chain (string, trim tree, ladder, buffer and the 2 pF load,
+extracted) at the harmonics of the 33.3 kHz rotation, taken by the model
+bench from an AC run at the corner. The table gives the result over 50000
+parts and its comparison with the rotate bench's ten seeds a corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Ripple at VREF, 99.9th percentile, model
+     - 1.92
+     - 0.94
+     - 3.74
+     - mV
+   * - Ripple at VREFB, 99.9th percentile, model
+     - 1.84
+     - 0.90
+     - 2.33
+     - mV
+   * - Seeds' ripple over the model's, from each seed's frozen phases
+     - 0.57 to 1.02
+     - 0.56 to 0.89
+     - 0.56 to 0.90
+     -
+   * - Frozen-phase spread, model over seeds
+     - 1.26
+     - 0.92
+     - 1.66
+     -
+
+The model reads high. The core's loop does not settle within a 10 us phase,
+so the rotating staircase is smaller than the frozen levels and its edges are
+slowed, which the model leaves out; the seeds ripple 0.68 of its prediction at
+the median. Its spread of the frozen phases also reads 1.66 times the seeds'
+at ff_hot (doc/records/ripple_model.txt and ripple_spread.txt). The stretch
+row ripple_p999 at 2 mV is therefore missed as the model reads it at ff_hot,
+and it stays listed as open.
+
 11. Sequencer and layout
 ========================
 
@@ -606,11 +655,51 @@ on a 44.16 by 43.52 um die. The routed layout has no routing DRC error and no
 antenna violation. With routed parasitics and a 5% derate, the worst setup slack
 is 7995.1 ns at ss_n40C_1v60 and the worst hold slack 0.285 ns at ff_n40C_1v95.
 
-The mirror, the switch matrix and the PNP array are drawn by scripts/layout.tcl
-from the kit's device generators and pass DRC and LVS (signoff/tanrota_drawn.toml,
-SIGNOFF PASS in the same run). The mirror legs are interdigitated with a dummy at
-each end, the nine switch paths are alike, and Q1 sits in the centre of the 3 by
-3 PNP array.
+Every analog cell is drawn by one Magic script from the kit's device
+generators (scripts/layout/, ``make layout``) and passes DRC (the kit's
+KLayout deck and Magic's full rules) and LVS in signoff/tanrota_drawn.toml,
+SIGNOFF PASS in the same run. Each cell has its pins on its edges, so that it
+can be placed in a column beside the others. The table gives the matching that
+each cell is drawn with and its area.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 64 18
+
+   * - Cell
+     - Layout
+     - Area (um2)
+   * - tanrota_mirror
+     - two rows, the upper devices and the lower devices of the legs each as D 0 1 2 2 1 0 D, each device of two halves
+     - 3568
+   * - tanrota_switch
+     - nine alike columns, leg by leg
+     - 608
+   * - tanrota_pnp
+     - 3 by 3 array, Q1 in the centre
+     - 411
+   * - tanrota_rstring
+     - 26 units of one geometry (R1, R2a, R2b, R3 base) interdigitated between dummies; the 64 trim units in a row with their taps on the tree's edge
+     - 44408
+   * - tanrota_trim
+     - six-level transmission-gate tree, one row a level, drawn by loops
+     - 32114
+   * - tanrota_amp
+     - input pair and load each a common-centroid quad with dummies, room beside the pair for a chopper, MIM arrays, long resistor stripes
+     - 41889
+   * - tanrota_startup
+     - replica leg, PNP, five resistor stripes, sense inverter, delay capacitor
+     - 26028
+   * - tanrota_filter
+     - twelve alike resistor units, two capacitor columns, MID and VREF between VSS planes
+     - 23052
+   * - tanrota_buffer
+     - input quad under a VSS shield, folded cascode, native follower, four MIM units
+     - 24209
+
+The analog cells add up to 196,287 um2, and the routed sequencer is a 44.16 by
+43.52 um die. The cells are not yet assembled into one top layout; no clock or
+phase line may cross MID, VREF or the buffer's input when they are.
 
 12. Limitations
 ===============
@@ -622,13 +711,19 @@ each end, the nine switch paths are alike, and Q1 sits in the centre of the 3 by
   9.2 ppm/C (``make tc1``).
 - The noise at 10 Hz misses the stretch row (section 9), and the estimate gives
   no credit for the rotation.
-- The resistor string, trim tree, amplifier, start-up, filter, output buffer
-  and sequencer are not drawn. The routed sequencer of the flow carries clock-tree buffers that
-  the simulated netlist lacks.
-- LVS does not check the placement order of the mirror legs.
+- The cells are drawn and extracted one by one, not yet assembled into one
+  top layout, so the routes between them are not extracted. The routed
+  sequencer of the flow carries clock-tree buffers that the simulated netlist
+  lacks.
+- LVS does not check placement order, so the common-centroid orders of the
+  mirror rows, the string and the amplifier's quads were read in their
+  scripts, not checked by a tool.
+- The error model reads the rotation ripple high (section 10).
+- The areas are bounding boxes. Most of the string's is empty beside its
+  short main array, which sits above one end of the 64-unit trim row.
 - A stopped clock, or RST_N held low (for example tied to a chip reset that
   stays asserted), leaves the output at the frozen value of phase 0, whose
-  mirror error is 4.3 mV sigma, and nothing flags it. The integrator must run
+  mirror error is 3.8 mV sigma, and nothing flags it. The integrator must run
   the clock and release RST_N.
 - BUF_EN is a static pin. Turning the buffer on disturbs VREF for about
   100 us (section 8).
@@ -671,9 +766,16 @@ Output noise estimate, worst frozen phase:
 
 .. image:: datasheet_noise.png
 
-Drawn cells (mirror, switch matrix, PNP array) and the routed sequencer:
+Drawn cells (mirror, switch matrix, PNP array, resistor string, trim tree,
+amplifier, start-up, filter and buffer) and the routed sequencer:
 
 .. image:: layout_mirror.png
 .. image:: layout_switch.png
 .. image:: layout_pnp.png
+.. image:: layout_rstring.png
+.. image:: layout_trim.png
+.. image:: layout_amp.png
+.. image:: layout_startup.png
+.. image:: layout_filter.png
+.. image:: layout_buffer.png
 .. image:: flow_sequencer.png

@@ -240,10 +240,11 @@ the run that covers it. Figures marked tt come from the run named in section
      - LVS and the rows do not check the placement order of the mirror legs,
        so a row out of common-centroid order would pass.
      - low
-     - None in a tool. The order D 0u 1u 2u 2l 1l 0l D was read in
-       scripts/layout.tcl. A slip that swaps a device's leg is caught by LVS
-       (fault layout_mirror_order).
-     - signoff/tanrota_drawn.toml, DRC and LVS of the three cells.
+     - None in a tool. The orders of the two rows, D 0u 1u 2u 2u 1u 0u D
+       and D 0l 1l 2l 2l 1l 0l D, were read in
+       scripts/layout/tanrota_mirror.tcl. A slip that puts a device's half on
+       another leg is caught by LVS (fault layout_mirror_order).
+     - signoff/tanrota_drawn.toml, DRC and LVS of every drawn cell.
    * - 24
      - At the crossing of slow devices, -40 C and 1.98 V the amplifier's
        standing tail current grows 2.5 times, and the phase margin falls to
@@ -427,15 +428,25 @@ the run that covers it. Figures marked tt come from the run named in section
      - Ten seeds sample only the top decile of the ripple; a Rayleigh fit to
        the worst of ten at ff_hot suggests about 1e-4 of parts above 2 mV.
      - low
-     - Open. The error model is to predict the ripple tail from each part's
-       frozen phases through the drawn ladder.
-     - none yet.
+     - The error model predicts each part's ripple from its three frozen
+       phases through the drawn ladder's response at the corner and prints
+       the 99.9th percentile over 50000 parts (stretch row ripple_p999). It
+       reads high: each rotate seed ripples 0.56 to 1.02 of the model's
+       figure from that seed's own frozen phases, because the core's loop
+       does not settle within a phase, and at ff_hot the model's frozen
+       spread is 1.66 times the seeds'. The row stays printed as missed.
+     - model bench, ripple_p999 row; doc/records/ripple_model.txt and
+       ripple_spread.txt (e2c4b3b run).
    * - 44
      - The mirror's common centroid assumes that the upper and lower devices
        of each series leg weigh equally.
      - low
-     - Open, to be taken up when the remaining cells are drawn.
-     - none yet.
+     - They do not: a 1 mV gate shift moves the leg current by 0.22%
+       through the upper device (in triode) and 0.41% through the lower one.
+       The legs now sit in two rows, upper devices and lower devices each on
+       a common centroid of their own (design note 37).
+     - drawn configuration, LVS and mirror_top_current; every row of the
+       e2c4b3b run.
    * - 45
      - A stopped clock, or RST_N tied to a chip reset that stays low, leaves
        the part at its frozen value (4.3 mV sigma) with nothing to flag it.
@@ -495,5 +506,10 @@ note 35), so the seeded figures of the earlier rows in that run belong to a
 new sample; the README gives them. The figures of finding 47 come from
 ``signoff sim signoff/tanrota.toml buffer_enable`` at each corner at the same
 commit, a bench with no row. Findings 38, 39 and 41 concern the chopped
-amplifier, which is not built, and findings 43 and 44 are taken up with the
-drawing of the remaining cells; those have no covering run yet.
+amplifier, which is not built; they have no covering run yet.
+
+Findings 43 and 44 are covered by the clean-clone run at commit e2c4b3b on
+2026-12-25, the first with every analog cell drawn and simulated from its
+extraction, which ended SIGNOFF PASS for both configurations. The mirror's
+weights of finding 44 come from a single operating point of one series leg at
+tt, run apart (design note 37).

@@ -46,92 +46,148 @@ The top cell `tanrota` (ip/tanrota.spice) has the following pins.
 
 ## 3. Results
 
-The table lists every row of the locked limits and the rows of the project's own configuration.
-Typical is the nominal run at tt (1.8 V, 27 C, no mismatch). Worst is the worst value over the
-row's corners and mismatch seeds. Every circuit figure comes from transistor-level simulation with
-the poly resistor's body TC restored (section 6). The mirror, the switch matrix and the PNP array are
-simulated from their extracted layouts (capacitance only). The resistor string, trim tree,
-amplifier, start-up, filter, output buffer and sequencer are simulated from their schematics with
-estimated wire loads, since they are not drawn. Every bench runs with the buffer on and VREFB at its
-lightest load (2 pF, no current), as the part is trimmed and used. All figures are from `.ci/run` on
-a clean clone of main at commit c63d290 on 2026-12-25 (`signoff run signoff/tanrota.toml`, report in
-build/signoff/tanrota/report.json), which ended SIGNOFF PASS for both configurations. The
-datasheet (doc/datasheet.rst) gives the characteristics as minimum, typical and maximum, with its
-curves.
+Every analog cell is drawn in Magic from the kit's device generators, by one script a cell in
+scripts/layout/, passes DRC and LVS, and is simulated from its extraction (capacitance only) in every
+row of the reference. The sequencer is simulated from its synthesised netlist of kit cells, and its
+routed layout is timed by the OpenROAD flow but not simulated. The following table gives the state of
+each cell and view. The area is that of the drawn cell's bounding box.
 
-| Row                   | Figure                  | Limit              | Typical  | Worst                      | Status  |
-|-----------------------|-------------------------|--------------------|----------|----------------------------|---------|
-| trimmed_error         | trim.error_pct          | at most 1.0 %      | 0.183    | 0.426 (ff_hot, seed 7)     | met     |
-| tc_box                | trim.tc_ppm             | at most 50 ppm/C   | 10.41    | 12.34 (ff_hot)             | met     |
-| ripple                | rotate.ripple_mv        | at most 2.0 mV     | 0.076    | 1.13 (ff_hot, seed 7)      | met     |
-| psrr_10k              | psrr.psrr_db            | at least 40 dB     | 50.72    | 49.02 (ss_cold)            | met     |
-| settling              | settle.settle_us        | at most 300 us     | 177.5    | 239.5 (ss_cold)            | met     |
-| supply_current        | rotate.idd_ua           | at most 16 uA      | 15.45    | tt only                    | met     |
-| function_typical      | rotate.vref_v           | 0.864 to 0.936 V   | 0.9010   | tt only                    | met     |
-| function              | rotate.vref_v           | 0.864 to 0.936 V   | 0.9010   | 0.8994 (ff_hot)            | met     |
-| phase_margin          | stab.pm_deg             | at least 50 deg    | 70.0     | 65.0 (ff_hot)              | met     |
-| startup               | startup.vref_v          | 0.85 to 0.95 V     | seeds only | 0.8817 (ss_cold, seed 7) | met     |
-| dem_sigma_frozen      | dem.frozen_mv           | stretch, sigma     | 4.27     | 30 seeds at tt             | printed |
-| dem_sigma_rotating    | dem.rotating_mv         | stretch, sigma     | 0.0035   | 30 seeds at tt             | printed |
-| dem_sigma_ratio       | goal, rotating / frozen | at most 0.3        | 0.0008   | 30 seeds at tt             | met     |
-| model_agreement       | model.agreement_mv      | at most 2.0 mV     | 0.003    | 0.119 (ff_hot)             | met     |
-| sequencer_bench       | sequencer.errors        | at most 0          | 0        | RTL and netlist            | met     |
-| sequencer_reset       | sequencer.unknown_bits  | at most 0          | 0        | RTL and netlist            | met     |
-| flow_violations       | flow.violations         | at most 0          | 0        | routed sequencer           | met     |
-| setup_slack           | flow.setup_slack_ns     | at least 0 ns      | 7995.1   | slow and fast, 5% derate   | met     |
-| hold_slack            | flow.hold_slack_ns      | at least 0 ns      | 0.285    | slow and fast, 5% derate   | met     |
-| untrimmed_error       | trim.untrimmed_pct      | stretch            | 0.139    | -0.564 to +1.373 (60 runs) | printed |
-| noise_10hz            | noise.vn_10hz_uv        | stretch, 1 uV/rtHz | 12.8     | 13.8 (ss_cold), estimate   | missed  |
-| model_yield           | model.yield_pct         | stretch, 99 %      | 100      | 100 at every corner, model | met     |
-| phase_margin_high_vdd | stab.pm_deg (own)       | at least 50 deg    | ss_cold at 1.98 V | 67.2              | met     |
-| settle_final          | settle.final_v (own)    | 0.864 to 0.936 V   | 0.8969   | 0.8957 (ff_hot)            | met     |
-| frozen_gap            | rotate.frozen_gap_mv (own) | at most 1 mV    | 0.278    | 0.330 (ff_hot, seed 6)     | met     |
-| buffer_load           | buffer_dc.load_mv (own) | -0.9 to 0.9 mV     | 0.059    | 0.075 (ff_hot)             | met     |
-| buffer_off            | buffer_dc.off_na (own)  | at most 10 nA      | 0.029    | 0.159 (ff_hot)             | met     |
-| buffer_current        | buffer_dc.iq_ua (own)   | at most 3.5 uA     | 2.94     | tt only                    | met     |
-| buffer_phase_margin   | buffer_ac.pm_deg (own)  | at least 50 deg    | 67.0     | 61.2 (ff_hot, 20 pF, no load) | met  |
-| buffer_offset         | trim.buffer_offset_mv (own) | -2 to 2 mV     | 0.062    | 1.55 (ff_hot, seed 7)      | met     |
-| buffer_powerup        | settle.powerup_mv (own) | at most 45 mV      | -0.67    | -0.37 (ff_hot)             | met     |
-| function_vrefb        | rotate.vrefb_v (own)    | 0.864 to 0.936 V   | 0.9010   | 0.8995 (ff_hot)            | met     |
-| ripple_vrefb          | rotate.ripple_vrefb_mv (own) | at most 2.0 mV | 0.086   | 1.16 (ff_hot, seed 7)      | met     |
-| psrr_10k_vrefb        | psrr.psrr_vrefb_db (own) | at least 40 dB    | 44.96    | 43.91 (ff_hot)             | met     |
-| settling_vrefb        | settle.settle_vrefb_us (own) | at most 300 us | 178.8   | 241.3 (ss_cold)            | met     |
+| Cell              | Schematic               | Simulated in the reference | Drawn                               | DRC   | LVS   | Area (um2) |
+|-------------------|-------------------------|----------------------------|-------------------------------------|-------|-------|-----------:|
+| tanrota_mirror    | ip/tanrota_mirror.spice | extraction, every row      | scripts/layout/tanrota_mirror.tcl   | clean | match |       3568 |
+| tanrota_switch    | ip/tanrota_switch.spice | extraction, every row      | scripts/layout/tanrota_switch.tcl   | clean | match |        608 |
+| tanrota_pnp       | ip/tanrota_pnp.spice    | extraction, every row      | scripts/layout/tanrota_pnp.tcl      | clean | match |        411 |
+| tanrota_rstring   | generated, gen_rstring  | extraction, every row      | scripts/layout/tanrota_rstring.tcl  | clean | match |      44408 |
+| tanrota_trim      | generated, gen_trim     | extraction, every row      | scripts/layout/tanrota_trim.tcl     | clean | match |      32114 |
+| tanrota_amp       | ip/tanrota_amp.spice    | extraction, every row      | scripts/layout/tanrota_amp.tcl      | clean | match |      41889 |
+| tanrota_startup   | ip/tanrota_startup.spice| extraction, every row      | scripts/layout/tanrota_startup.tcl  | clean | match |      26028 |
+| tanrota_filter    | ip/tanrota_filter.spice | extraction, every row      | scripts/layout/tanrota_filter.tcl   | clean | match |      23052 |
+| tanrota_buffer    | ip/tanrota_buffer.spice | extraction, every row      | scripts/layout/tanrota_buffer.tcl   | clean | match |      24209 |
+| tanrota_sequencer | synthesised netlist     | netlist, every row         | routed by the OpenROAD flow         | routing DRC of the flow | not run | 1922 (die) |
 
-The trim bench also prints the span that codes 0 and 63 reach about code 32 (-4.38% and +4.25% at
+The analog cells add up to 196,287 um2. The cells holding res_xhigh_po (string, amplifier, start-up,
+filter) are simulated from their extractions with the resistor's body TC restored (section 6); the
+others from signoff's own extraction. Every cell also has one short row of its own, on that block
+alone at every corner, in the drawn configuration `signoff/tanrota_drawn.toml`. The next table gives
+those rows from the run named below.
+
+| Row                    | Figure                    | Limit                 | tt       | ss_cold  | ff_hot   |
+|------------------------|---------------------------|-----------------------|----------|----------|----------|
+| mirror_top_current     | drawn_mirror.top_pct      | -1 to 1 %             | -0.203   | -0.154   | -0.241   |
+| switch_on_resistance   | drawn_switch.ron_kohm     | at most 40 kOhm       | 2.16     | 23.90    | 1.16     |
+| pnp_delta_vbe          | drawn_pnp.dvbe_mv         | 53.0 to 55.5 mV, 27 C | 54.43    | 54.45    | 54.40    |
+| rstring_ratio          | drawn_rstring.ratio_pct   | -1 to 1 %             | -0.0011  | -0.0011  | -0.0011  |
+| trim_on_resistance     | drawn_trim.ron_kohm       | at most 120 kOhm      | 17.7     | 89.4     | 8.6      |
+| amp_gain               | drawn_amp.gain_db         | at least 50 dB        | 60.7     | 62.6     | 53.9     |
+| startup_kick           | drawn_startup.kick_ua     | at least 10 uA        | 125.2    | 109.1    | 132.7    |
+| filter_attenuation     | drawn_filter.atten_db     | at least 7 dB, 27 C   | 16.20    | 19.61    | 12.75    |
+| buffer_load_regulation | drawn_buffer.load_mv      | -0.9 to 0.9 mV        | 0.060    | 0.067    | 0.075    |
+
+The table below lists every row of the locked limits and the rows of the project's own
+configuration. Typical is the nominal run at tt (1.8 V, 27 C, no mismatch). Worst is the worst value
+over the row's corners and mismatch seeds. Source *extracted* means transistor-level simulation with
+every analog cell extracted and the poly resistor's body TC restored; *model* is the error model of the
+datasheet's section 10; *estimate* is `.noise` of the frozen phases. Every bench runs with the buffer
+on and VREFB at its lightest load (2 pF, no current), as the part is trimmed and used. All figures are
+from `.ci/run` on a clean clone of main at commit e2c4b3b on 2026-12-25 (`signoff run
+signoff/tanrota.toml`, report in build/signoff/tanrota/report.json), which ended SIGNOFF PASS for
+both configurations. The datasheet (doc/datasheet.rst) gives the characteristics as minimum, typical
+and maximum, with its curves.
+
+| Row                   | Figure                       | Limit              | Typical  | Worst                          | Source              | Status  |
+|-----------------------|------------------------------|--------------------|----------|--------------------------------|---------------------|---------|
+| trimmed_error         | trim.error_pct               | at most 1.0 %      | 0.235    | 0.378 (tt, seed 3)             | extracted           | met     |
+| tc_box                | trim.tc_ppm                  | at most 50 ppm/C   | 12.57    | 13.29 (ss_cold)                | extracted           | met     |
+| ripple                | rotate.ripple_mv             | at most 2.0 mV     | 0.082    | 0.918 (ff_hot, seed 7)         | extracted           | met     |
+| psrr_10k              | psrr.psrr_db                 | at least 40 dB     | 47.51    | 46.72 (ff_hot)                 | extracted           | met     |
+| settling              | settle.settle_us             | at most 300 us     | 187.3    | 237.6 (ss_cold)                | extracted           | met     |
+| supply_current        | rotate.idd_ua                | at most 16 uA      | 15.43    | tt only                        | extracted           | met     |
+| function_typical      | rotate.vref_v                | 0.864 to 0.936 V   | 0.8996   | tt only                        | extracted           | met     |
+| function              | rotate.vref_v                | 0.864 to 0.936 V   | 0.8996   | 0.8982 (ff_hot)                | extracted           | met     |
+| phase_margin          | stab.pm_deg                  | at least 50 deg    | 71.1     | 67.0 (ff_hot)                  | extracted           | met     |
+| startup               | startup.vref_v               | 0.85 to 0.95 V     | seeds only | 0.8859 (ss_cold, seed 7)       | extracted           | met     |
+| dem_sigma_frozen      | dem.frozen_mv                | stretch, sigma     | 3.79     | 30 seeds at tt                 | extracted           | printed |
+| dem_sigma_rotating    | dem.rotating_mv              | stretch, sigma     | 0.0046   | 30 seeds at tt                 | extracted           | printed |
+| model_agreement       | model.agreement_mv           | at most 2.0 mV     | 0.003    | 0.119 (ff_hot)                 | model and extracted | met     |
+| sequencer_bench       | sequencer.errors             | at most 0          | 0        | RTL and netlist                | RTL and netlist     | met     |
+| sequencer_reset       | sequencer.unknown_bits       | at most 0          | 0        | RTL and netlist                | RTL and netlist     | met     |
+| flow_violations       | flow.violations              | at most 0          | 0        | routed sequencer               | routed sequencer    | met     |
+| setup_slack           | flow.setup_slack_ns          | at least 0 ns      | 7995.1   | slow and fast, 5% derate       | routed sequencer    | met     |
+| hold_slack            | flow.hold_slack_ns           | at least 0 ns      | 0.285    | slow and fast, 5% derate       | routed sequencer    | met     |
+| untrimmed_error       | trim.untrimmed_pct           | stretch            | -0.019   | -0.993 to 0.580 (60 runs)      | extracted           | printed |
+| noise_10hz            | noise.vn_10hz_uv             | stretch, 1 uV/rtHz | 12.8     | 13.8 (ss_cold)                 | extracted, estimate | missed  |
+| model_yield           | model.yield_pct              | stretch, 99 %      | 100      | 100 (ff_hot)                   | model               | met     |
+| ripple_p999           | model.ripple_p999_mv (own)   | stretch, 2.0 mV    | 1.92     | 3.74 (ff_hot)                  | model               | missed  |
+| phase_margin_high_vdd | stab.pm_deg (own)            | at least 50 deg    | -        | 63.3 (ss_cold at 1.98 V)       | extracted           | met     |
+| settle_final          | settle.final_v (own)         | 0.864 to 0.936 V   | 0.8972   | 0.8947 (ss_cold)               | extracted           | met     |
+| frozen_gap            | rotate.frozen_gap_mv (own)   | at most 1 mV       | 0.311    | 0.362 (ff_hot, seed 9)         | extracted           | met     |
+| buffer_load           | buffer_dc.load_mv (own)      | -0.9 to 0.9 mV     | 0.060    | 0.075 (ff_hot)                 | extracted           | met     |
+| buffer_off            | buffer_dc.off_na (own)       | at most 10 nA      | 0.034    | 0.105 (ff_hot)                 | extracted           | met     |
+| buffer_current        | buffer_dc.iq_ua (own)        | at most 3.5 uA     | 2.94     | tt only                        | extracted           | met     |
+| buffer_phase_margin   | buffer_ac.pm_deg (own)       | at least 50 deg    | 67.3     | 62.2 (ff_hot, 20 pF, no load)  | extracted           | met     |
+| buffer_offset         | trim.buffer_offset_mv (own)  | -2 to 2 mV         | 0.06     | -1.68 (ss_cold, seed 14)       | extracted           | met     |
+| buffer_powerup        | settle.powerup_mv (own)      | at most 45 mV      | -0.79    | -0.44 (ff_hot)                 | extracted           | met     |
+| function_vrefb        | rotate.vrefb_v (own)         | 0.864 to 0.936 V   | 0.8996   | 0.8983 (ff_hot)                | extracted           | met     |
+| ripple_vrefb          | rotate.ripple_vrefb_mv (own) | at most 2.0 mV     | 0.086    | 1.001 (ff_hot, seed 7)         | extracted           | met     |
+| psrr_10k_vrefb        | psrr.psrr_vrefb_db (own)     | at least 40 dB     | 43.72    | 42.38 (ff_hot)                 | extracted           | met     |
+| settling_vrefb        | settle.settle_vrefb_us (own) | at most 300 us     | 188.8    | 239.4 (ss_cold)                | extracted           | met     |
+
+The trim bench also prints the span that codes 0 and 63 reach about code 32 (-4.38% and +4.24% at
 tt) and the measured step (0.1369% at tt). Its trimmed error is the worse of VREF and VREFB over
 supply and temperature; VREF carries the buffer's offset, which the trim takes out of VREFB. The
-model bench prints the model's untrimmed sigma beside its agreement: 0.460%, 0.473% and 0.446% at tt,
-ss_cold and ff_hot, against 0.453%, 0.472% and 0.435% over the 20 transistor seeds of the trim bench.
-The stretch row noise_10hz is missed by about 13 times (doc/design_review.rst finding 32), and it
-stays listed in `signoff/pending`.
+model bench prints the model's untrimmed sigma beside its agreement: 0.456%, 0.470% and 0.442% at tt, ss_cold and
+ff_hot, against 0.417%, 0.436% and 0.399% over the 20 transistor seeds of the trim bench. The stretch row noise_10hz
+is missed by about 13 times (doc/design_review.rst finding 32), and it stays listed in
+`signoff/pending`.
+
+The ripple tail is taken from the error model, since ten seeds a corner sample only the top decile
+of the ripple. The model bench predicts each of 50000 parts' ripple from its three frozen phases at
+the trim tap, through the drawn ladder's response at the corner's rotation harmonics (string, trim
+tree, ladder, buffer and the 2 pF load, extracted), and prints the 99.9th percentile: 1.92, 0.94 and 3.74 mV at
+tt, ss_cold and ff_hot (stretch row ripple_p999 at 2 mV, missed at ff_hot). The figure reads high,
+for two reasons that the records of the same run show (`make datasheet-records`). Each rotate seed
+ripples 0.56 to 1.02 of the model's prediction from that seed's own frozen phases (median 0.68,
+doc/records/ripple_model.txt), because the core's loop does not settle within a 10 us phase and
+the frozen levels leave that out. The model's frozen-phase spread of the mirror is also 1.26, 0.92 and 1.66 times
+the seeds' at tt, ss_cold and ff_hot (doc/records/ripple_spread.txt), so its leg sigma reads high
+at ff_hot. The row stays in `signoff/pending` with its figure.
 
 The DEM rows need a word. `dem.rotating_mv` is the sigma, over 30 seeds with mismatch on the mirror
 alone, of the mean of the three frozen DC solutions, which the specification allows for the rotated
-mean. In that mean a first-order mirror error cancels by construction, so the 0.0035 mV (ratio
-0.0008) is residue of second order and does not measure the rotation itself. The rotation is
+mean. In that mean a first-order mirror error cancels by construction, so the 0.0046 mV (ratio
+0.0012) is residue of second order and does not measure the rotation itself. The rotation is
 measured by the frozen_gap row: over 30 rotating transients with full mismatch the rotating mean at
-the trim tap stays within 0.33 mV of the mean of the three frozen phases, so the rotating error is
-at most about 0.33 mV against a frozen sigma of 4.27 mV (a ratio of about 0.08).
+the trim tap stays within 0.36 mV of the mean of the three frozen phases, so the rotating error is
+at most about 0.36 mV against a frozen sigma of 3.79 mV (a ratio of about 0.1).
 
-Seven planted faults were each caught in that run: an off-by-one code and a swapped sign in the
-trim procedure (the trim tests), the Miller capacitor bypassing its zero resistor (phase_margin),
-the trim bus reversed at the selector tree in the core (model_agreement), the sequencer written as a
-plain ring counter (sequencer_bench), the buffer's sense transistor taking its gate from the
-follower's gate in place of VREFB (buffer_load), and a mirror device placed on the wrong leg (LVS
-of the drawn configuration). The drawn configuration `signoff/tanrota_drawn.toml` ended SIGNOFF
-PASS: DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean on the three drawn
-cells, and its own rows hold at every corner. The crossing runs of the core, taken before the buffer
-was added, are in doc/crossings.rst; design note 34 gives the buffer's own.
+Eight planted faults were each caught in that run. In the reference: an off-by-one code and a swapped
+sign in the trim procedure (the trim tests), the Miller capacitor's plates on X instead of the zero
+resistor's far side in the amplifier's layout and schematic (phase_margin), the trim bus reversed at
+the selector tree in the core (model_agreement), the sequencer written as a plain ring counter
+(sequencer_bench), and the buffer's sense device taking its gate from the follower's gate in the
+buffer's layout (buffer_load). In the drawn configuration, LVS caught a mirror half placed on the
+wrong leg and the buffer's input pair with its gates crossed. The drawn configuration ended SIGNOFF
+PASS: DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean on all nine drawn cells,
+and its own rows hold at every corner. The crossing runs of the core, taken before the buffer was
+added, are in doc/crossings.rst; design note 34 gives the buffer's own.
 
-CI time. A clean clone of eea2630, the last commit before the buffer, took 1143 s of wall time and
-138.5 CPU-minutes (user plus system) of `.ci/run` on the developers' 8-core machine on 2026-12-25.
-The run at c63d290 took 691 s and 81.3 CPU-minutes on the same machine the same day, 0.59 of it,
-with the buffer and its rows added. `.ci/run` prints each bench's share: rotate 32.2, startup 16.7,
-settle 12.6, trim 7.4 and psrr 7.3 CPU-minutes, the rest 5.1. Three earlier runs of the buffered
-design on the way there took 96.8, 103.6 and 87.2 CPU-minutes; between the first two the benches
-were shortened and the time still rose by 7%, so the same work varies by several per cent from run
-to run.
-Design note 36 gives the changes that cut the cost.
+Drawing moved some rows, none by more than its margin. The re-cut string in whole units raised the
+box TC at tt from 10.4 to 12.6 ppm/C (design note 43). The drawn trim tree's wiring to VDD and to
+the code lines takes the rejection at VREF from 50.7 to 47.5 dB at tt and at VREFB from 45.0 to 43.7
+dB (design note 46). The extracted ladder carries more capacitance than its estimated wire loads
+(design note 41). The split of each mirror device into two halves and the new devices of the drawn
+cells changed the mismatch draws, so the seeded figures belong to a new sample.
+
+CI time. A clean clone of 315dde7, the head before the cells were drawn, took 786 s of wall time
+and 84.5 CPU-minutes (user plus system) of `.ci/run` on the developers' 8-core machine on
+2026-12-25, the baseline of this work. The run at e2c4b3b took 766 s and 81.1 CPU-minutes on the
+same machine the same day, 0.96 of the baseline, with every analog cell extracted. `.ci/run`
+prints each bench's share: rotate 27.1, startup 16.9, settle 11.1, trim 10.0 and psrr 6.0 CPU-minutes, the rest 10.0. The extracted cells cost each transient more time a point,
+and the faults now redraw and extract the layout. Two cuts on the way cost more and were undone:
+a string of 128 short units took the rotate bench at tt from 59 to 95 CPU-seconds (design note 47),
+and the amplifier's and start-up's resistors cut into 45 short units took it from 46 to 52 (design
+note 38); an earlier clean-clone run with those units took 99.5 CPU-minutes, 1.18 of the baseline.
+The same work varies by several per cent from run to run.
 
 ## 4. Operation
 
@@ -161,10 +217,10 @@ an output resistance of 6.24 MOhm at tt and 27 C (7.19 MOhm at ss_cold, 5.30 MOh
 27 C, trim bench), so a 1 GOhm meter would pull it down by about 0.6% and a 1 MOhm tester channel to
 a small fraction of its value. VREFB moves by 0.006 mV under the 1 MOhm channel, and by at most
 0.075 mV from no load to 100 uA (buffer_load row). The trim corrects VREFB, so VREF carries the
-buffer's offset, at most 1.55 mV over every seed and corner (buffer_offset row).
+buffer's offset, at most 1.68 mV over every seed and corner (buffer_offset row).
 
 A part measured frozen (RST_N low or the clock stopped) carries the mirror error of phase 0, about
-4.3 mV sigma, which rotation later removes, so trimming it frozen would leave it off by that much.
+3.8 mV sigma, which rotation later removes, so trimming it frozen would leave it off by that much.
 
 RST_N low stops the rotation in phase 0. With RST_N high the sequencer leaves any state, including
 all zeros, within three clock edges. A start-up circuit pulls GP low until a replica of branch A
@@ -208,8 +264,10 @@ the kit's model and ngspice. On silicon the body moves by about -2.47e-3/K, so e
 project simulates the resistor with the kit's own coefficients restored. `make models`
 (scripts/make_models.py) reads the kit's res_xhigh_po at build time, renames it
 tanrota_res_xhigh_po_tc and moves the body's tc1 and tc2 onto the body's instance line, where ngspice
-applies them. The cells that hold the resistor are simulated from copies in build/sim that name the
-corrected device, while ip/ keeps the kit's name for LVS. tests/test_resistor.py checks the
+applies them. The cells that hold the resistor (string, amplifier, start-up, filter) are drawn, so
+`make models` takes each one's extraction from `signoff extract` and writes a copy in build/sim
+whose resistors name the corrected device at their drawn width; the reference simulates that copy,
+while ip/ keeps the kit's name for LVS. tests/test_resistor.py checks the
 corrected resistor against the kit's coefficients at -40, 27 and 105 C and shows the kit's device
 flat in ngspice. For the record, `make tc1` gives the untrimmed box TC of the present core at tt as
 9.2 ppm/C with the coefficient and 72.8 ppm/C with the kit's device as ngspice runs it. The ladder
