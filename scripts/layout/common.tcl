@@ -90,21 +90,23 @@ proc via34 {x y} {
     rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# substrate (psub) or well (nsub) tap strip, 0.41 um high, up to metal1
-proc tap {kind x0 y0 x1} {
-    set y1 [expr {$y0 + 0.41}]
+# substrate (psub) or well (nsub) tap of any extent, up to metal1, with its
+# contact rectangle
+proc tap_rect {kind x0 y0 x1 y1 cx0 cy0 cx1 cy1} {
     foreach layer [list ${kind}diff locali metal1] {
         rect $layer $x0 $y0 $x1 $y1
     }
     foreach layer [list ${kind}diffcont viali] {
-        rect $layer [expr {$x0 + 0.3}] [expr {$y0 + 0.12}] [expr {$x1 - 0.3}] [expr {$y1 - 0.12}]
+        rect $layer $cx0 $cy0 $cx1 $cy1
     }
 }
 
-# Stubs, tracks and trunks
-# A stub is metal1 from a device terminal to a via1 on a metal2 track at y1,
-# and a trunk is metal3 through the tracks of one net. A track is drawn by
-# tracks over every via that lands on it, so a net with no via has no track.
+# substrate (psub) or well (nsub) tap strip, 0.41 um high, up to metal1
+proc tap {kind x0 y0 x1} {
+    set y1 [expr {$y0 + 0.41}]
+    tap_rect $kind $x0 $y0 $x1 $y1 [expr {$x0 + 0.3}] [expr {$y0 + 0.12}] [expr {$x1 - 0.3}] [expr {$y1 - 0.12}]
+}
+
 proc stub {net x y0 y1} {
     rect metal1 [expr {$x - 0.115}] [expr {min($y0, $y1)}] [expr {$x + 0.115}] [expr {max($y0, $y1)}]
     via1 $x $y1

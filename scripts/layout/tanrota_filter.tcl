@@ -28,15 +28,6 @@ proc riser {x y} {
     via3 $x $y
 }
 
-proc ptap {x0 y0 x1 y1 cx0 cy0 cx1 cy1} {
-    foreach layer {psubdiff locali metal1} {
-        rect $layer $x0 $y0 $x1 $y1
-    }
-    foreach layer {psubdiffcont viali} {
-        rect $layer $cx0 $cy0 $cx1 $cy1
-    }
-}
-
 proc draw_filter {} {
     device tanrota_filter_r1 sky130_fd_pr__res_xhigh_po_0p69 w 0.69 l 63.4 guard 0
     device tanrota_filter_r2 sky130_fd_pr__res_xhigh_po_0p69 w 0.69 l 202.9 guard 0
@@ -83,10 +74,10 @@ proc draw_filter {} {
 
     # substrate tap ring around the resistors
     set top [expr {$end(4) + 1.6}]
-    ptap 0.5 [expr {$bottom - 2.0}] 0.91 [expr {$top + 0.41}] 0.62 [expr {$bottom - 1.5}] 0.79 [expr {$top - 0.1}]
-    ptap 27.0 [expr {$bottom - 2.0}] 27.41 [expr {$top + 0.41}] 27.12 [expr {$bottom - 1.5}] 27.29 [expr {$top - 0.1}]
-    ptap 0.5 [expr {$bottom - 2.0}] 27.41 [expr {$bottom - 1.59}] 1.4 [expr {$bottom - 1.88}] 26.5 [expr {$bottom - 1.71}]
-    ptap 0.5 $top 27.41 [expr {$top + 0.41}] 1.4 [expr {$top + 0.12}] 26.5 [expr {$top + 0.29}]
+    tap_rect psub 0.5 [expr {$bottom - 2.0}] 0.91 [expr {$top + 0.41}] 0.62 [expr {$bottom - 1.5}] 0.79 [expr {$top - 0.1}]
+    tap_rect psub 27.0 [expr {$bottom - 2.0}] 27.41 [expr {$top + 0.41}] 27.12 [expr {$bottom - 1.5}] 27.29 [expr {$top - 0.1}]
+    tap_rect psub 0.5 [expr {$bottom - 2.0}] 27.41 [expr {$bottom - 1.59}] 1.4 [expr {$bottom - 1.88}] 26.5 [expr {$bottom - 1.71}]
+    tap_rect psub 0.5 $top 27.41 [expr {$top + 0.41}] 1.4 [expr {$top + 0.12}] 26.5 [expr {$top + 0.29}]
 
     # capacitors, 2 pF units in two columns and the 1 pF unit over column A
     set index 0

@@ -17,15 +17,6 @@ proc mirror_x {position} {
     return [expr {8.0 + 14.0 * $position}]
 }
 
-proc tap_side {x0 y0 x1 y1 cx0 cy0 cx1 cy1} {
-    foreach layer {nsubdiff locali metal1} {
-        rect $layer $x0 $y0 $x1 $y1
-    }
-    foreach layer {nsubdiffcont viali} {
-        rect $layer $cx0 $cy0 $cx1 $cy1
-    }
-}
-
 proc draw_mirror {} {
     load tanrota_mirror -silent
     device tanrota_mirror_pfet sky130_fd_pr__pfet_01v8_lvt w 12.5 l 12 nf 1 guard 0
@@ -121,10 +112,10 @@ proc draw_mirror {} {
     set inner [lindex $ring 0]
     set outer [lindex $ring 1]
     set contact [expr {$outer - 0.12}]
-    tap_side 0.795 -$outer 1.205 $outer        0.915 -[expr {$contact - 0.6}] 1.085 [expr {$contact - 0.6}]
-    tap_side 112.795 -$outer 113.205 $outer    112.915 -[expr {$contact - 0.6}] 113.085 [expr {$contact - 0.6}]
-    tap_side 0.795 -$outer 113.205 -$inner     1.5 -[expr {$outer - 0.12}] 112.5 -[expr {$inner + 0.12}]
-    tap_side 0.795 $inner 113.205 $outer       1.5 [expr {$inner + 0.12}] 112.5 [expr {$outer - 0.12}]
+    tap_rect nsub 0.795 -$outer 1.205 $outer        0.915 -[expr {$contact - 0.6}] 1.085 [expr {$contact - 0.6}]
+    tap_rect nsub 112.795 -$outer 113.205 $outer    112.915 -[expr {$contact - 0.6}] 113.085 [expr {$contact - 0.6}]
+    tap_rect nsub 0.795 -$outer 113.205 -$inner     1.5 -[expr {$outer - 0.12}] 112.5 -[expr {$inner + 0.12}]
+    tap_rect nsub 0.795 $inner 113.205 $outer       1.5 [expr {$inner + 0.12}] 112.5 [expr {$outer - 0.12}]
     foreach row {upper lower} {
         via1 1.0 $height($row,VDD)
         via1 113.0 $height($row,VDD)
