@@ -187,7 +187,10 @@ and the faults now redraw and extract the layout. Two cuts on the way cost more 
 a string of 128 short units took the rotate bench at tt from 59 to 95 CPU-seconds (design note 47),
 and the amplifier's and start-up's resistors cut into 45 short units took it from 46 to 52 (design
 note 38); an earlier clean-clone run with those units took 99.5 CPU-minutes, 1.18 of the baseline.
-The same work varies by several per cent from run to run.
+A further clean-clone run at 45c7e03, after a refactor of the layout helpers that leaves every
+drawn cell the same shape for shape, gave the same figures in both configurations and took 800 s
+and 85.6 CPU-minutes (1.01 of the baseline, rotate 30.3 against 27.1), so the same work varies by
+several per cent from run to run.
 
 ## 4. Operation
 
