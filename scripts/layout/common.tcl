@@ -78,12 +78,6 @@ proc finish {cell children} {
     gds write $cell.gds
 }
 
-proc via23 {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via2 $x $y
-}
-
 proc via34 {x y} {
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
@@ -117,7 +111,7 @@ proc trunk {net x ys} {
     set ys [lsort -real $ys]
     rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
     foreach y $ys {
-        via23 $x $y
+        via2_pad $x $y
         lappend ::span($net,$y) $x
     }
 }

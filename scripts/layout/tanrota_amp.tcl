@@ -164,10 +164,10 @@ proc draw_amp {} {
     via34 20.0 95.0
     via34 118.7 95.0
     rect metal3 19.8 93.4 20.2 95.0
-    via23 20.0 93.4
+    via2_pad 20.0 93.4
     lappend ::span(GB,93.4) 20.0
     via1 1.0 95.6
-    via23 1.0 95.6
+    via2_pad 1.0 95.6
     rect metal3 0.8 95.6 1.2 96.6
 
     # trunks
