@@ -190,7 +190,8 @@ note 38); an earlier clean-clone run with those units took 99.5 CPU-minutes, 1.1
 A further clean-clone run at 45c7e03, after a refactor of the layout helpers that leaves every
 drawn cell the same shape for shape, gave the same figures in both configurations and took 800 s
 and 85.6 CPU-minutes (1.01 of the baseline, rotate 30.3 against 27.1), so the same work varies by
-several per cent from run to run.
+several per cent from run to run. A last run at 1be5fe2, after a second such refactor, again gave the same
+figures and took 745 s and 79.2 CPU-minutes (0.94).
 
 ## 4. Operation
 
