@@ -2,6 +2,8 @@
 # ---------------------------------------------------------------------------
 # psrr.py  rejection of a 10 kHz supply tone, rotating, at VREF and VREFB
 # ---------------------------------------------------------------------------
+# VREFB carries 2 pF and no current unless the bench's cload (2 pF units) and
+# rload parameters say otherwise.
 
 import math
 import sys
@@ -30,10 +32,11 @@ VECTORS    = "v(vref) v(vdd) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(vrefb)"
 
 def main():
     env = spice.environment()
+    load = spice.vrefb_load(env["cload"], env["rload"])
 
-    state = runs.mean_state(runs.frozen_states(env, spice.MID_CODE))
+    state = runs.mean_state(runs.frozen_states(env, spice.MID_CODE, load=load))
     supply = f"dc {{vsupply}} sin({{vsupply}} {TONE_V} {TONE_HZ})"
-    deck = runs.rotating_deck(env, spice.MID_CODE, state, supply=supply)
+    deck = runs.rotating_deck(env, spice.MID_CODE, state, supply=supply, load=load)
     spice.run(env, "psrr", deck,
               f"save {VECTORS}\ntran 20n {STOP_S:.6g} 0 {MAX_STEP_S:.6g}\nwrdata psrr.txt {VECTORS}")
 

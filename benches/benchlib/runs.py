@@ -36,11 +36,11 @@ class FrozenRun:
 
     PROBES = ("v(vref)", "v(xdut.xcore.a)", "v(xdut.xcore.b)", "v(vrefb)")
 
-    def __init__(self, env, name, netlist=None, extra=(), deck=None, sequencer=False):
+    def __init__(self, env, name, netlist=None, extra=(), deck=None, sequencer=False, load=None):
         self.env = env
         self.name = name
         if deck is None:
-            deck = spice.frozen_core_deck(env, 0, spice.MID_CODE, netlist, extra, sequencer)
+            deck = spice.frozen_core_deck(env, 0, spice.MID_CODE, netlist, extra, sequencer, load)
         self.session = spice.Session(env, name, deck)
         self.gmin = GMIN
         self.buffered = None
@@ -189,12 +189,13 @@ class FrozenRun:
         return found, bad
 
 
-def frozen_states(env, code, netlist=None, extra=(), tag="", sequencer=False):
+def frozen_states(env, code, netlist=None, extra=(), tag="", sequencer=False, load=None):
     """Operating point of tanrota_core in each of the three phases.
 
     With sequencer, the devices are those of a rotating run of the same sample.
+    load is VREFB's, as spice.buffer_lines takes it.
     """
-    with FrozenRun(env, f"frozen{tag}", netlist, extra, sequencer=sequencer) as run:
+    with FrozenRun(env, f"frozen{tag}", netlist, extra, sequencer=sequencer, load=load) as run:
         return [run.state(phase, code, env["vdd"], env["temp"]) for phase in range(3)]
 
 
@@ -214,12 +215,12 @@ def initial_conditions(state):
 # Rotating transient
 # ---------------------------------------------------------------------------
 
-def rotating_deck(env, code, state=None, supply="dc {vsupply}", reset=True, tied=False):
+def rotating_deck(env, code, state=None, supply="dc {vsupply}", reset=True, tied=False, load=None):
     """tanrota with its sequencer, clocked through the bench source impedance.
 
     With a state the run starts from it (.ic). With tied, RST_N and the code
     are tied to VDD or ground through the source impedance, so that they follow
-    a supply ramp.
+    a supply ramp. load is VREFB's, as spice.buffer_lines takes it.
     """
     period = 1 / spice.CLOCK_HZ
     width = period / 2 - spice.EDGE_S
@@ -246,7 +247,7 @@ def rotating_deck(env, code, state=None, supply="dc {vsupply}", reset=True, tied
         *controls,
         f"xdut {spice.TOP_PORTS} tanrota".replace(" VSS ", " 0 ", 1),
         spice.load_line(),
-        *spice.buffer_lines(),
+        *spice.buffer_lines(load),
         *(initial_conditions(state) if state is not None else []),
     ])
 

@@ -80,6 +80,8 @@ def environment():
         "temp": float(os.environ["SIGNOFF_TEMP"]),
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "seed": os.environ.get("SIGNOFF_SEED", ""),
+        "cload": os.environ.get("SIGNOFF_CLOAD"),
+        "rload": os.environ.get("SIGNOFF_RLOAD"),
     }
 
 
@@ -132,15 +134,57 @@ def load_line(node="VREF"):
     return f"xload {node} 0 sky130_fd_pr__cap_mim_m3_1 w={LOAD_SIDE} l={LOAD_SIDE}"
 
 
-def buffer_lines():
-    """The buffer on, as the part is trimmed and used, and VREFB at its lightest load.
+def buffer_lines(load=None):
+    """The buffer on, as the part is trimmed and used, and VREFB at its load.
 
     BUF_EN is tied to VDD through the source impedance, so that it follows a
     supply ramp. The tester channel stays open unless a bench alters rtester.
+    The load is (units of 2 pF, resistance or None), the lightest by default.
     """
-    return [f"rbufen VDD BUF_EN {SOURCE_OHM}",
-            f"xloadb VREFB 0 sky130_fd_pr__cap_mim_m3_1 w={LOAD_SIDE} l={LOAD_SIDE}",
-            f"rtester VREFB 0 {OPEN_OHM:g}"]
+    units, ohms = load or (1, None)
+    lines = [f"rbufen VDD BUF_EN {SOURCE_OHM}"]
+    lines += [f"xloadb{'' if index == 0 else index} VREFB 0 sky130_fd_pr__cap_mim_m3_1 w={LOAD_SIDE} l={LOAD_SIDE}"
+              for index in range(units)]
+    if ohms is not None:
+        lines.append(f"rloadb VREFB 0 {ohms:g}")
+    return lines + [f"rtester VREFB 0 {OPEN_OHM:g}"]
+
+
+# ---------------------------------------------------------------------------
+# VREFB load of a bench
+# ---------------------------------------------------------------------------
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+LOAD_UNIT_F = 2e-12        # one cap_mim_m3_1 of LOAD_SIDE
+OPEN_LOAD_OHM = 1e12       # at or above this a load resistor draws no current worth simulating
+
+
+def spice_number(text):
+    """A SPICE value such as 20p, 9k or 1e12, as a float."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?\s*",
+                         str(text), re.IGNORECASE)
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SUFFIXES[match[2].lower()] if match[2] else float(match[1])
+
+
+def vrefb_load(cload=None, rload=None):
+    """(units of 2 pF, ohms or None) for a VREFB load given as bench parameters.
+
+    The capacitance must be a whole number of the 2 pF gate-load units, from
+    2 to 20 pF as the datasheet rates the pin. A resistance at or above
+    OPEN_LOAD_OHM means no DC load.
+    """
+    farads = LOAD_UNIT_F if cload is None else spice_number(cload)
+    units = round(farads / LOAD_UNIT_F)
+    if not 1 <= units <= 10 or abs(farads - units * LOAD_UNIT_F) > 1e-3 * LOAD_UNIT_F:
+        raise ValueError(f"VREFB load of {cload} is not 1 to 10 units of 2 pF")
+    if rload is None:
+        return units, None
+    ohms = spice_number(rload)
+    if ohms <= 0:
+        raise ValueError(f"VREFB load resistance {rload} is not positive")
+    return units, (None if ohms >= OPEN_LOAD_OHM else ohms)
 
 
 def nodesets():
@@ -193,7 +237,7 @@ xcore {CORE_PORTS} tanrota_core
 .ends tanrota_frozen"""
 
 
-def frozen_core_deck(env, phase, code, netlist=None, extra=(), sequencer=False):
+def frozen_core_deck(env, phase, code, netlist=None, extra=(), sequencer=False, load=None):
     """The core with its phase lines held by the bench, and the held sequencer if asked for."""
     return "\n".join([
         f"* frozen phase {phase}, code {code}",
@@ -208,7 +252,7 @@ def frozen_core_deck(env, phase, code, netlist=None, extra=(), sequencer=False):
         *trim_sources(code),
         f"xdut {CORE_PORTS} tanrota_frozen".replace(" VSS ", " 0 ", 1),
         load_line(),
-        *buffer_lines(),
+        *buffer_lines(load),
         *nodesets(),
     ])
 
