@@ -2,13 +2,14 @@
 * tanrota_buffer.spice  unity-gain output buffer, VREF to VREFB
 * ---------------------------------------------------------------------------
 * A folded-cascode transconductor with an NMOS pair drives the gate of a
-* native NMOS follower whose drain faces VDD, so that a supply tone meets the
-* follower's output resistance and not a PMOS output device. The follower's
-* gate ranges from 0.40 V (ff, 105 C, no load) to 0.95 V (ss, -40 C, 100 uA),
-* which the folded output covers at every corner. The pair's sources and
-* drains are held to VSS-referred levels, so that a supply tone does not
-* reach VREF through the pair's gate capacitance (a PMOS pair's tail, with
-* 0.11 V of headroom at ss, -40 C and 1.62 V, put 29 mV/V on VREF).
+* native NMOS follower whose drain faces VDD through a native cascode, so
+* that a supply tone meets the output resistance of both and not a PMOS
+* output device. The follower's gate ranges from 0.49 V (ff, 105 C, no load)
+* to 0.96 V (ss, -40 C, 100 uA), which the folded output covers at every
+* corner. The pair's sources and drains are held to VSS-referred levels, so
+* that a supply tone does not reach VREF through the pair's gate capacitance
+* (a PMOS pair's tail, with 0.11 V of headroom at ss, -40 C and 1.62 V, put
+* 29 mV/V on VREF).
 * FB is the sense input, tied to VREFB at the core; it is a pin of its own so
 * that a bench can break the loop at a gate and keep the operating point.
 
@@ -69,7 +70,19 @@ xmgo G ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 
 * A native follower: its body sits at VSS, 0.9 V below its source, which an
 * lvt device could not carry at 100 uA and ss, -40 C.
 xmf  DF G VREFB VSS sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; drawn as four fingers of W 10
-xmfe DF ENB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; supply switch, wide: at 100 uA a W 10 switch's drop followed VDD
 xmsk VREFB NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 3 x bias, standing 0.93 uA
+
+* drain cascode
+* The follower's drain conductance passes a supply tone to VREFB that the
+* loop suppresses too little at 10 kHz (-40 dB at 100 uA, ss, 105 C and
+* 1.62 V). A native cascode holds the drain at a VSS-referred level. Its
+* gate is the follower's gate shifted up by an lvt source follower, so it
+* tracks the follower's gate-source voltage over load and corner and leaves
+* each device about 0.2 V at the worst.
+xmfc DS VC DF VSS sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matched to xmf, four fingers of W 10
+xmfe DS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; supply switch, wide: at 100 uA a W 10 switch's drop followed VDD
+xmlu nlu GP  VDDB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/25 of a leg, about 0.1 uA
+xmll VC  GP  nlu  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series half
+xmls VSS G   VC   VC  sky130_fd_pr__pfet_01v8_lvt w=4 l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58 ; well on its source, so the supply does not reach it; 0.16 to 0.55 V of shift
 
 .ends tanrota_buffer

@@ -39,6 +39,11 @@ proc contacts {cell} {
     return [list [lsort -real -index 0 $strips] [lsort -real -index 0 $gates] $rings $bbox]
 }
 
+# devices drawn with a guard ring of their own
+proc ringed {generator row} {
+    return [expr {$generator eq "nfet_03v3_nvt" || ($row eq "n" && [string match pfet* $generator])}]
+}
+
 proc tap_strip {diff contact x0 y0 x1 y1} {
     foreach layer [list $diff locali] {
         rect $layer $x0 $y0 $x1 $y1
@@ -71,6 +76,8 @@ set buffer_devices {
     xmei  nfet_01v8      0.42 0.5 1 n {VSS ENB}             BUF_EN
     xmsk  nfet_01v8      6    4   1 n {VSS VREFB}           NB
     xmf   nfet_03v3_nvt  10   0.5 4 n {VREFB DF VREFB DF VREFB} G
+    xmfc  nfet_03v3_nvt  10   0.5 4 n {DF DS DF DS DF}      VC
+    xmls  pfet_01v8_lvt  4    1   1 n {VC VSS}              G
     xmep  pfet_01v8      0.42 0.5 1 p {VDD ENB}             BUF_EN
     xmen  pfet_01v8      4    0.5 1 p {VDD VDDB}            ENB
     xmbu  pfet_01v8_lvt  3    12  1 p {VDDB nbu}            GP
@@ -79,37 +86,41 @@ set buffer_devices {
     xmcl  pfet_01v8_lvt  3    12  1 p {ncu NBC}             GP
     xmhu  pfet_01v8_lvt  1    12  1 p {VDDB nhu}            GP
     xmhl  pfet_01v8_lvt  1    12  1 p {nhu NBH}             GP
+    xmlu  pfet_01v8_lvt  1    12  1 p {VDDB nlu}            GP
+    xmll  pfet_01v8_lvt  1    12  1 p {nlu VC}              GP
     xms1u pfet_01v8_lvt  5    12  1 p {VDDB s1}             GP
     xms1l pfet_01v8_lvt  5    12  1 p {s1 F1}               GP
     xms2u pfet_01v8_lvt  5    12  1 p {VDDB s2}             GP
     xms2l pfet_01v8_lvt  5    12  1 p {s2 F2}               GP
     xmp1  pfet_01v8_lvt  4    1   1 p {F1 D1}               GP
     xmp2  pfet_01v8_lvt  4    1   1 p {F2 G}                GP
-    xmfe  pfet_01v8      10   0.5 4 p {VDD DF VDD DF VDD}   ENB
+    xmfe  pfet_01v8      10   0.5 4 p {VDD DS VDD DS VDD}   ENB
 }
 
 # tracks of each zone, bottom up; the series nodes of the PMOS legs share one
 set buffer_tracks {
-    ngate  {VSS VREF FB NB NBH NBC D1 G ENB BUF_EN}
-    nstrip {VSS TAIL C1 C2 F1 F2 N3 N4 D1 G NB NBC NBH ENB VREFB DF}
-    pstrip {DF G D1 F2 F1 NBH NBC NB ENB {nbu ncu nhu s1 s2} VDDB VDD}
+    ngate  {VSS VREF FB NB NBH NBC D1 G ENB BUF_EN VC}
+    nstrip {VSS TAIL C1 C2 F1 F2 N3 N4 D1 G NB NBC NBH ENB VREFB DF DS VC}
+    pstrip {DS VC G D1 F2 F1 NBH NBC NB ENB {nbu ncu nhu nlu s1 s2} VDDB VDD}
     pgate  {VDD BUF_EN ENB GP}
 }
 
-set buffer_risers {VDD BUF_EN ENB DF F2 F1 D1 NBH NBC NB G VSS}
+set buffer_risers {VDD BUF_EN ENB DS VC F2 F1 D1 NBH NBC NB G VSS}
 
 proc draw_buffer {} {
     load tanrota_buffer -silent
     set pitch 0.8
 
     # devices, one cell for each size
-    # The native follower keeps the generator's own thick-oxide tap ring, which
-    # meets its marker and well rules, and 3 um clear of the thin devices.
+    # The native follower and its cascode keep the generator's own thick-oxide
+    # tap ring, which meets their marker and well rules, 3 um clear of the thin
+    # devices. The level shifter's well sits on its source, so it stands in
+    # the NMOS row in a well and guard ring of its own.
     foreach {name generator w l nf row strips gate} $::buffer_devices {
-        set key ${generator}_${w}_${l}_$nf
+        set key ${generator}_${w}_${l}_$nf[expr {[ringed $generator $row] ? "_ring" : ""}]
         if {![info exists made($key)]} {
             set cell tanrota_buffer_[string map {. p} $key]
-            if {$generator eq "nfet_03v3_nvt"} {
+            if {[ringed $generator $row]} {
                 device $cell sky130_fd_pr__$generator w $w l $l nf $nf guard 1 topc 0 botc 1 viagl 100
             } elseif {$row eq "n"} {
                 device $cell sky130_fd_pr__$generator w $w l $l nf $nf guard 0 topc 0 botc 1
@@ -132,7 +143,7 @@ proc draw_buffer {} {
     foreach {name generator w l nf row strips gate} $::buffer_devices {
         lassign $shape($cellof($name)) cellstrips cellgates rings bbox
         set gy [expr {([lindex $cellgates 0 1] + [lindex $cellgates 0 3]) / 2}]
-        set gap [expr {$generator eq "nfet_03v3_nvt" ? 3.0 : 1.0}]
+        set gap [expr {[ringed $generator $row] ? 3.0 : 1.0}]
         set x($row) [expr {$x($row) + $gap - [lindex $bbox 0]}]
         set origin($name) [list $x($row) $gy]
         set x($row) [expr {$x($row) + [lindex $bbox 2]}]
@@ -200,14 +211,15 @@ proc draw_buffer {} {
         via1 $gx $ty
         lappend taps($zone,$gate) $gx
 
-        # native device's tap ring to the VSS track
-        if {$generator eq "nfet_03v3_nvt"} {
+        # guard ring to the VSS track, or to the source in its own well
+        if {[ringed $generator $row]} {
+            set ringnet [expr {$generator eq "nfet_03v3_nvt" ? "VSS" : [lindex $strips 0]}]
             set ring [lindex [lsort -real -index 0 $rings] 0]
             set rx [expr {$ox + ([lindex $ring 0] + [lindex $ring 2]) / 2}]
-            set ty $ytrack(nstrip,VSS)
+            set ty $ytrack(nstrip,$ringnet)
             rect metal1 [expr {$rx - 0.115}] [expr {$oy + [lindex $ring 3] - 0.3}] [expr {$rx + 0.115}] [expr {$ty + 0.16}]
             via1 $rx $ty
-            lappend taps(nstrip,VSS) $rx
+            lappend taps(nstrip,$ringnet) $rx
         }
     }
 
