@@ -34,8 +34,8 @@ xmco NBC  ENB VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.5 ad=0.12 as=0.12 
 
 * input pair, cascoded
 xmt  TAIL NB   VSS  VSS sky130_fd_pr__nfet_01v8     w=4  l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; tail, 2 x bias, about 0.62 uA
-xm1  C1   VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; lvt, conducts while VREF is low; 180 um2
-xm2  C2   FB   TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; matched to xm1
+xm1  C1   VREF TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; lvt, conducts while VREF is low; 360 um2 for 0.34 mV of offset
+xm2  C2   FB   TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; matched to xm1
 xmhu nhu  GP  VDDB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/25 of a leg, about 0.1 uA
 xmhl NBH  GP  nhu  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series half
 xmnh NBH  NBH TAIL VSS sky130_fd_pr__nfet_01v8     w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; standard-VT diode on the tail: the cascodes leave the pair about 0.2 V at every corner
@@ -44,10 +44,17 @@ xm1c F1   NBH  C1   VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=1 ad=1.16 as=1.16 pd=
 xm2c F2   NBH  C2   VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode
 
 * folding
-xms1u s1  GP  VDDB VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5/25 of a leg, about 0.52 uA
-xms1l F1  GP  s1   VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; series half
-xms2u s2  GP  VDDB VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matched to xms1u
-xms2l F2  GP  s2   VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; series half
+* Each source is four W 10 / L 12 devices in series, the ratio of a W 5 / L 24
+* device on four times its area, because its current error reaches the input
+* through the pair's small gm (0.38 mV of offset at W 5).
+xms1a s1a GP  VDDB VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 5/25 of a leg, about 0.52 uA
+xms1b s1b GP  s1a  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xms1c s1c GP  s1b  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xms1d F1  GP  s1c  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xms2a s2a GP  VDDB VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matched to xms1a to xms1d
+xms2b s2b GP  s2a  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xms2c s2c GP  s2b  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xms2d F2  GP  s2c  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmp1 D1   GP  F1   VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; folding cascode, gate at GP leaves 0.2 V to the source
 xmp2 G    GP  F2   VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; folding cascode
 

@@ -53,12 +53,12 @@ proc tap_strip {diff contact x0 y0 x1 y1} {
 
 # name, generator, w, l, nf, row, strip nets left to right, gate net
 set buffer_devices {
-    xdl   nfet_01v8_lvt  7.5  6   2 n {VSS VSS VSS}         VSS
-    xm1a  nfet_01v8_lvt  7.5  6   2 n {TAIL C1 TAIL}        VREF
-    xm2a  nfet_01v8_lvt  7.5  6   2 n {TAIL C2 TAIL}        FB
-    xm2b  nfet_01v8_lvt  7.5  6   2 n {TAIL C2 TAIL}        FB
-    xm1b  nfet_01v8_lvt  7.5  6   2 n {TAIL C1 TAIL}        VREF
-    xdr   nfet_01v8_lvt  7.5  6   2 n {VSS VSS VSS}         VSS
+    xdl   nfet_01v8_lvt  7.5  6   4 n {VSS VSS VSS VSS VSS} VSS
+    xm1a  nfet_01v8_lvt  7.5  6   4 n {TAIL C1 TAIL C1 TAIL} VREF
+    xm2a  nfet_01v8_lvt  7.5  6   4 n {TAIL C2 TAIL C2 TAIL} FB
+    xm2b  nfet_01v8_lvt  7.5  6   4 n {TAIL C2 TAIL C2 TAIL} FB
+    xm1b  nfet_01v8_lvt  7.5  6   4 n {TAIL C1 TAIL C1 TAIL} VREF
+    xdr   nfet_01v8_lvt  7.5  6   4 n {VSS VSS VSS VSS VSS} VSS
     xmt   nfet_01v8      4    4   1 n {VSS TAIL}            NB
     xmnh  nfet_01v8      0.42 4   1 n {TAIL NBH}            NBH
     xm1c  nfet_01v8_lvt  4    1   1 n {C1 F1}               NBH
@@ -88,10 +88,14 @@ set buffer_devices {
     xmhl  pfet_01v8_lvt  1    12  1 p {nhu NBH}             GP
     xmlu  pfet_01v8_lvt  1    12  1 p {VDDB nlu}            GP
     xmll  pfet_01v8_lvt  1    12  1 p {nlu VC}              GP
-    xms1u pfet_01v8_lvt  5    12  1 p {VDDB s1}             GP
-    xms1l pfet_01v8_lvt  5    12  1 p {s1 F1}               GP
-    xms2u pfet_01v8_lvt  5    12  1 p {VDDB s2}             GP
-    xms2l pfet_01v8_lvt  5    12  1 p {s2 F2}               GP
+    xms1a pfet_01v8_lvt  10   12  1 p {VDDB s1a}            GP
+    xms1b pfet_01v8_lvt  10   12  1 p {s1a s1b}             GP
+    xms1c pfet_01v8_lvt  10   12  1 p {s1b s1c}             GP
+    xms1d pfet_01v8_lvt  10   12  1 p {s1c F1}              GP
+    xms2a pfet_01v8_lvt  10   12  1 p {VDDB s2a}            GP
+    xms2b pfet_01v8_lvt  10   12  1 p {s2a s2b}             GP
+    xms2c pfet_01v8_lvt  10   12  1 p {s2b s2c}             GP
+    xms2d pfet_01v8_lvt  10   12  1 p {s2c F2}              GP
     xmp1  pfet_01v8_lvt  4    1   1 p {F1 D1}               GP
     xmp2  pfet_01v8_lvt  4    1   1 p {F2 G}                GP
     xmfe  pfet_01v8      10   0.5 4 p {VDD DS VDD DS VDD}   ENB
@@ -101,7 +105,7 @@ set buffer_devices {
 set buffer_tracks {
     ngate  {VSS VREF FB NB NBH NBC D1 G ENB BUF_EN VC}
     nstrip {VSS TAIL C1 C2 F1 F2 N3 N4 D1 G NB NBC NBH ENB VREFB DF DS VC}
-    pstrip {DS VC G D1 F2 F1 NBH NBC NB ENB {nbu ncu nhu nlu s1 s2} VDDB VDD}
+    pstrip {DS VC G D1 F2 F1 NBH NBC NB ENB {nbu ncu nhu nlu s1a s2a} {s1b s2b} {s1c s2c} VDDB VDD}
     pgate  {VDD BUF_EN ENB GP}
 }
 
