@@ -24,13 +24,15 @@ removes the rotation ripple. A unity-gain buffer copies VREF to a second pin,
 VREFB, which sources up to 100 uA into a DAC's resistor and which the trim
 reads.
 
-Unless a figure says otherwise, it comes from ``.ci/run`` on a clean clone of
-main at commit e2c4b3b on 2026-12-25, which ran ``signoff run
-signoff/tanrota.toml`` over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C, high passives) and ff_hot (ff, 1.98 V, 105 C, low passives), with 20
-mismatch seeds a corner for the trim rows and 10 for the ripple and start-up
-rows. That run ended SIGNOFF PASS. Every bench runs with the buffer on and
-VREFB at its lightest load (2 pF, no current). Every transistor figure simulates
+Unless a figure says otherwise, it comes from ``make signoff`` at commit
+fc85f12 on 2026-12-26, which ran ``signoff run signoff/tanrota.toml`` over the
+corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high passives) and
+ff_hot (ff, 1.98 V, 105 C, low passives), with 20 mismatch seeds a corner for
+the trim rows and 10 for the ripple and start-up rows, and the supply
+rejection also at 105 C and 1.62 V with tt and with ss devices and high
+passives. That run ended SIGNOFF PASS. Every bench runs with the buffer on and
+VREFB at its lightest load (2 pF, no current), except that the supply
+rejection at 105 C and 1.62 V is also taken with 20 pF and 100 uA on VREFB. Every transistor figure simulates
 every analog cell from its extracted layout (capacitance only) and the sequencer
 from its synthesised netlist, with the poly resistor's body temperature
 coefficient restored (section 12).
@@ -166,28 +168,28 @@ means transistor-level with every analog cell extracted.
      - extracted
    * - Untrimmed error
      - 27 C, 1.8 V, code 32, 60 seeds
-     - -0.993
-     - -0.019
-     - 0.580
+     - -0.966
+     - -0.020
+     - 0.650
      - %
      - extracted
    * - Trimmed error, worse of VREF and VREFB
      - 1.62 to 1.98 V, -40 to 105 C, one trim at 27 C, 60 seeds
-     - 0.137
+     - 0.145
      - 0.235
-     - 0.378
+     - 0.414
      - % (worst)
      - extracted
    * - Box temperature coefficient after trim
      - worse pin, worst supply, -40 to 105 C
-     - 12.5
-     - 12.6
-     - 13.3
+     - 12.4
+     - 12.4
+     - 13.1
      - ppm/C
      - extracted
    * - Trim step
      - measured from codes 0 and 63
-     - 0.1366
+     - 0.1365
      - 0.1369
      - 0.1374
      - %
@@ -202,69 +204,69 @@ means transistor-level with every analog cell extracted.
    * - Rotation ripple at VREF
      - peak to peak, 10 seeds a corner
      - 0.04
-     - 0.08
-     - 0.92
+     - 0.09
+     - 0.96
      - mV
      - extracted
    * - Rotation ripple at VREFB
      - peak to peak, 10 seeds a corner
-     - 0.06
-     - 0.09
-     - 1.00
+     - 0.05
+     - 0.08
+     - 1.06
      - mV
      - extracted
    * - Supply rejection at VREF
      - 10 kHz, 10 mV tone on VDD, rotating
-     - 46.7
+     - 46.8
      - 47.5
      - 47.5
      - dB
      - extracted
    * - Supply rejection at VREFB
      - 10 kHz, 10 mV tone on VDD, rotating
-     - 42.4
-     - 43.7
-     - 44.4
+     - 46.0
+     - 47.1
+     - 47.4
      - dB
      - extracted
    * - Settling of VREF to 1%
      - 10 us supply ramp from 0 V, clock running
-     - 129.6
-     - 187.3
-     - 237.6
+     - 133.9
+     - 194.7
+     - 239.2
      - us
      - extracted
    * - Settling of VREFB to 1%
      - as above
-     - 130.7
-     - 188.8
-     - 239.4
+     - 134.9
+     - 196.1
+     - 240.9
      - us
      - extracted
    * - Supply current
      - rotating, tt, VREFB unloaded
      -
-     - 15.43
+     - 15.53
      -
      - uA
      - extracted
    * - Supply current
      - rotating, ss_cold and ff_hot (no limit there)
-     - 11.31
+     - 11.37
      -
-     - 21.48
+     - 21.62
      - uA
      - extracted
    * - Core loop phase margin
      - worst frozen phase
-     - 67.0
-     - 71.1
-     - 76.6
+     - 62.3
+     - 65.7
+     - 73.4
      - deg
      - extracted
    * - Core loop phase margin
      - ss, -40 C, 1.98 V
-     - 63.3
+     - 63.0
      -
      -
      - deg
@@ -299,8 +301,8 @@ specification allows for the rotated mean. In that mean a first-order mirror
 error cancels by construction, so the figure is residue of second order and does
 not measure the rotation itself. The transient evidence is the frozen_gap row:
 over 30 rotating transients with full mismatch, the rotating mean at the trim
-tap stays within 0.36 mV of the mean of the three frozen phases (ff_hot, seed 9).
-The rotating error is therefore at most about 0.36 mV against the frozen
+tap stays within 0.37 mV of the mean of the three frozen phases (ff_hot, seed 9).
+The rotating error is therefore at most about 0.37 mV against the frozen
 3.79 mV, and the frozen-phase DC solutions stand for the rotating part in
 the trim bench.
 
@@ -328,9 +330,9 @@ bench beside the error model's prediction for 2000 parts at the same corner.
      - %
      - extracted
    * - Untrimmed sigma, 20 seeds
-     - 0.417
-     - 0.436
-     - 0.399
+     - 0.344
+     - 0.361
+     - 0.330
      - %
      - extracted
    * - Untrimmed mean, 2000 parts
@@ -346,9 +348,9 @@ bench beside the error model's prediction for 2000 parts at the same corner.
      - %
      - model
    * - Trimmed error, worst of 20 seeds
-     - 0.378
-     - 0.327
-     - 0.309
+     - 0.360
+     - 0.319
+     - 0.414
      - %
      - extracted
    * - Parts within 0.75% after trim
@@ -369,7 +371,7 @@ gives 3.83 mV, the R3 base 1.15 mV, R2b 0.90 mV, R1 0.50 mV, Q1 0.46 mV, R2a
 0.32 mV, the array of eight 0.15 mV and the trim units 0.11 mV. The mirror legs
 give 0.0006 mV once rotated. The model's systematic offset of the amplifier is
 0.15 mV at tt (B above A). No part of the model's 2000 falls outside the trim
-range. The worst transistor seed after trim is 0.378% (tt, seed 3). The model
+range. The worst transistor seed after trim is 0.414% (ff_hot, seed 9). The model
 knows no buffer, whose offset VREF carries after a trim at VREFB, so it reads
 the trimmed tail short. The rows of parts within 0.75% and 0.30% come from
 ``make model-records`` at 1c81ca0, before the cells were drawn, and were not
@@ -424,7 +426,7 @@ doc/records/model_yield.txt gives the yield against the trim limit.
 
 A start-up circuit pulls the mirror gate low until a replica of branch A shows a
 conducting PNP, and holds the amplifier's output stage off while it acts. From a
-10 us supply ramp VREF settles within 1% in 187.3 us at tt and 237.6 us at
+10 us supply ramp VREF settles within 1% in 194.7 us at tt and 239.2 us at
 ss_cold, and VREFB 1 to 2 us later. In the runs before the cells were drawn,
 the start-up fired about three times at ss_cold before it held, which the
 settling time includes; that count was not taken again. The buffer's loop is
@@ -452,22 +454,24 @@ mirror error is 3.8 mV sigma.
 
 The buffer copies VREF to VREFB with unity gain. Its input is the gate of an
 NMOS pair, VREF's only added load. The pair drives a folded cascode,
-whose output sets the gate of a native NMOS follower with its drain at VDD.
-The follower's gate sits below VREFB, from 0.40 V at ff_hot and no load to
-0.95 V at ss_cold and 100 uA (buffer_dc bench), and the folded output reaches both ends. A
+whose output sets the gate of a native NMOS follower. The follower's drain
+faces VDD through a native cascode, whose gate is the follower's gate shifted
+up by a PMOS source follower, so a supply tone meets the output resistance of
+both devices. The follower's gate sits below VREFB, from 0.49 V at ff_hot and
+no load to 0.96 V at ss_cold and 100 uA (buffer_dc bench), and the folded
+output reaches both ends. A
 9.8 pF capacitor from that gate to VSS sets the dominant pole, so the gate stays
 still when VDD moves, and a standing sink of about 0.9 uA keeps the follower
 conducting at no load. The currents are scaled copies of a mirror leg, taken
 from its gate GP. The sense input of the pair is tied to VREFB inside the core.
 
-BUF_EN low turns off every current source, opens the follower's drain and
-pulls its gate low, so VREFB floats and the buffer draws only leakage. BUF_EN
+BUF_EN low turns off every current source, opens the supply switch above the
+cascode and pulls the follower's gate low, so VREFB floats and the buffer draws only leakage. BUF_EN
 is a static pin. Turning the buffer on moves the pair's channel charge into
-VREF behind the 5 MOhm ladder: VREF rises by 97 mV and is back within
-0.1% 125 us later (buffer_enable bench, buffer and ladder alone with the
-2 pF load, tt; 94 mV and 186 us at ss_cold, 115 mV and 83 us at
-ff_hot; run at c63d290 with the schematic cells and not run again, since no
-row uses it). With BUF_EN tied high at power-up, the settling figures include
+VREF behind the 5 MOhm ladder: VREF rises by 170 mV and is back within
+0.1% 160 us later (buffer_enable bench, buffer and ladder alone with the
+2 pF load, tt; 166 mV and 233 us at ss_cold, 179 mV and 107 us at
+ff_hot; ``signoff sim`` at fc85f12, a bench that no row uses). With BUF_EN tied high at power-up, the settling figures include
 it.
 
 The table gives the buffer's own figures. Those from the buffer_dc and
@@ -486,51 +490,51 @@ with GP from a replica of one mirror leg; the others come from the core.
      - Unit
    * - Offset, VREFB less VREF
      - no load, over the trim sweep, 20 seeds a corner
-     - -1.68
-     - 0.059
-     - 0.91
+     - -1.16
+     - 0.023
+     - 0.73
      - mV
    * - Load regulation
      - 0 to 100 uA into 9 kOhm
-     - 0.060
-     - 0.060
-     - 0.075
+     - 0.037
+     - 0.037
+     - 0.047
      - mV
    * - VREFB drop under a 1 MOhm tester channel
      - 27 C, 1.8 V, code 32
-     - 0.0058
-     - 0.0062
-     - 0.0065
+     - 0.0036
+     - 0.0037
+     - 0.0038
      - mV
    * - Phase margin
      - 2 and 20 pF, 0 and 100 uA
-     - 62.2
-     - 67.3
-     - 84.4
+     - 58.5
+     - 64.4
+     - 82.8
      - deg
    * - Quiescent current
      - VREFB unloaded
-     - 2.87
-     - 2.94
      - 2.95
+     - 3.02
+     - 3.04
      - uA
    * - Current with BUF_EN low
      - VREFB into 9 kOhm
-     - 0.026
-     - 0.034
-     - 0.105
+     - 0.033
+     - 0.042
+     - 0.151
      - nA
    * - VREFB above its final level at power-up
      - 10 us supply ramp
-     - -1.43
-     - -0.79
-     - -0.44
+     - -1.49
+     - -0.83
+     - -0.47
      - mV
    * - Output resistance of VREF
      - 27 C, 1.8 V, code 32
      - 5.30
      - 6.24
-     - 7.19
+     - 7.13
      - MOhm
 
 9. Noise
@@ -617,30 +621,30 @@ parts and its comparison with the rotate bench's ten seeds a corner.
      - ff_hot
      - Unit
    * - Ripple at VREF, 99.9th percentile, model
-     - 1.92
-     - 0.94
-     - 3.74
+     - 1.80
+     - 0.89
+     - 3.57
      - mV
    * - Ripple at VREFB, 99.9th percentile, model
-     - 1.84
-     - 0.90
-     - 2.33
+     - 1.74
+     - 0.86
+     - 3.17
      - mV
    * - Seeds' ripple over the model's, from each seed's frozen phases
-     - 0.57 to 1.02
-     - 0.56 to 0.89
-     - 0.56 to 0.90
+     - 0.65 to 1.13
+     - 0.67 to 0.98
+     - 0.63 to 0.98
      -
    * - Frozen-phase spread, model over seeds
      - 1.26
      - 0.92
-     - 1.66
+     - 1.67
      -
 
 The model reads high. The core's loop does not settle within a 10 us phase,
 so the rotating staircase is smaller than the frozen levels and its edges are
-slowed, which the model leaves out; the seeds ripple 0.68 of its prediction at
-the median. Its spread of the frozen phases also reads 1.66 times the seeds'
+slowed, which the model leaves out; the seeds ripple 0.77 of its prediction at
+the median. Its spread of the frozen phases also reads 1.67 times the seeds'
 at ff_hot (doc/records/ripple_model.txt and ripple_spread.txt). The stretch
 row ripple_p999 at 2 mV is therefore missed as the model reads it at ff_hot,
 and it stays listed as open.
@@ -694,10 +698,10 @@ each cell is drawn with and its area.
      - twelve alike resistor units, two capacitor columns, MID and VREF between VSS planes
      - 23052
    * - tanrota_buffer
-     - input quad under a VSS shield, folded cascode, native follower, four MIM units
-     - 24209
+     - input quad under a VSS shield, folded cascode, native follower and its drain cascode, level shifter in a well of its own, four MIM units
+     - 31955
 
-The analog cells add up to 196,287 um2, and the routed sequencer is a 44.16 by
+The analog cells add up to 204,033 um2, and the routed sequencer is a 44.16 by
 43.52 um die. The cells are not yet assembled into one top layout; no clock or
 phase line may cross MID, VREF or the buffer's input when they are.
 
@@ -729,7 +733,7 @@ phase line may cross MID, VREF or the buffer's input when they are.
   100 us (section 8).
 - The trim is read at VREFB. VREF must not be measured or loaded, since its
   output resistance is several MOhm.
-- The supply current at ff_hot is 21.5 uA, above the 16 uA that the
+- The supply current at ff_hot is 21.6 uA, above the 16 uA that the
   specification sets at typical only.
 - The 5 ns edges on CLK and RST_N exceed the transition for which the first
   buffers of the routed sequencer are characterised, so their delays are

@@ -857,3 +857,102 @@ treats a run that ngspice gives up for its step as it treats a jump to a false
 solution: the phase is run once more with the finer step, and the bench fails
 if that run fails too. Seeds 1 to 5 at ss_cold then passed, one of them on
 the retry.
+
+50. Supply tone through the buffer follower's drain
+===================================================
+
+VREFB missed the 40 dB rejection of a 10 kHz supply tone hot at the bottom of
+the supply range, a corner that the three sign-off corners leave out. The psrr
+bench, run there with VREFB at its lightest and at its heaviest load, gave
+the figures below before the fix (every cell extracted, commit 941bb26).
+
+=====================================  ========  ========
+105 C, 1.62 V, devices and VREFB load   VREF      VREFB
+=====================================  ========  ========
+ss, high passives, 2 pF                 42.16 dB  39.91 dB
+ss, high passives, 20 pF and 100 uA     42.27 dB  37.82 dB
+tt, 2 pF                                44.01 dB  40.54 dB
+tt, 20 pF and 100 uA                    44.09 dB  38.49 dB
+=====================================  ========  ========
+
+The follower's drain sat at VDD through its supply switch. Its drain
+conductance (a native device of L 0.5 um) passed the tone to VREFB, and the
+buffer's loop, with a crossover near 85 kHz, took off too little of it at
+10 kHz, less so at 100 uA. A tone on the follower's drain alone, with the
+rest of the circuit on a quiet supply, reached VREFB at -39.7 dB at ss with
+full load and -43.5 dB at 2 pF (frozen-phase AC of the whole core with the
+schematic buffer, 105 C, 1.62 V), the whole of the budget. The psrr bench
+had run only at tt, ss_cold and ff_hot with VREFB at 2 pF, and the buffer's
+own crossing run (note 34) had run the buffer alone at ff.
+
+A longer follower is not to be had: the kit bins nfet_03v3_nvt only at L 0.5
+to 0.8 um, and at W 10 only at L 0.5 um. More loop gain at 10 kHz would need
+a faster output pole, which at 20 pF and no load already sets the phase margin
+(62.2 degrees at ff_hot), or more supply current, of which 0.57 uA remained
+at tt. The drain now has a native cascode of the follower's size. A fixed
+gate would not serve it, because the follower's gate-source voltage spans
+about 0.55 V over load and corner, so one of the two devices would leave
+saturation somewhere. The cascode's gate is therefore the follower's gate
+shifted up by an lvt PMOS source follower on 0.1 uA from GP, whose well sits
+on its source so that VDD does not reach it. Three sizes of the level shifter
+were compared by frozen-phase AC of the whole core with the schematic buffer:
+W 20 / L 0.5 left the follower 0.17 V at ss, 105 C and 1.62 V, W 1 / L 4 left
+the cascode 0.23 V there, and W 4 / L 1, the one drawn, leaves at least
+0.20 V on the follower (ff, 105 C, 1.62 V, 100 uA) and 0.21 V on the cascode
+(ss, -40 C, 1.62 V, 100 uA). The tone on the drain alone now reaches VREFB at
+-54.4 dB at ss with full load and -59.0 dB at 2 pF.
+
+With the cascode drawn and extracted (commit 9dbbd30), the psrr bench at
+105 C and 1.62 V gives VREFB 41.87 and 41.73 dB at ss (2 pF, and 20 pF with
+100 uA) and 43.50 and 43.05 dB at tt, against 41.97, 42.00, 43.88 and
+43.90 dB at VREF, so VREFB is now held by the core's own rejection. The
+buffer's worst phase margin moved from 62.2 to 60.1 degrees (ff_hot, 20 pF,
+no load), its current at tt from 2.94 to 3.04 uA, the supply current at tt
+from 15.43 to 15.55 uA, and the drawn cell from 24,209 to 25,501 um2.
+
+The buffer's two short benches at the crossings (ff at 105 C and 1.62 V, ss
+at -40 C and 1.98 V, ss and tt at 105 C and 1.62 V, ``signoff sim`` at
+9dbbd30) gave at least 60.2 degrees of phase margin and at most 0.100 mV of
+load change. The buffer alone, fed from the replica of a mirror leg, now
+rejects the tone by at least 52.6 dB at 100 uA there, against 40.2 dB at ff,
+105 C and 1.62 V before (note 34).
+
+51. Buffer offset over a new mismatch sample
+============================================
+
+The cascode's devices changed the order of the drawn buffer's extraction and
+so the mismatch draws of every seed, and the sign-off run at 9dbbd30 missed
+the buffer_offset row: -2.51 mV at ss_cold, seed 5, with nine of 60 values
+outside 2 mV (the seeds 3, 5 and 6 at every corner). The cascode did not add
+offset. Over seeds 1 to 40 of the whole core at tt, 27 C and code 32, the
+buffer's offset had a sigma of 0.77 mV with the extraction before the cascode
+and 0.88 mV with the one after, and the schematic buffer alone gave 0.80 mV
+with and without it. That is more than the 0.5 mV of the buffer's budget, so
+the earlier sample had passed with little to spare.
+
+Mismatch on one group of devices at a time (the buffer alone, tt, 30 seeds)
+gave 0.48 mV from the input pair, 0.38 mV from the folding current sources,
+0.25 mV from the load mirror and 0.09 mV from the cascodes. The next table
+gives the whole buffer over 120 seeds for the sizes tried.
+
+==============================================  ========
+Sizes                                           Sigma
+==============================================  ========
+as drawn with the cascode                       0.74 mV
+folding sources on four times their area        0.66 mV
+and the input pair's area doubled               0.53 mV
+and the load mirror on four times its area      0.47 mV
+==============================================  ========
+
+The third line is built. The pair is W 60 / L 6, drawn as four units of four
+fingers, and each folding source is four W 10 / L 12 devices in series, the
+W/L of the former W 5 / L 24 stack, so the currents stay as they were. The
+pair's larger gate adds capacitance to VREF behind the ladder, which took
+settling at ss_cold from 236.2 to 239.2 us at VREF. The folding nodes carry
+more capacitance too, and the buffer's worst phase margin moved from 60.1 to
+58.5 degrees (ff_hot, 20 pF, no load). The folding sources' gates add about
+720 um2 of gate area to GP, which lowers the core loop's pole at the mirror
+gates: its worst phase margin moved from 67.0 to 62.3 degrees (ff_hot) and
+settling at tt from 187.1 to 194.7 us. The trim bench then gave a buffer
+offset of -1.16 to 0.73 mV over its 60 seeds, and the cell grew to
+31,955 um2 (sign-off run at commit fc85f12).

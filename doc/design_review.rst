@@ -431,12 +431,12 @@ the run that covers it. Figures marked tt come from the run named in section
      - The error model predicts each part's ripple from its three frozen
        phases through the drawn ladder's response at the corner and prints
        the 99.9th percentile over 50000 parts (stretch row ripple_p999). It
-       reads high: each rotate seed ripples 0.56 to 1.02 of the model's
+       reads high: each rotate seed ripples 0.63 to 1.13 of the model's
        figure from that seed's own frozen phases, because the core's loop
        does not settle within a phase, and at ff_hot the model's frozen
-       spread is 1.66 times the seeds'. The row stays printed as missed.
+       spread is 1.67 times the seeds'. The row stays printed as missed.
      - model bench, ripple_p999 row; doc/records/ripple_model.txt and
-       ripple_spread.txt (e2c4b3b run).
+       ripple_spread.txt (fc85f12 run).
    * - 44
      - The mirror's common centroid assumes that the upper and lower devices
        of each series leg weigh equally.
@@ -479,6 +479,13 @@ the run that covers it. Figures marked tt come from the run named in section
      - The supply current is taken with VREFB unloaded, as the part is used
        and trimmed. The buffer draws 2.94 uA at tt.
      - rotate bench, supply_current row (15.45 uA at tt).
+   * - 53
+     - ss, 105 C, 1.62 V, 20 pF, 100 uA: the follower's drain passes the
+       10 kHz tone; VREFB rejects 37.8 dB.
+     - high
+     - Native drain cascode gated by the follower's gate, shifted up (design
+       note 50).
+     - psrr bench, hot low-supply rows.
 
 3. Runs
 =======

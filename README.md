@@ -62,10 +62,10 @@ each cell and view. The area is that of the drawn cell's bounding box.
 | tanrota_amp       | ip/tanrota_amp.spice    | extraction, every row      | scripts/layout/tanrota_amp.tcl      | clean | match |      41889 |
 | tanrota_startup   | ip/tanrota_startup.spice| extraction, every row      | scripts/layout/tanrota_startup.tcl  | clean | match |      26028 |
 | tanrota_filter    | ip/tanrota_filter.spice | extraction, every row      | scripts/layout/tanrota_filter.tcl   | clean | match |      23052 |
-| tanrota_buffer    | ip/tanrota_buffer.spice | extraction, every row      | scripts/layout/tanrota_buffer.tcl   | clean | match |      24209 |
+| tanrota_buffer    | ip/tanrota_buffer.spice | extraction, every row      | scripts/layout/tanrota_buffer.tcl   | clean | match |      31955 |
 | tanrota_sequencer | synthesised netlist     | netlist, every row         | routed by the OpenROAD flow         | routing DRC of the flow | not run | 1922 (die) |
 
-The analog cells add up to 196,287 um2. The cells holding res_xhigh_po (string, amplifier, start-up,
+The analog cells add up to 204,033 um2. The cells holding res_xhigh_po (string, amplifier, start-up,
 filter) are simulated from their extractions with the resistor's body TC restored (section 6); the
 others from signoff's own extraction. Every cell also has one short row of its own, on that block
 alone at every corner, in the drawn configuration `signoff/tanrota_drawn.toml`. The next table gives
@@ -81,74 +81,79 @@ those rows from the run named below.
 | amp_gain               | drawn_amp.gain_db         | at least 50 dB        | 60.7     | 62.6     | 53.9     |
 | startup_kick           | drawn_startup.kick_ua     | at least 10 uA        | 125.2    | 109.1    | 132.7    |
 | filter_attenuation     | drawn_filter.atten_db     | at least 7 dB, 27 C   | 16.20    | 19.61    | 12.75    |
-| buffer_load_regulation | drawn_buffer.load_mv      | -0.9 to 0.9 mV        | 0.060    | 0.067    | 0.075    |
+| buffer_load_regulation | drawn_buffer.load_mv      | -0.9 to 0.9 mV        | 0.037    | 0.038    | 0.047    |
 
 The table below lists every row of the locked limits and the rows of the project's own
 configuration. Typical is the nominal run at tt (1.8 V, 27 C, no mismatch). Worst is the worst value
 over the row's corners and mismatch seeds. Source *extracted* means transistor-level simulation with
-every analog cell extracted and the poly resistor's body TC restored; *model* is the error model of the
-datasheet's section 10; *estimate* is `.noise` of the frozen phases. Every bench runs with the buffer
-on and VREFB at its lightest load (2 pF, no current), as the part is trimmed and used. All figures are
-from `.ci/run` on a clean clone of main at commit e2c4b3b on 2026-12-25 (`signoff run
-signoff/tanrota.toml`, report in build/signoff/tanrota/report.json), which ended SIGNOFF PASS for
-both configurations. The datasheet (doc/datasheet.rst) gives the characteristics as minimum, typical
-and maximum, with its curves.
+every analog cell extracted and the poly resistor's body TC restored; *model* is the error model of
+the datasheet's section 10; *estimate* is `.noise` of the frozen phases. Every bench runs with the
+buffer on and VREFB at its lightest load (2 pF, no current), as the part is trimmed and used. The
+four rows hot at the bottom of the supply range (105 C, 1.62 V) run at tt and at ss with high
+passives, with VREFB at 2 pF and again at 20 pF and 100 uA into 9 kOhm. All figures are from
+`make signoff` at commit fc85f12 on 2026-12-26 (`signoff run` of both configurations, report in
+build/signoff/tanrota/report.json), which ended SIGNOFF PASS for both configurations. The datasheet
+(doc/datasheet.rst) gives the characteristics as minimum, typical and maximum, with its curves.
 
-| Row                   | Figure                       | Limit              | Typical  | Worst                          | Source              | Status  |
-|-----------------------|------------------------------|--------------------|----------|--------------------------------|---------------------|---------|
-| trimmed_error         | trim.error_pct               | at most 1.0 %      | 0.235    | 0.378 (tt, seed 3)             | extracted           | met     |
-| tc_box                | trim.tc_ppm                  | at most 50 ppm/C   | 12.57    | 13.29 (ss_cold)                | extracted           | met     |
-| ripple                | rotate.ripple_mv             | at most 2.0 mV     | 0.082    | 0.918 (ff_hot, seed 7)         | extracted           | met     |
-| psrr_10k              | psrr.psrr_db                 | at least 40 dB     | 47.51    | 46.72 (ff_hot)                 | extracted           | met     |
-| settling              | settle.settle_us             | at most 300 us     | 187.3    | 237.6 (ss_cold)                | extracted           | met     |
-| supply_current        | rotate.idd_ua                | at most 16 uA      | 15.43    | tt only                        | extracted           | met     |
-| function_typical      | rotate.vref_v                | 0.864 to 0.936 V   | 0.8996   | tt only                        | extracted           | met     |
-| function              | rotate.vref_v                | 0.864 to 0.936 V   | 0.8996   | 0.8982 (ff_hot)                | extracted           | met     |
-| phase_margin          | stab.pm_deg                  | at least 50 deg    | 71.1     | 67.0 (ff_hot)                  | extracted           | met     |
-| startup               | startup.vref_v               | 0.85 to 0.95 V     | seeds only | 0.8859 (ss_cold, seed 7)       | extracted           | met     |
-| dem_sigma_frozen      | dem.frozen_mv                | stretch, sigma     | 3.79     | 30 seeds at tt                 | extracted           | printed |
-| dem_sigma_rotating    | dem.rotating_mv              | stretch, sigma     | 0.0046   | 30 seeds at tt                 | extracted           | printed |
-| model_agreement       | model.agreement_mv           | at most 2.0 mV     | 0.003    | 0.119 (ff_hot)                 | model and extracted | met     |
-| sequencer_bench       | sequencer.errors             | at most 0          | 0        | RTL and netlist                | RTL and netlist     | met     |
-| sequencer_reset       | sequencer.unknown_bits       | at most 0          | 0        | RTL and netlist                | RTL and netlist     | met     |
-| flow_violations       | flow.violations              | at most 0          | 0        | routed sequencer               | routed sequencer    | met     |
-| setup_slack           | flow.setup_slack_ns          | at least 0 ns      | 7995.1   | slow and fast, 5% derate       | routed sequencer    | met     |
-| hold_slack            | flow.hold_slack_ns           | at least 0 ns      | 0.285    | slow and fast, 5% derate       | routed sequencer    | met     |
-| untrimmed_error       | trim.untrimmed_pct           | stretch            | -0.019   | -0.993 to 0.580 (60 runs)      | extracted           | printed |
-| noise_10hz            | noise.vn_10hz_uv             | stretch, 1 uV/rtHz | 12.8     | 13.8 (ss_cold)                 | extracted, estimate | missed  |
-| model_yield           | model.yield_pct              | stretch, 99 %      | 100      | 100 (ff_hot)                   | model               | met     |
-| ripple_p999           | model.ripple_p999_mv (own)   | stretch, 2.0 mV    | 1.92     | 3.74 (ff_hot)                  | model               | missed  |
-| phase_margin_high_vdd | stab.pm_deg (own)            | at least 50 deg    | -        | 63.3 (ss_cold at 1.98 V)       | extracted           | met     |
-| settle_final          | settle.final_v (own)         | 0.864 to 0.936 V   | 0.8972   | 0.8947 (ss_cold)               | extracted           | met     |
-| frozen_gap            | rotate.frozen_gap_mv (own)   | at most 1 mV       | 0.311    | 0.362 (ff_hot, seed 9)         | extracted           | met     |
-| buffer_load           | buffer_dc.load_mv (own)      | -0.9 to 0.9 mV     | 0.060    | 0.075 (ff_hot)                 | extracted           | met     |
-| buffer_off            | buffer_dc.off_na (own)       | at most 10 nA      | 0.034    | 0.105 (ff_hot)                 | extracted           | met     |
-| buffer_current        | buffer_dc.iq_ua (own)        | at most 3.5 uA     | 2.94     | tt only                        | extracted           | met     |
-| buffer_phase_margin   | buffer_ac.pm_deg (own)       | at least 50 deg    | 67.3     | 62.2 (ff_hot, 20 pF, no load)  | extracted           | met     |
-| buffer_offset         | trim.buffer_offset_mv (own)  | -2 to 2 mV         | 0.06     | -1.68 (ss_cold, seed 14)       | extracted           | met     |
-| buffer_powerup        | settle.powerup_mv (own)      | at most 45 mV      | -0.79    | -0.44 (ff_hot)                 | extracted           | met     |
-| function_vrefb        | rotate.vrefb_v (own)         | 0.864 to 0.936 V   | 0.8996   | 0.8983 (ff_hot)                | extracted           | met     |
-| ripple_vrefb          | rotate.ripple_vrefb_mv (own) | at most 2.0 mV     | 0.086    | 1.001 (ff_hot, seed 7)         | extracted           | met     |
-| psrr_10k_vrefb        | psrr.psrr_vrefb_db (own)     | at least 40 dB     | 43.72    | 42.38 (ff_hot)                 | extracted           | met     |
-| settling_vrefb        | settle.settle_vrefb_us (own) | at most 300 us     | 188.8    | 239.4 (ss_cold)                | extracted           | met     |
+| Row                       | Figure                       | Limit              | Typical  | Worst                          | Source              | Status  |
+|---------------------------|------------------------------|--------------------|----------|--------------------------------|---------------------|---------|
+| trimmed_error             | trim.error_pct               | at most 1.0 %      | 0.235    | 0.414 (ff_hot, seed 9)         | extracted           | met     |
+| tc_box                    | trim.tc_ppm                  | at most 50 ppm/C   | 12.45    | 13.12 (ss_cold)                | extracted           | met     |
+| ripple                    | rotate.ripple_mv             | at most 2.0 mV     | 0.087    | 0.961 (ff_hot, seed 7)         | extracted           | met     |
+| psrr_10k                  | psrr.psrr_db                 | at least 40 dB     | 47.47    | 46.80 (ff_hot)                 | extracted           | met     |
+| settling                  | settle.settle_us             | at most 300 us     | 194.7    | 239.2 (ss_cold)                | extracted           | met     |
+| supply_current            | rotate.idd_ua                | at most 16 uA      | 15.53    | tt only                        | extracted           | met     |
+| function_typical          | rotate.vref_v                | 0.864 to 0.936 V   | 0.8996   | tt only                        | extracted           | met     |
+| function                  | rotate.vref_v                | 0.864 to 0.936 V   | 0.8996   | 0.8982 (ff_hot)                | extracted           | met     |
+| phase_margin              | stab.pm_deg                  | at least 50 deg    | 65.7     | 62.3 (ff_hot)                  | extracted           | met     |
+| startup                   | startup.vref_v               | 0.85 to 0.95 V     | seeds only | 0.8864 (ss_cold, seed 2)     | extracted           | met     |
+| dem_sigma_frozen          | dem.frozen_mv                | stretch, sigma     | 3.79     | 30 seeds at tt                 | extracted           | printed |
+| dem_sigma_rotating        | dem.rotating_mv              | stretch, sigma     | 0.0046   | 30 seeds at tt                 | extracted           | printed |
+| model_agreement           | model.agreement_mv           | at most 2.0 mV     | 0.003    | 0.119 (ff_hot)                 | model and extracted | met     |
+| sequencer_bench           | sequencer.errors             | at most 0          | 0        | RTL and netlist                | RTL and netlist     | met     |
+| sequencer_reset           | sequencer.unknown_bits       | at most 0          | 0        | RTL and netlist                | RTL and netlist     | met     |
+| flow_violations           | flow.violations              | at most 0          | 0        | routed sequencer               | routed sequencer    | met     |
+| setup_slack               | flow.setup_slack_ns          | at least 0 ns      | 7995.1   | slow and fast, 5% derate       | routed sequencer    | met     |
+| hold_slack                | flow.hold_slack_ns           | at least 0 ns      | 0.285    | slow and fast, 5% derate       | routed sequencer    | met     |
+| untrimmed_error           | trim.untrimmed_pct           | stretch            | -0.020   | -0.966 to 0.650 (60 runs)      | extracted           | printed |
+| noise_10hz                | noise.vn_10hz_uv             | stretch, 1 uV/rtHz | 12.8     | 13.8 (ss_cold)                 | extracted, estimate | missed  |
+| model_yield               | model.yield_pct              | stretch, 99 %      | 100      | 100 (ff_hot)                   | model               | met     |
+| ripple_p999               | model.ripple_p999_mv (own)   | stretch, 2.0 mV    | 1.80     | 3.57 (ff_hot)                  | model               | missed  |
+| phase_margin_high_vdd     | stab.pm_deg (own)            | at least 50 deg    | -        | 63.0 (ss_cold at 1.98 V)       | extracted           | met     |
+| settle_final              | settle.final_v (own)         | 0.864 to 0.936 V   | 0.8965   | 0.8945 (ss_cold)               | extracted           | met     |
+| frozen_gap                | rotate.frozen_gap_mv (own)   | at most 1 mV       | 0.311    | 0.366 (ff_hot, seed 9)         | extracted           | met     |
+| buffer_load               | buffer_dc.load_mv (own)      | -0.9 to 0.9 mV     | 0.037    | 0.047 (ff_hot)                 | extracted           | met     |
+| buffer_off                | buffer_dc.off_na (own)       | at most 10 nA      | 0.042    | 0.151 (ff_hot)                 | extracted           | met     |
+| buffer_current            | buffer_dc.iq_ua (own)        | at most 3.5 uA     | 3.02     | tt only                        | extracted           | met     |
+| buffer_phase_margin       | buffer_ac.pm_deg (own)       | at least 50 deg    | 64.4     | 58.5 (ff_hot, 20 pF, no load)  | extracted           | met     |
+| buffer_offset             | trim.buffer_offset_mv (own)  | -2 to 2 mV         | 0.02     | -1.16 (ss_cold, seed 10)       | extracted           | met     |
+| buffer_powerup            | settle.powerup_mv (own)      | at most 45 mV      | -0.83    | -0.47 (ff_hot)                 | extracted           | met     |
+| function_vrefb            | rotate.vrefb_v (own)         | 0.864 to 0.936 V   | 0.8996   | 0.8983 (ff_hot)                | extracted           | met     |
+| ripple_vrefb              | rotate.ripple_vrefb_mv (own) | at most 2.0 mV     | 0.084    | 1.055 (ff_hot, seed 2)         | extracted           | met     |
+| psrr_10k_vrefb            | psrr.psrr_vrefb_db (own)     | at least 40 dB     | 47.09    | 45.99 (ff_hot)                 | extracted           | met     |
+| psrr_hot_low              | psrr.psrr_db (own)           | at least 40 dB     | -        | 41.81 (ss; 43.29 at tt)        | extracted           | met     |
+| psrr_hot_low_loaded       | psrr.psrr_db (own)           | at least 40 dB     | -        | 41.85 (ss; 43.32 at tt)        | extracted           | met     |
+| psrr_vrefb_hot_low        | psrr.psrr_vrefb_db (own)     | at least 40 dB     | -        | 41.70 (ss; 42.92 at tt)        | extracted           | met     |
+| psrr_vrefb_hot_low_loaded | psrr.psrr_vrefb_db (own)     | at least 40 dB     | -        | 41.63 (ss; 42.56 at tt)        | extracted           | met     |
+| settling_vrefb            | settle.settle_vrefb_us (own) | at most 300 us     | 196.1    | 240.9 (ss_cold)                | extracted           | met     |
 
 The trim bench also prints the span that codes 0 and 63 reach about code 32 (-4.38% and +4.24% at
 tt) and the measured step (0.1369% at tt). Its trimmed error is the worse of VREF and VREFB over
 supply and temperature; VREF carries the buffer's offset, which the trim takes out of VREFB. The
 model bench prints the model's untrimmed sigma beside its agreement: 0.456%, 0.470% and 0.442% at tt, ss_cold and
-ff_hot, against 0.417%, 0.436% and 0.399% over the 20 transistor seeds of the trim bench. The stretch row noise_10hz
+ff_hot, against 0.344%, 0.361% and 0.330% over the 20 transistor seeds of the trim bench. The stretch row noise_10hz
 is missed by about 13 times (doc/design_review.rst finding 32), and it stays listed in
 `signoff/pending`.
 
 The ripple tail is taken from the error model, since ten seeds a corner sample only the top decile
 of the ripple. The model bench predicts each of 50000 parts' ripple from its three frozen phases at
 the trim tap, through the drawn ladder's response at the corner's rotation harmonics (string, trim
-tree, ladder, buffer and the 2 pF load, extracted), and prints the 99.9th percentile: 1.92, 0.94 and 3.74 mV at
+tree, ladder, buffer and the 2 pF load, extracted), and prints the 99.9th percentile: 1.80, 0.89 and 3.57 mV at
 tt, ss_cold and ff_hot (stretch row ripple_p999 at 2 mV, missed at ff_hot). The figure reads high,
 for two reasons that the records of the same run show (`make datasheet-records`). Each rotate seed
-ripples 0.56 to 1.02 of the model's prediction from that seed's own frozen phases (median 0.68,
+ripples 0.63 to 1.13 of the model's prediction from that seed's own frozen phases (median 0.77,
 doc/records/ripple_model.txt), because the core's loop does not settle within a 10 us phase and
-the frozen levels leave that out. The model's frozen-phase spread of the mirror is also 1.26, 0.92 and 1.66 times
+the frozen levels leave that out. The model's frozen-phase spread of the mirror is also 1.26, 0.92 and 1.67 times
 the seeds' at tt, ss_cold and ff_hot (doc/records/ripple_spread.txt), so its leg sigma reads high
 at ff_hot. The row stays in `signoff/pending` with its figure.
 
@@ -157,8 +162,8 @@ alone, of the mean of the three frozen DC solutions, which the specification all
 mean. In that mean a first-order mirror error cancels by construction, so the 0.0046 mV (ratio
 0.0012) is residue of second order and does not measure the rotation itself. The rotation is
 measured by the frozen_gap row: over 30 rotating transients with full mismatch the rotating mean at
-the trim tap stays within 0.36 mV of the mean of the three frozen phases, so the rotating error is
-at most about 0.36 mV against a frozen sigma of 3.79 mV (a ratio of about 0.1).
+the trim tap stays within 0.37 mV of the mean of the three frozen phases, so the rotating error is
+at most about 0.37 mV against a frozen sigma of 3.79 mV (a ratio of about 0.1).
 
 Eight planted faults were each caught in that run. In the reference: an off-by-one code and a swapped
 sign in the trim procedure (the trim tests), the Miller capacitor's plates on X instead of the zero
@@ -169,14 +174,14 @@ buffer's layout (buffer_load). In the drawn configuration, LVS caught a mirror h
 wrong leg and the buffer's input pair with its gates crossed. The drawn configuration ended SIGNOFF
 PASS: DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean on all nine drawn cells,
 and its own rows hold at every corner. The crossing runs of the core, taken before the buffer was
-added, are in doc/crossings.rst; design note 34 gives the buffer's own.
+added, are in doc/crossings.rst; design notes 34 and 50 give the buffer's own.
 
-Drawing moved some rows, none by more than its margin. The re-cut string in whole units raised the
-box TC at tt from 10.4 to 12.6 ppm/C (design note 43). The drawn trim tree's wiring to VDD and to
-the code lines takes the rejection at VREF from 50.7 to 47.5 dB at tt and at VREFB from 45.0 to 43.7
-dB (design note 46). The extracted ladder carries more capacitance than its estimated wire loads
-(design note 41). The split of each mirror device into two halves and the new devices of the drawn
-cells changed the mismatch draws, so the seeded figures belong to a new sample.
+The output buffer's follower faces VDD through a native cascode, whose gate is the follower's gate
+shifted up, so VREFB rejects the supply tone as well as VREF does hot at the bottom of the supply
+range (design note 50). Its input pair and folding sources are sized for an offset sigma of about
+0.5 mV (design note 51). The larger folding sources load the mirror gates, which took the core
+loop's phase margin at ff_hot to 62.3 degrees and settling at tt to 194.7 us. The buffer's new
+devices changed the mismatch draws, so the seeded figures belong to a new sample.
 
 CI time. A clean clone of 315dde7, the head before the cells were drawn, took 786 s of wall time
 and 84.5 CPU-minutes (user plus system) of `.ci/run` on the developers' 8-core machine on
@@ -198,7 +203,7 @@ figures and took 745 s and 79.2 CPU-minutes (0.94).
 Code k selects the tap at R_base + k R_unit of the output string, so VREF(k) = VREF(32) (1 + s (k -
 32)) with a step s of 0.137%. The step constant is written by scripts/gen_rstring.py from the same
 geometry as the string (tanrota/rstring.py), and the trim bench prints the step that it measures
-from codes 0 and 63 beside it (0.1369% at tt, 0.1366% at ss_cold and 0.1374% at ff_hot).
+from codes 0 and 63 beside it (0.1369% at tt, 0.1365% at ss_cold and 0.1374% at ff_hot).
 
 The trim procedure (`python3 -m tanrota.trim RECORD`) reads a tester record of a 27 C, 1.8 V
 measurement at code 32, returns the nearest code, and after a verify measurement moves one code if
@@ -217,11 +222,11 @@ refuses a record without them or with any of them otherwise.
 | cycles   | 1 or more, VREFB averaged over that many whole rotation cycles |
 
 VREF is never measured or loaded directly. Its only path out is the ripple ladder and the trim tap,
-an output resistance of 6.24 MOhm at tt and 27 C (7.19 MOhm at ss_cold, 5.30 MOhm at ff_hot, both at
+an output resistance of 6.24 MOhm at tt and 27 C (7.13 MOhm at ss_cold, 5.30 MOhm at ff_hot, both at
 27 C, trim bench), so a 1 GOhm meter would pull it down by about 0.6% and a 1 MOhm tester channel to
-a small fraction of its value. VREFB moves by 0.006 mV under the 1 MOhm channel, and by at most
-0.075 mV from no load to 100 uA (buffer_load row). The trim corrects VREFB, so VREF carries the
-buffer's offset, at most 1.68 mV over every seed and corner (buffer_offset row).
+a small fraction of its value. VREFB moves by 0.004 mV under the 1 MOhm channel, and by at most
+0.047 mV from no load to 100 uA (buffer_load row). The trim corrects VREFB, so VREF carries the
+buffer's offset, at most 1.16 mV over every seed and corner (buffer_offset row).
 
 A part measured frozen (RST_N low or the clock stopped) carries the mirror error of phase 0, about
 3.8 mV sigma, which rotation later removes, so trimming it frozen would leave it off by that much.
