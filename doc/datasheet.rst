@@ -181,10 +181,17 @@ means transistor-level with every analog cell extracted.
      - % (worst)
      - extracted
    * - Box temperature coefficient after trim
-     - worse pin, worst supply, -40 to 105 C
+     - worse pin, worst supply, -40 to 105 C, no mismatch
      - 12.4
      - 12.4
      - 13.1
+     - ppm/C
+     - extracted
+   * - Box temperature coefficient after trim
+     - as above, 20 mismatch seeds a corner, each trimmed at 27 C
+     - 9.4
+     -
+     - 29.8
      - ppm/C
      - extracted
    * - Trim step
@@ -216,15 +223,15 @@ means transistor-level with every analog cell extracted.
      - mV
      - extracted
    * - Supply rejection at VREF
-     - 10 kHz, 10 mV tone on VDD, rotating
-     - 46.8
+     - 10 kHz, 10 mV tone on VDD, rotating; Min at ss, 105 C, 1.62 V
+     - 41.8
      - 47.5
      - 47.5
      - dB
      - extracted
    * - Supply rejection at VREFB
-     - 10 kHz, 10 mV tone on VDD, rotating
-     - 46.0
+     - as above; Min at ss, 105 C, 1.62 V, 20 pF and 100 uA on VREFB
+     - 41.6
      - 47.1
      - 47.4
      - dB

@@ -98,9 +98,9 @@ build/signoff/tanrota/report.json), which ended SIGNOFF PASS for both configurat
 | Row                       | Figure                       | Limit              | Typical  | Worst                          | Source              | Status  |
 |---------------------------|------------------------------|--------------------|----------|--------------------------------|---------------------|---------|
 | trimmed_error             | trim.error_pct               | at most 1.0 %      | 0.235    | 0.414 (ff_hot, seed 9)         | extracted           | met     |
-| tc_box                    | trim.tc_ppm                  | at most 50 ppm/C   | 12.45    | 13.12 (ss_cold)                | extracted           | met     |
+| tc_box                    | trim.tc_ppm                  | at most 50 ppm/C   | 12.45    | 13.12 (ss_cold), no mismatch; 9.37 to 29.81 over the 60 seeds | extracted | met |
 | ripple                    | rotate.ripple_mv             | at most 2.0 mV     | 0.087    | 0.961 (ff_hot, seed 7)         | extracted           | met     |
-| psrr_10k                  | psrr.psrr_db                 | at least 40 dB     | 47.47    | 46.80 (ff_hot)                 | extracted           | met     |
+| psrr_10k                  | psrr.psrr_db                 | at least 40 dB     | 47.47    | 46.80 (ff_hot); 41.81 at ss, 105 C, 1.62 V (psrr_hot_low) | extracted | met |
 | settling                  | settle.settle_us             | at most 300 us     | 194.7    | 239.2 (ss_cold)                | extracted           | met     |
 | supply_current            | rotate.idd_ua                | at most 16 uA      | 15.53    | tt only                        | extracted           | met     |
 | function_typical          | rotate.vref_v                | 0.864 to 0.936 V   | 0.8996   | tt only                        | extracted           | met     |
@@ -130,7 +130,7 @@ build/signoff/tanrota/report.json), which ended SIGNOFF PASS for both configurat
 | buffer_powerup            | settle.powerup_mv (own)      | at most 45 mV      | -0.83    | -0.47 (ff_hot)                 | extracted           | met     |
 | function_vrefb            | rotate.vrefb_v (own)         | 0.864 to 0.936 V   | 0.8996   | 0.8983 (ff_hot)                | extracted           | met     |
 | ripple_vrefb              | rotate.ripple_vrefb_mv (own) | at most 2.0 mV     | 0.084    | 1.055 (ff_hot, seed 2)         | extracted           | met     |
-| psrr_10k_vrefb            | psrr.psrr_vrefb_db (own)     | at least 40 dB     | 47.09    | 45.99 (ff_hot)                 | extracted           | met     |
+| psrr_10k_vrefb            | psrr.psrr_vrefb_db (own)     | at least 40 dB     | 47.09    | 45.99 (ff_hot); 41.63 at ss, 105 C, 1.62 V, 20 pF and 100 uA (psrr_vrefb_hot_low_loaded) | extracted | met |
 | psrr_hot_low              | psrr.psrr_db (own)           | at least 40 dB     | -        | 41.81 (ss; 43.29 at tt)        | extracted           | met     |
 | psrr_hot_low_loaded       | psrr.psrr_db (own)           | at least 40 dB     | -        | 41.85 (ss; 43.32 at tt)        | extracted           | met     |
 | psrr_vrefb_hot_low        | psrr.psrr_vrefb_db (own)     | at least 40 dB     | -        | 41.70 (ss; 42.92 at tt)        | extracted           | met     |
