@@ -473,13 +473,13 @@ conducting at no load. The currents are scaled copies of a mirror leg, taken
 from its gate GP. The sense input of the pair is tied to VREFB inside the core.
 
 BUF_EN low turns off every current source, opens the supply switch above the
-cascode and pulls the follower's gate low, so VREFB floats and the buffer draws only leakage. BUF_EN
-is a static pin. Turning the buffer on moves the pair's channel charge into
-VREF behind the 5 MOhm ladder: VREF rises by 170 mV and is back within
-0.1% 160 us later (buffer_enable bench, buffer and ladder alone with the
-2 pF load, tt; 166 mV and 233 us at ss_cold, 179 mV and 107 us at
-ff_hot; ``signoff sim`` at fc85f12, a bench that no row uses). With BUF_EN tied high at power-up, the settling figures include
-it.
+cascode and pulls the follower's gate low, so VREFB floats and the buffer draws
+only leakage. BUF_EN is a static pin. Turning the buffer on moves the pair's
+channel charge into VREF behind the 5 MOhm ladder: VREF rises by 170 mV and is
+back within 0.1% 160 us later (buffer_enable bench, buffer and ladder alone
+with the 2 pF load, tt; 166 mV and 233 us at ss_cold, 179 mV and 107 us at
+ff_hot; ``signoff sim`` at fc85f12, a bench that no row uses). With BUF_EN tied
+high at power-up, the settling figures include it.
 
 The table gives the buffer's own figures. Those from the buffer_dc and
 buffer_ac benches simulate the buffer alone, fed through the ripple ladder,
@@ -736,8 +736,8 @@ phase line may cross MID, VREF or the buffer's input when they are.
   stays asserted), leaves the output at the frozen value of phase 0, whose
   mirror error is 3.8 mV sigma, and nothing flags it. The integrator must run
   the clock and release RST_N.
-- BUF_EN is a static pin. Turning the buffer on disturbs VREF for about
-  100 us (section 8).
+- BUF_EN is a static pin. Turning the buffer on disturbs VREF for 107 to
+  233 us (section 8).
 - The trim is read at VREFB. VREF must not be measured or loaded, since its
   output resistance is several MOhm.
 - The supply current at ff_hot is 21.6 uA, above the 16 uA that the
