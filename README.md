@@ -183,20 +183,18 @@ range (design note 50). Its input pair and folding sources are sized for an offs
 loop's phase margin at ff_hot to 62.3 degrees and settling at tt to 194.7 us. The buffer's new
 devices changed the mismatch draws, so the seeded figures belong to a new sample.
 
-CI time. A clean clone of 315dde7, the head before the cells were drawn, took 786 s of wall time
-and 84.5 CPU-minutes (user plus system) of `.ci/run` on the developers' 8-core machine on
-2026-12-25, the baseline of this work. The run at e2c4b3b took 766 s and 81.1 CPU-minutes on the
-same machine the same day, 0.96 of the baseline, with every analog cell extracted. `.ci/run`
-prints each bench's share: rotate 27.1, startup 16.9, settle 11.1, trim 10.0 and psrr 6.0 CPU-minutes, the rest 10.0. The extracted cells cost each transient more time a point,
-and the faults now redraw and extract the layout. Two cuts on the way cost more and were undone:
-a string of 128 short units took the rotate bench at tt from 59 to 95 CPU-seconds (design note 47),
-and the amplifier's and start-up's resistors cut into 45 short units took it from 46 to 52 (design
-note 38); an earlier clean-clone run with those units took 99.5 CPU-minutes, 1.18 of the baseline.
-A further clean-clone run at 45c7e03, after a refactor of the layout helpers that leaves every
-drawn cell the same shape for shape, gave the same figures in both configurations and took 800 s
-and 85.6 CPU-minutes (1.01 of the baseline, rotate 30.3 against 27.1), so the same work varies by
-several per cent from run to run. A last run at 1be5fe2, after a second such refactor, again gave the same
-figures and took 745 s and 79.2 CPU-minutes (0.94).
+CI time. A clean clone of 6a6939d, the head before the buffer's cascode, took 2064 s of wall time
+and 222.4 CPU-minutes (user plus system) of `.ci/run` on the developers' 8-core machine on
+2026-12-26, the baseline of this work. That machine ran it about 2.8 times slower than the one of
+the earlier records, where nearly the same head took 745 s and 79.2 CPU-minutes. A clean clone of
+5aa5a17 took 2479 s and 269.5 CPU-minutes on the same machine the same day, 1.21 of the baseline,
+and gave the same figures as the run named above. `.ci/run` prints each bench's share: rotate 90.3,
+startup 50.6, psrr 42.5, settle 33.0 and trim 26.8 CPU-minutes, the rest 26.3. Of the 47 added
+CPU-minutes, 25.5 are the four psrr runs hot at the bottom of the supply (about 6.4 each). The rest
+is spread over the transient benches (rotate from 77.6 to 90.3), which now simulate the larger
+extracted buffer; the same work varies by several per cent from run to run. On a 2-core machine as
+slow as this one, 269.5 CPU-minutes would take over two hours, past CI's limit, and the 41 minutes
+on 8 cores miss the specification's aim of 30 (`signoff/pending`, ci_time).
 
 ## 4. Operation
 
