@@ -867,12 +867,12 @@ bench, run there with VREFB at its lightest and at its heaviest load, gave
 the figures below before the fix (every cell extracted, commit 941bb26).
 
 =====================================  ========  ========
-105 C, 1.62 V, devices and VREFB load   VREF      VREFB
+105 C, 1.62 V, devices and VREFB load  VREF      VREFB
 =====================================  ========  ========
-ss, high passives, 2 pF                 42.16 dB  39.91 dB
-ss, high passives, 20 pF and 100 uA     42.27 dB  37.82 dB
-tt, 2 pF                                44.01 dB  40.54 dB
-tt, 20 pF and 100 uA                    44.09 dB  38.49 dB
+ss, high passives, 2 pF                42.16 dB  39.91 dB
+ss, high passives, 20 pF and 100 uA    42.27 dB  37.82 dB
+tt, 2 pF                               44.01 dB  40.54 dB
+tt, 20 pF and 100 uA                   44.09 dB  38.49 dB
 =====================================  ========  ========
 
 The follower's drain sat at VDD through its supply switch. Its drain
