@@ -90,6 +90,6 @@ xmfc DS VC DF VSS sky130_fd_pr__nfet_03v3_nvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.5
 xmfe DS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; supply switch, wide: at 100 uA a W 10 switch's drop followed VDD
 xmlu nlu GP  VDDB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1/25 of a leg, about 0.1 uA
 xmll VC  GP  nlu  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series half
-xmls VSS G   VC   VC  sky130_fd_pr__pfet_01v8_lvt w=4 l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58 ; well on its source, so the supply does not reach it; 0.16 to 0.55 V of shift
+xmls VSS G   VC   VC  sky130_fd_pr__pfet_01v8_lvt w=4 l=1  ad=1.16 as=1.16 pd=8.58 ps=8.58 ; well on its source, so the supply does not reach it; 0.16 to 0.57 V of shift
 
 .ends tanrota_buffer
