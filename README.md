@@ -192,7 +192,9 @@ and gave the same figures as the run named above. `.ci/run` prints each bench's 
 startup 50.6, psrr 42.5, settle 33.0 and trim 26.8 CPU-minutes, the rest 26.3. Of the 47 added
 CPU-minutes, 25.5 are the four psrr runs hot at the bottom of the supply (about 6.4 each). The rest
 is spread over the transient benches (rotate from 77.6 to 90.3), which now simulate the larger
-extracted buffer; the same work varies by several per cent from run to run. On a 2-core machine as
+extracted buffer. A second clean clone, of 73f68f0 (documents only after 5aa5a17), gave the same
+figures in 2275 s and 245.1 CPU-minutes (1.10 of the baseline, rotate 80.0), so the same work varies
+by about 10% from run to run. On a 2-core machine as
 slow as this one, 269.5 CPU-minutes would take over two hours, past CI's limit, and the 41 minutes
 on 8 cores miss the specification's aim of 30 (`signoff/pending`, ci_time).
 
