@@ -194,9 +194,9 @@ CPU-minutes, 25.5 are the four psrr runs hot at the bottom of the supply (about 
 is spread over the transient benches (rotate from 77.6 to 90.3), which now simulate the larger
 extracted buffer. A second clean clone, of 73f68f0 (documents only after 5aa5a17), gave the same
 figures in 2275 s and 245.1 CPU-minutes (1.10 of the baseline, rotate 80.0), so the same work varies
-by about 10% from run to run. On a 2-core machine as
-slow as this one, 269.5 CPU-minutes would take over two hours, past CI's limit, and the 41 minutes
-on 8 cores miss the specification's aim of 30 (`signoff/pending`, ci_time).
+by about 10% from run to run. On a 2-core machine as slow as this one, 269.5 CPU-minutes would take
+over two hours, past CI's limit, and the 41 minutes on 8 cores miss the specification's aim of 30
+(`signoff/pending`, ci_time).
 
 ## 4. Operation
 
